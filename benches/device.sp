@@ -1,0 +1,88 @@
+SAIDA input device noise and capacitance at its bias
+.include ../benches/parts.sp
+.param source_r=100 source_l=1f source_c=1a drive=0 drain_vds=0.55
+
+* BIAS FROM THE MIRROR THROUGH A NOISELESS TEE
+Vbench supply 0 {vdd}
+Xref iref supply reference
+Xbias iref gate_bias spare_gate 0 bias_mirror
+Lfeed gate_bias gate 1
+
+* DEVICE AS SIZED IN THE INPUT PAIR
+XM1 drain gate 0 0 sg13_lv_nmos w=300u l=0.13u ng=150
+Vdrain drain 0 {drain_vds}
+Hcurrent drain_current 0 Vdrain 1
+
+* SOURCE NETWORK AT 290 K
+Vsource source 0 dc 0 ac {1-drive}
+Rsource source series_l {source_r} temp=16.85
+Lsource series_l network {source_l}
+Csource network 0 {source_c}
+Cblock network gate_ac 1
+Vgate gate_ac gate dc 0 ac {drive}
+
+* SOURCE NETWORK COPY FOR ITS ADMITTANCE
+Rcopy 0 copy_l {source_r}
+Lcopy copy_l copy_port {source_l}
+Ccopy copy_port 0 {source_c}
+Itest 0 copy_port dc 0 ac 1
+
+* TEMPERATURE PROBE
+Rtemperature temperature 0 1k
+Vtemperature temperature 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* zero-drain-voltage conductance, then the operating point
+alterparam drain_vds = 0
+reset
+op
+let gd0 = @n.xm1.nsg13_lv_nmos[gds]
+set zeroplot = $curplot
+alterparam drain_vds = 0.55
+reset
+op
+let gd0 = {$zeroplot}.gd0
+let gm = @n.xm1.nsg13_lv_nmos[gm]
+let cgs_intrinsic = @n.xm1.nsg13_lv_nmos[cgs]
+let cgs_overlap = @n.xm1.nsg13_lv_nmos[cgsol]
+let cgd_overlap = @n.xm1.nsg13_lv_nmos[cgdol]
+let id = @n.xm1.nsg13_lv_nmos[ids]
+let overdrive = @n.xm1.nsg13_lv_nmos[vgt]
+let temp = @rtemperature[temp]
+let vgs = v(gate)
+wrdata device_op.dat gm gd0 cgs_intrinsic cgs_overlap cgd_overlap id overdrive temp vgs
+
+* admittance parameters, drain shorted
+alterparam drive = 1
+reset
+ac lin 13 4.5e9 7.5e9
+let y11 = i(vgate)/v(gate)
+let y21 = -i(vdrain)/v(gate)
+wrdata device_y.dat y11 y21
+alterparam drive = 0
+
+* noise at six source networks
+set resistance = ( 100 50 200 100 100 70 )
+set inductance = ( 1f 1f 1f 2n 1f 1n )
+set capacitance = ( 1a 1a 1a 1a 0.3p 0.2p )
+foreach index 1 2 3 4 5 6
+  alterparam source_r = $resistance[$index]
+  alterparam source_l = $inductance[$index]
+  alterparam source_c = $capacitance[$index]
+  reset
+  ac lin 13 4.5e9 7.5e9
+  let ys = 1/v(copy_port)
+  set acplot = $curplot
+  noise v(drain_current) Vsource lin 13 4.5e9 7.5e9 1
+  setplot previous
+  let sn_total = onoise_spectrum
+  let sn_source = onoise_rsource
+  let ys = {$acplot}.ys
+  wrdata device_noise_{$index}.dat ys sn_total sn_source
+end
+.endc
+.end

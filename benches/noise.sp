@@ -1,0 +1,67 @@
+SAIDA noise parameters at the input pins, high gain
+.include ../cells/coil.sp
+.include ../cells/saida.sp
+.include ../benches/parts.sp
+.param source_r=50 source_l=1f source_c=1a
+
+Vsupply supply 0 {vdd}
+Rsupply supply supply_l 0.1
+Lsupply supply_l vdd 0.5n
+Vmode mode 0 0
+Xref iref supply reference
+
+* SOURCE NETWORK AT 290 K
+Vsource source 0 dc 0 ac 1
+Rsource source series_l {source_r} temp=16.85
+Lsource series_l se {source_l}
+Csource se 0 {source_c}
+Xbalun se probe_p in_n balun
+Vprobe probe_p in_p 0
+Xdut in_p in_n out_p out_n mode iref vdd 0 saida
+Xmixer out_p out_n mixer_load
+
+* SOURCE NETWORK COPY FOR ITS ADMITTANCE
+Rcopy copy_s copy_l {source_r}
+Lcopy copy_l copy_se {source_l}
+Ccopy copy_se 0 {source_c}
+Xbalun_copy copy_se copy_p copy_n balun
+Rfloat copy_n 0 1G
+Itest copy_n copy_p dc 0 ac 1
+Rground copy_s 0 1m
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set resistance = ( 50 25 100 50 50 35 )
+set inductance = ( 1f 1f 1f 1n 1f 0.5n )
+set capacitance = ( 1a 1a 1a 1a 0.3p 0.2p )
+foreach index 1 2 3 4 5 6
+  alterparam source_r = $resistance[$index]
+  alterparam source_l = $inductance[$index]
+  alterparam source_c = $capacitance[$index]
+  reset
+  ac lin 13 4.5e9 7.5e9
+  let ys = 1/(v(copy_p) - v(copy_n))
+  if $index = 1
+    let zin = (v(in_p) - v(in_n))/i(vprobe)
+    let zin_6g_re_ohm = real(zin[6])
+    let zin_6g_im_ohm = imag(zin[6])
+    print zin_6g_re_ohm zin_6g_im_ohm
+  end
+  set acplot = $curplot
+  noise v(out_p, out_n) Vsource lin 13 4.5e9 7.5e9 1
+  setplot previous
+  let sn_total = onoise_spectrum
+  let sn_source = onoise_rsource
+  if $index = 1
+    let rb_p = onoise_n.xdut.xbias.xrbp.nr1
+    let rb_n = onoise_n.xdut.xbias.xrbn.nr1
+    let rb_share_7g5_pct = 100*(rb_p[12]^2 + rb_n[12]^2)/sn_total[12]^2
+    print rb_share_7g5_pct
+  end
+  let ys = {$acplot}.ys
+  wrdata noise_{$index}.dat ys sn_total sn_source
+end
+.endc
+.end

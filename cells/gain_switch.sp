@@ -1,0 +1,18 @@
+* low-gain shunt across the outputs
+.subckt gain_switch out_p out_n low_gain vdd vss
+
+* SHUNT HALVES
+* 55 ohm each, with the switch about 125 ohm across the outputs for a 9 to 10 dB step
+XRp out_p half_p vss rppd w=6u l=1u
+XRn out_n half_n vss rppd w=6u l=1u
+
+* SWITCH
+* the outputs sit near vdd, so only a PMOS turns on there; 180 um keeps its
+* on-resistance at 16 ohm (13% of the shunt) at ss_hot and 1.08 V
+XMs half_p drive half_n vdd sg13_lv_pmos w=180u l=0.13u ng=90
+
+* GATE DRIVER
+* one inverter: low_gain high pulls the switch gate low and turns it on
+XMdp drive low_gain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMdn drive low_gain vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends gain_switch

@@ -1,0 +1,18 @@
+* pseudo-differential cascode input pair with added gate-source cap_cmim
+.subckt input_pair gate_p gate_n source_p source_n out_p out_n cascode vss
+
+* INPUT DEVICES
+* 300 um in 2 um fingers carries about 8 mA at 0.18 V overdrive with fT near 34 GHz
+XM1p drain_p gate_p source_p vss sg13_lv_nmos w=300u l=0.13u ng=150
+XM1n drain_n gate_n source_n vss sg13_lv_nmos w=300u l=0.13u ng=150
+
+* CASCODES
+* same size as the input device, so the Miller gain on its 124 fF of Cgd stays near 2
+XM2p out_p cascode drain_p vss sg13_lv_nmos w=300u l=0.13u ng=150
+XM2n out_n cascode drain_n vss sg13_lv_nmos w=300u l=0.13u ng=150
+
+* ADDED GATE-SOURCE CAPACITANCE
+* 135 fF sets Re(Zopt) equal to Re(Zin) at 6 GHz with Lg retuned (sweeps/cex.csv)
+XCexp gate_p source_p cap_cmim w=9.5u l=9.5u
+XCexn gate_n source_n cap_cmim w=9.5u l=9.5u
+.ends input_pair

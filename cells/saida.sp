@@ -1,0 +1,30 @@
+* SAIDA low-noise amplifier
+.subckt saida in_p in_n out_p out_n low_gain iref vdd vss
+
+* BLOCKS
+Xpair gate_p gate_n source_p source_n out_p out_n cascode vss input_pair
+Xbias iref gate_p gate_n vss bias_mirror
+Xcascode cascode vdd vss cascode_bias
+Xswitch out_p out_n low_gain vdd vss gain_switch
+Xload out_p out_n vdd vss tuned_load
+
+* COILS
+* Lg resonates the input loop at 6 GHz with Cex in place
+XLgp in_p gate_p coil l=1.3n q=15
+XLgn in_n gate_n coil l=1.3n q=15
+* Ls sets Re(Zin) near 90 ohm across the pins
+XLsp source_p vss coil l=0.5n q=10
+XLsn source_n vss coil l=0.5n q=10
+* Lload tunes about 450 fF a side just above 6 GHz
+XLlp out_p vdd coil l=1.35n q=10
+XLln out_n vdd coil l=1.35n q=10
+
+* WIRE LOADS
+Cw_gate_p gate_p vss 10f
+Cw_gate_n gate_n vss 10f
+Cw_source_p source_p vss 5f
+Cw_source_n source_n vss 5f
+Cw_out_p out_p vss 15f
+Cw_out_n out_n vss 15f
+Cw_cascode cascode vss 5f
+.ends saida

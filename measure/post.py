@@ -1,0 +1,86 @@
+"""Frequency grid lookups and the command line shared by the post scripts."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.spicedata import MeasureError
+
+# Relative distance at which a requested frequency still counts as a grid point, and at
+# which two grids count as the same. wrdata keeps nine significant digits, so anything
+# tighter would reject its own sweep.
+GRID_TOLERANCE = 1e-6
+
+
+# FREQUENCY GRID
+
+def grid_index(frequency, target, path):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > GRID_TOLERANCE * abs(target):
+        raise MeasureError(f"{path}: {target / 1e9:g} GHz is not on the frequency grid")
+    return index
+
+
+def band_slice(frequency, low, high, path):
+    if not low < high:
+        raise MeasureError(f"{path}: band {low / 1e9:g} to {high / 1e9:g} GHz is empty")
+    return slice(grid_index(frequency, low, path), grid_index(frequency, high, path) + 1)
+
+
+def frequency_tag(frequency):
+    ghz = f"{frequency / 1e9:.6g}"
+    whole, _, fraction = ghz.partition(".")
+    return f"{whole}g{fraction}"
+
+
+def require_nonzero(values, frequency, name, path):
+    zero = np.flatnonzero(values == 0)
+    if zero.size:
+        raise MeasureError(f"{path}: {name} is zero at {frequency[zero[0]] / 1e9:g} GHz")
+
+
+# COMMAND LINE
+
+def bench_parser(description):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("directory", nargs="?", help="bench output folder, SIGNOFF_DIR when left out")
+    return parser
+
+
+def bench_directory(argument):
+    directory = argument or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        raise MeasureError("no bench output folder: give DIR or set SIGNOFF_DIR")
+    if not Path(directory).is_dir():
+        raise MeasureError(f"{directory}: no such folder")
+    return Path(directory)
+
+
+def format_figures(figures, digits):
+    lines = []
+    for name, value in figures.items():
+        value = float(value)
+        if math.isnan(value):
+            raise MeasureError(f"{name} is not a number")
+        lines.append(f"{name} = {value:.{digits}g}")
+    return lines
+
+
+def report(compute, digits):
+    # Nothing reaches stdout unless every figure is good, so a caller never reads half a set.
+    try:
+        lines = format_figures(compute(), digits)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+def run_post(parser, measure, digits, argv=None):
+    arguments = parser.parse_args(argv)
+    return report(lambda: measure(bench_directory(arguments.directory), arguments), digits)

@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The stability row reads only differential S-parameters, in which a common-mode loop through the shared supply inductance cancels.
      - risk
      - The stability bench forms the common-mode two-port from the four-port impedances, with the bench supply's 0.5 nH in place, in both modes, and mu_min is the lowest of both modes and both kinds.
-     - stability at every corner: common-mode mu 1.05 at 20 GHz, differential mu 1.15 or more.
+     - stability at every corner, and the configuration's own rows stability_cm_hg and stability_cm_lg: common-mode mu 1.05 at 20 GHz, differential mu 1.15 or more.
    * - CM-2
      - Gain divided by the 50 ohm side of the balun reads 3 dB high, and a model on the same port would agree with the error.
      - blocking

@@ -7,7 +7,8 @@ SAIDA noise parameters at the input pins, high gain
 Vsupply supply 0 {vdd}
 Rsupply supply supply_l 0.1
 Lsupply supply_l vdd 0.5n
-Vmode mode 0 0
+Vmode mode_src 0 0
+Rmode mode_src mode 1k
 Xref iref supply reference
 
 * SOURCE NETWORK AT 290 K
@@ -21,13 +22,12 @@ Xdut in_p in_n out_p out_n mode iref vdd 0 saida
 Xmixer out_p out_n mixer_load
 
 * SOURCE NETWORK COPY FOR ITS ADMITTANCE
-Rcopy copy_s copy_l {source_r}
+Rcopy 0 copy_l {source_r}
 Lcopy copy_l copy_se {source_l}
 Ccopy copy_se 0 {source_c}
 Xbalun_copy copy_se copy_p copy_n balun
 Rfloat copy_n 0 1G
 Itest copy_n copy_p dc 0 ac 1
-Rground copy_s 0 1m
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The plan used the drawn length and ignored the 0.45 fF/um overlap, so a Cex could move Zopt away from Zin*.
      - risk
      - The device bench reports intrinsic and overlap capacitance apart and alpha from simulation. Cex is chosen from a sweep with Lg retuned at each value.
-     - device at tt and ss_hot (datasheet). sweeps/cex.csv, five values from 0 to 216 fF at tt and ss_hot.
+     - device at tt and ss_hot (datasheet): overdrive 0.175 V (PSP vgt) and alpha 0.95 at tt, above the plan's 0.10 to 0.15 V and 0.6 to 0.8, with every row held. sweeps/cex.csv, five values from 0 to 216 fF at tt and ss_hot.
    * - DR-6
      - The fit accepts a repeated sweep, a purely resistive set (rank 3) or a four-sweep set with a stale sweep, and reads NF - NFmin 0.16 dB low.
      - blocking

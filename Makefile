@@ -1,8 +1,10 @@
 CONFIG := signoff/saida.toml
 CORNER ?= tt
 BENCHES := sparam noise tran power stability supply
+LAYOUTS := input_pair gain_switch bias_mirror
+PYTHON_EXE ?= python3
 
-.PHONY: test tt bench device signoff cex-sweep plots clean
+.PHONY: test tt bench device signoff layout cex-sweep plots clean
 
 test:
 	python3 -m pytest -q tests
@@ -17,8 +19,12 @@ bench:
 device:
 	signoff sim $(CONFIG) device --corner $(CORNER)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+
+# Every script redraws its block, so a patched copy never keeps an old GDS
+layout:
+	@for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 cex-sweep:
 	python3 sweeps/cex.py

@@ -1,0 +1,79 @@
+"""Kit PCells in KLayout without the application, and the few layers the drawn core uses."""
+
+import os
+import sys
+from pathlib import Path
+
+
+class LayoutError(Exception):
+    pass
+
+
+def _load_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set")
+    python = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    if not python.is_dir():
+        raise LayoutError(f"{python}: the kit's KLayout python folder is missing")
+    sys.path[:0] = [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+
+    # The PCell library imports pya; the standalone module serves it
+    import klayout.db as db
+    sys.modules["pya"] = db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    return db
+
+
+db = _load_library()
+LIBRARY = "SG13_dev"
+
+# LAYERS (GDS layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+
+
+def new_layout(top_name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout, layout.create_cell(top_name)
+
+
+def device(layout, name, **parameters):
+    """One kit PCell; every parameter is given as the kit's string form, such as '2u'."""
+    cell = layout.create_cell(name, LIBRARY, {key: str(value) for key, value in parameters.items()})
+    if cell is None:
+        raise LayoutError(f"the kit has no PCell {name} in {LIBRARY}")
+    return cell
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    """A rectangle in um."""
+    index = cell.layout().layer(*layer)
+    cell.shapes(index).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+
+def label(cell, layer, text, x, y):
+    index = cell.layout().layer(*layer)
+    cell.shapes(index).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+def write(layout, top, name):
+    """Writes build/layout/NAME.gds under the current folder, the project's root."""
+    target = Path("build") / "layout" / f"{name}.gds"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    return target

@@ -26,6 +26,9 @@ signoff: layout
 layout:
 	@for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
+layout_%:
+	$(PYTHON_EXE) layout/$*.py
+
 cex-sweep:
 	python3 sweeps/cex.py
 

@@ -48,6 +48,8 @@ class Sweep:
     frequency: np.ndarray
     ys: np.ndarray
     factor: np.ndarray
+    total: np.ndarray
+    source: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -103,7 +105,7 @@ def load_sweep(path):
         raise MeasureError(
             f"{path}: total noise below the source resistor's own at {frequency[bad[0]]:g} Hz (F = {factor[bad[0]]:.6g})"
         )
-    return Sweep(path, frequency, ys, factor)
+    return Sweep(path, frequency, ys, factor, total, source)
 
 
 # SET CHECKS
@@ -122,9 +124,12 @@ def _check_set(sweeps):
         if not np.allclose(sweep.frequency, first.frequency, rtol=SAME_VALUE, atol=0):
             raise MeasureError(f"{sweep.path}: frequencies differ from those of {first.path.name}")
 
+    # Two sources on one noise circle give the same F at every frequency of a flat two-port,
+    # so a repeat is judged on the raw densities, which a stale sweep copies too.
     for index, sweep in enumerate(sweeps):
         for other in sweeps[:index]:
-            if np.allclose(sweep.factor, other.factor, rtol=SAME_VALUE, atol=0):
+            if all(np.allclose(mine, theirs, rtol=SAME_VALUE, atol=0)
+                   for mine, theirs in ((sweep.total, other.total), (sweep.source, other.source))):
                 raise MeasureError(f"{sweep.path}: noise data repeat those of {other.path.name}")
 
 

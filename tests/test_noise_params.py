@@ -43,11 +43,11 @@ def model(fmin, rn, yopt, ys):
     return fmin + rn / ys.real * np.abs(ys - yopt) ** 2
 
 
-def write_sweep(path, ys, factor, frequency=FREQUENCY, extra=False):
+def write_sweep(path, ys, factor, frequency=FREQUENCY, extra=False, source_density=1e-9):
     frequency = np.asarray(frequency, dtype=float)
     ys = np.broadcast_to(np.asarray(ys, dtype=complex), frequency.shape)
     factor = np.broadcast_to(np.asarray(factor, dtype=float), frequency.shape)
-    source = np.full(frequency.shape, 1e-9)
+    source = np.full(frequency.shape, source_density)
     total = source * np.sqrt(factor)
 
     header = "frequency ys ys sn_total sn_source" + (" onoise_r1" if extra else "")
@@ -365,6 +365,22 @@ def test_repeated_noise_data(tmp_path):
     shutil.copy(paths[1], tmp_path / "copy.txt")
     with pytest.raises(MeasureError, match="copy.txt: noise data repeat those of source_1.txt"):
         fit_paths([*paths, tmp_path / "copy.txt"])
+
+
+# 0.01 + 0.005j lies on the noise circle of SOURCES[0]: both give F = 1.55 at every frequency.
+ON_CIRCLE_OF_FIRST = 0.01 + 0.005j
+
+
+def test_two_sources_on_one_noise_circle(tmp_path):
+    paths = write_set(tmp_path)
+    factor = model(FMIN, RN, YOPT, ON_CIRCLE_OF_FIRST)
+    assert factor == pytest.approx(model(FMIN, RN, YOPT, SOURCES[0]), rel=1e-12)
+    twin = write_sweep(tmp_path / "twin.txt", ON_CIRCLE_OF_FIRST, factor, source_density=2e-9)
+    params = fit_paths([*paths, twin])
+    assert params.fmin == pytest.approx(np.full(len(FREQUENCY), FMIN), rel=1e-9)
+    assert params.rn == pytest.approx(np.full(len(FREQUENCY), RN), rel=1e-9)
+    assert params.yopt == pytest.approx(np.full(len(FREQUENCY), YOPT), rel=1e-9)
+    assert np.max(params.residual) < 1e-9
 
 
 def test_too_few_distinct_admittances(tmp_path):

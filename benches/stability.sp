@@ -36,7 +36,7 @@ foreach index 1 2
     alterparam drive_4=0
     alterparam drive_$port=1
     reset
-    ac lin 200 1e8 2e10
+    ac lin 1000 1e8 1e11
     let z1$port = v(in_p)
     let z2$port = v(in_n)
     let z3$port = v(out_p)

@@ -26,17 +26,12 @@ def z_stack(table):
     return z4
 
 
-def measure(directory, span=(0.1e9, 20e9)):
-    frequency, tables, paths = rf.read_modes(directory, "stab", Z_COLUMNS)
-    in_span = post.band_slice(frequency, span[0], span[1], paths["hg"])
-    frequency = frequency[in_span]
-
-    # MU PER MODE
+def modal_mu(tables, paths, frequency):
     # The common-mode loop through the shared supply cancels out of every differential
     # S-parameter, so the common-mode two-port is judged on its own.
     mu = {}
     for mode, table in tables.items():
-        zdd, zcc = rf.mixed_mode_z(z_stack(table)[in_span])
+        zdd, zcc = rf.mixed_mode_z(z_stack(table))
         for kind, z2 in (("dm", zdd), ("cm", zcc)):
             reference = REFERENCES[kind]
             try:
@@ -48,13 +43,40 @@ def measure(directory, span=(0.1e9, 20e9)):
                 at = frequency[np.flatnonzero(np.isnan(values))[0]]
                 raise MeasureError(f"{paths[mode]}: {kind} mu is undefined at {at / 1e9:g} GHz")
             mu[f"{kind}_{mode}"] = values
+    return mu
+
+
+def lowest(mu, where):
+    key = min(mu, key=lambda name: mu[name][where].min())
+    index = np.flatnonzero(where)[int(np.argmin(mu[key][where]))]
+    return mu[key][index], index
+
+
+def measure(directory, span=(0.1e9, 20e9), wide_end=None):
+    frequency, tables, paths = rf.read_modes(directory, "stab", Z_COLUMNS)
+    in_span = post.band_slice(frequency, span[0], span[1], paths["hg"])
+    stop = in_span.stop
+    if wide_end is not None:
+        if wide_end <= span[1]:
+            raise MeasureError(f"{paths['hg']}: wide end {wide_end / 1e9:g} GHz is not above the range end")
+        stop = post.band_slice(frequency, span[0], wide_end, paths["hg"]).stop
+    used = slice(in_span.start, stop)
+    mu = modal_mu({mode: {name: column[used] for name, column in table.items()} for mode, table in tables.items()},
+                  paths, frequency[used])
+    frequency = frequency[used]
+    where = np.zeros(len(frequency), dtype=bool)
+    where[:in_span.stop - in_span.start] = True
 
     # FIGURES
-    lowest = min(mu, key=lambda key: mu[key].min())
-    figures = {"mu_min": mu[lowest].min()}
+    value, index = lowest(mu, where)
+    figures = {"mu_min": value}
     for key in ("dm_hg", "dm_lg", "cm_hg", "cm_lg"):
-        figures[f"mu_{key}_min"] = mu[key].min()
-    figures["mu_min_freq_ghz"] = frequency[int(np.argmin(mu[lowest]))] / 1e9
+        figures[f"mu_{key}_min"] = mu[key][where].min()
+    figures["mu_min_freq_ghz"] = frequency[index] / 1e9
+    if wide_end is not None:
+        value, index = lowest(mu, np.ones(len(frequency), dtype=bool))
+        figures["mu_wide_min"] = value
+        figures["mu_wide_min_freq_ghz"] = frequency[index] / 1e9
     return figures
 
 
@@ -62,7 +84,10 @@ def main(argv=None):
     parser = post.bench_parser("lowest mu of stab_hg.dat and stab_lg.dat, differential and common mode")
     parser.add_argument("--range", nargs=2, type=float, default=(0.1e9, 20e9), metavar=("F1", "F2"),
                         dest="span", help="frequency range in Hz, both ends on the grid (default 1e8 2e10)")
-    return post.run_post(parser, lambda directory, args: measure(directory, args.span), digits=10, argv=argv)
+    parser.add_argument("--wide-end", type=float, default=None, metavar="F",
+                        help="also the lowest mu from the range start to F, on the grid and above the range end")
+    return post.run_post(parser, lambda directory, args: measure(directory, args.span, args.wide_end),
+                         digits=10, argv=argv)
 
 
 if __name__ == "__main__":

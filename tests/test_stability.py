@@ -34,11 +34,11 @@ PORT_TO_MODAL_CURRENT = np.array([
 ])
 
 
-def unilateral(mu_target, reference):
+def unilateral(mu_target, reference, points=len(GRID)):
     # Zin = reference/2 gives S11 = -1/3 and Zout = reference (m - 1)/(m + 1) gives S22 = -1/m.
     # With Z12 = 0 the two-port is unilateral, so mu = 1/|S22| = m whatever S11 is.
-    mu_target = np.broadcast_to(np.asarray(mu_target, dtype=float), GRID.shape)
-    z = np.zeros((len(GRID), 2, 2), dtype=complex)
+    mu_target = np.broadcast_to(np.asarray(mu_target, dtype=float), (points,))
+    z = np.zeros((points, 2, 2), dtype=complex)
     z[:, 0, 0] = reference / 2
     z[:, 1, 0] = 5 * reference
     z[:, 1, 1] = reference * (mu_target - 1) / (mu_target + 1)
@@ -53,7 +53,8 @@ def four_port(zdd, zcc):
 
 
 def write_mode(path, mu_dm, mu_cm, frequency=GRID, drop=None, real=None):
-    z4 = four_port(unilateral(mu_dm, 100.0), unilateral(mu_cm, 25.0))[:len(frequency)]
+    points = max(len(frequency), len(GRID))
+    z4 = four_port(unilateral(mu_dm, 100.0, points), unilateral(mu_cm, 25.0, points))[:len(frequency)]
     columns = {f"z{i + 1}{j + 1}": z4[:, i, j] for i in range(4) for j in range(4)}
     if drop:
         del columns[drop]
@@ -143,6 +144,53 @@ def test_overall_minimum_over_modes_and_kinds(tmp_path, values, lowest):
     assert figures["mu_min_freq_ghz"] == pytest.approx(12.0)
     for key, value in values.items():
         assert figures[f"mu_{key}_min"] == pytest.approx(value)
+
+
+# WIDE SPAN
+
+WIDE_GRID = np.r_[np.linspace(0.1e9, 20e9, 200), np.linspace(21e9, 100e9, 80)]
+
+
+def write_wide_pair(directory, dip_ghz, dip=0.9):
+    values = np.where(np.isclose(WIDE_GRID, dip_ghz * 1e9), dip, 3.0)
+    write_mode(directory / "stab_hg.dat", 4.0, values, frequency=WIDE_GRID)
+    write_mode(directory / "stab_lg.dat", 5.0, 6.0, frequency=WIDE_GRID)
+    return directory
+
+
+def test_wide_minimum_beyond_the_range(tmp_path):
+    # The dip at 60 GHz lies outside 0.1 to 20 GHz, so only the wide figure sees it
+    figures = stability.measure(write_wide_pair(tmp_path, 60.0), wide_end=100e9)
+    assert figures["mu_min"] == pytest.approx(3.0)
+    assert figures["mu_cm_hg_min"] == pytest.approx(3.0)
+    assert figures["mu_wide_min"] == pytest.approx(0.9)
+    assert figures["mu_wide_min_freq_ghz"] == pytest.approx(60.0)
+
+
+def test_wide_minimum_inside_the_range(tmp_path):
+    figures = stability.measure(write_wide_pair(tmp_path, 7.0), wide_end=100e9)
+    assert figures["mu_min"] == pytest.approx(0.9)
+    assert figures["mu_wide_min"] == pytest.approx(0.9)
+    assert figures["mu_wide_min_freq_ghz"] == pytest.approx(7.0)
+
+
+def test_wide_end_beyond_the_sweep(tmp_path):
+    with pytest.raises(MeasureError, match="100 GHz is not on the frequency grid"):
+        stability.measure(write_pair(tmp_path), wide_end=100e9)
+
+
+def test_wide_end_below_the_range_end(tmp_path):
+    with pytest.raises(MeasureError, match="wide end 10 GHz is not above the range end"):
+        stability.measure(write_wide_pair(tmp_path, 60.0), wide_end=10e9)
+
+
+def test_wide_sweep_keeps_the_flat_figures(tmp_path):
+    write_wide_pair(tmp_path, 60.0)
+    run = run_script("stability", tmp_path, "--wide-end", "1e11")
+    assert run.returncode == 0, run.stderr
+    figures = parse_figures(run.stdout)
+    assert list(figures) == NAMES + ["mu_wide_min", "mu_wide_min_freq_ghz"]
+    assert figures["mu_wide_min"] == pytest.approx(0.9)
 
 
 # REJECTED INPUT

@@ -29,10 +29,6 @@ let vout = v(out_p) - v(out_n)
 wrdata sparam_hg.dat vin iin vout
 alterparam low_gain=1
 reset
-op
-let switch_vgs_v = v(xdut.xswitch.drive) - v(xdut.xswitch.half_p)
-let switch_ron_ohm = 1/@n.xdut.xswitch.xms.nsg13_lv_pmos[gds]
-print switch_vgs_v switch_ron_ohm
 ac lin 13 4.5e9 7.5e9
 let vin = v(in_p) - v(pin_n)
 let iin = i(vprobe)

@@ -4,7 +4,7 @@ BENCHES := sparam noise tran power stability supply
 LAYOUTS := input_pair gain_switch bias_mirror
 PYTHON_EXE ?= python3
 
-.PHONY: test tt bench device signoff layout cex-sweep plots clean
+.PHONY: test tt bench device signoff layout standin cex-sweep plots clean
 
 test:
 	python3 -m pytest -q tests
@@ -28,6 +28,9 @@ layout:
 
 layout_%:
 	$(PYTHON_EXE) layout/$*.py
+
+standin:
+	python3 sweeps/standin.py input_pair gain_switch --record sweeps/standin.csv
 
 cex-sweep:
 	python3 sweeps/cex.py

@@ -5,12 +5,15 @@ import csv
 import math
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sweeps"))
+
+import simulate  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 FIELDS = ("nf_hg_max_db", "nf_excess_max_db", "nfmin_6g_db", "zopt_6g_re_ohm", "zopt_6g_im_ohm",
           "zin_6g_re_ohm", "zin_6g_im_ohm", "s11_hg_max_db", "s11_hg_6g_db", "gain_hg_6g_db")
@@ -27,14 +30,7 @@ def side(text):
 
 
 def figures(copy, bench, corner):
-    result = subprocess.run(["signoff", "sim", "signoff/saida.toml", bench, "--corner", corner],
-                            cwd=copy, capture_output=True, text=True)
-    first = result.stdout.splitlines()[0] if result.stdout else ""
-    match = re.match(rf"{bench} {corner}: (.*)$", first)
-    # a missed row still prints its figures and exits non-zero, which the sweep records
-    if not match:
-        raise RuntimeError(f"{bench} at {corner} printed no figures:\n{result.stdout}{result.stderr}")
-    return {key: float(value) for key, value in re.findall(r"(\w+)=([-+.\deE]+|-?inf)", match.group(1))}
+    return simulate.figures(copy, "signoff/saida.toml", bench, corner)
 
 
 def main():

@@ -1,0 +1,23 @@
+"""One bench at one corner through the sign-off's own simulation, read back as figures."""
+
+import re
+import subprocess
+
+
+class SimulationError(Exception):
+    pass
+
+
+def figures(root, config, bench, corner):
+    result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner],
+                            cwd=root, capture_output=True, text=True)
+    first = result.stdout.splitlines()[0] if result.stdout else ""
+    match = re.match(rf"{bench} {corner}: (.*)$", first)
+    # A missed row still prints its figures and exits non-zero, which the caller records
+    if not match:
+        raise SimulationError(f"{bench} at {corner} printed no figures:\n{result.stdout}{result.stderr}")
+    values = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", match.group(1)))
+    try:
+        return {key: float(value) for key, value in values.items()}
+    except ValueError:
+        raise SimulationError(f"{bench} at {corner}: unreadable figure in {first}") from None

@@ -4,7 +4,7 @@ BENCHES := sparam noise tran power stability supply
 LAYOUTS := input_pair gain_switch bias_mirror
 PYTHON_EXE ?= python3
 
-.PHONY: test tt bench device signoff layout standin cex-sweep plots clean
+.PHONY: test tt bench device signoff layout standin crossings cex-sweep plots clean
 
 test:
 	python3 -m pytest -q tests
@@ -31,6 +31,10 @@ layout_%:
 
 standin:
 	python3 sweeps/standin.py input_pair gain_switch --record sweeps/standin.csv
+
+# Once before the corners close, outside CI; a missed row is recorded in the table and fails the target
+crossings: layout
+	python3 sweeps/crossings.py
 
 cex-sweep:
 	python3 sweeps/cex.py

@@ -9,15 +9,23 @@ class SimulationError(Exception):
 
 
 def figures(root, config, bench, corner):
+    return run(root, config, bench, corner)[0]
+
+
+def run(root, config, bench, corner):
+    """The bench's figures, and each row's verdict as the sign-off words it."""
     result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner],
                             cwd=root, capture_output=True, text=True)
-    first = result.stdout.splitlines()[0] if result.stdout else ""
+    lines = result.stdout.splitlines()
+    first = lines[0] if lines else ""
     match = re.match(rf"{bench} {corner}: (.*)$", first)
     # A missed row still prints its figures and exits non-zero, which the caller records
     if not match:
         raise SimulationError(f"{bench} at {corner} printed no figures:\n{result.stdout}{result.stderr}")
     values = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", match.group(1)))
     try:
-        return {key: float(value) for key, value in values.items()}
+        numbers = {key: float(value) for key, value in values.items()}
     except ValueError:
         raise SimulationError(f"{bench} at {corner}: unreadable figure in {first}") from None
+    rows = dict(re.findall(r"^row (\w+), ([^:]*)", result.stdout, re.M))
+    return numbers, rows

@@ -54,12 +54,6 @@ foreach index 1 2 3 4 5 6
   setplot previous
   let sn_total = onoise_spectrum
   let sn_source = onoise_rsource
-  if $index = 1
-    let rb_p = onoise_n.xdut.xbias.xrbp.nr1
-    let rb_n = onoise_n.xdut.xbias.xrbn.nr1
-    let rb_share_7g5_pct = 100*(rb_p[12]^2 + rb_n[12]^2)/sn_total[12]^2
-    print rb_share_7g5_pct
-  end
   let ys = {$acplot}.ys
   wrdata noise_{$index}.dat ys sn_total sn_source
 end

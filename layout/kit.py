@@ -39,6 +39,8 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 
 
 def new_layout(top_name):
@@ -54,6 +56,36 @@ def device(layout, name, **parameters):
     if cell is None:
         raise LayoutError(f"the kit has no PCell {name} in {LIBRARY}")
     return cell
+
+
+def via_stack(layout, bottom, top, columns=2, rows=2, top_columns=1, top_rows=1):
+    """The kit's via stack from BOTTOM to TOP (names such as 'Metal1'), centred on its origin."""
+    # The PCell compares its counts as integers, so they skip the string form of device()
+    parameters = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
+                  "vt1_columns": top_columns, "vt1_rows": top_rows}
+    cell = layout.create_cell("via_stack", LIBRARY, parameters)
+    if cell is None:
+        raise LayoutError(f"the kit has no via_stack in {LIBRARY}")
+    return cell
+
+
+def place(top, cell, x, y):
+    """An instance of CELL with its origin at (x, y) um."""
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+
+
+def gate_strap(cell, centres, y):
+    """A poly bar from y up, a contact over each finger centre and Metal1 over the contacts.
+
+    The bar is 0.40 um high, so Metal1 starts 0.12 um above y. Returns the Metal1 box (x1, y1, x2, y2).
+    """
+    left, right = min(centres), max(centres)
+    box(cell, GATPOLY, left - 0.15, y, right + 0.15, y + 0.40)
+    for centre in centres:
+        box(cell, CONT, centre - 0.08, y + 0.17, centre + 0.08, y + 0.33)
+    metal = (left - 0.13, y + 0.12, right + 0.13, y + 0.38)
+    box(cell, METAL1, *metal)
+    return metal
 
 
 def um(value):

@@ -1,0 +1,162 @@
+import sys
+
+import kit
+
+# SIZES
+REPLICA_WIDTH = 20.0       # um, total
+REPLICA_FINGERS = 10
+REPLICA_LENGTH = 0.13
+LIFT_WIDTH = 1.0           # XRod
+LIFT_LENGTH = 5.0
+FEED_WIDTH = 0.5           # XRbp and XRbn
+FEED_LENGTH = 20.0
+CAP_SIDE = 20.0            # XCdec, square
+
+# SPACING
+FEED_GAP = 1.5             # between the two feed bodies
+COLUMN_GAP = 2.0           # between the feeds, the lift and the replica
+BUS_HEIGHT = 0.5
+
+
+def check_sizes():
+    if not isinstance(REPLICA_FINGERS, int) or REPLICA_FINGERS < 1:
+        raise kit.LayoutError(f"REPLICA_FINGERS = {REPLICA_FINGERS}: give a whole number of at least 1")
+    finger_nm = REPLICA_WIDTH * 1000 / REPLICA_FINGERS
+    if finger_nm < 150 or abs(finger_nm - round(finger_nm / 10) * 10) > 1e-6:
+        raise kit.LayoutError(f"REPLICA_WIDTH = {REPLICA_WIDTH} over {REPLICA_FINGERS} fingers gives "
+                              f"{finger_nm:g} nm a finger: it must be at least 150 nm and a multiple of 10 nm")
+    if REPLICA_LENGTH < 0.13:
+        raise kit.LayoutError(f"REPLICA_LENGTH = {REPLICA_LENGTH}: the kit's minimum is 0.13 um")
+    for name, value in (("LIFT_WIDTH", LIFT_WIDTH), ("LIFT_LENGTH", LIFT_LENGTH),
+                        ("FEED_WIDTH", FEED_WIDTH), ("FEED_LENGTH", FEED_LENGTH)):
+        if value < 0.5:
+            raise kit.LayoutError(f"{name} = {value}: rppd needs at least 0.5 um")
+    if not 2.0 <= CAP_SIDE <= 75.0:
+        raise kit.LayoutError(f"CAP_SIDE = {CAP_SIDE}: this floor plan draws a cmim side from 2 to 75 um")
+
+
+def boxes(cell, layer):
+    """The boxes of one layer in a device cell, in um, sorted by x."""
+    index = cell.layout().layer(*layer)
+    found = [shape.bbox() for shape in cell.shapes(index).each() if shape.is_box() or shape.is_polygon()]
+    return sorted(((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000) for b in found))
+
+
+def heads(resistor):
+    """The bottom and top Metal1 heads of an rppd cell."""
+    metal = sorted(boxes(resistor, kit.METAL1), key=lambda b: b[1])
+    return metal[0], metal[-1]
+
+
+def shift(b, x, y):
+    return (b[0] + x, b[1] + y, b[2] + x, b[3] + y)
+
+
+def draw():
+    check_sizes()
+    layout, top = kit.new_layout("bias_mirror")
+
+    replica = kit.device(layout, "nmos", w=f"{REPLICA_WIDTH:g}u", l=f"{REPLICA_LENGTH:g}u", ng=REPLICA_FINGERS)
+    lift = kit.device(layout, "rppd", w=f"{LIFT_WIDTH:g}u", l=f"{LIFT_LENGTH:g}u")
+    feed = kit.device(layout, "rppd", w=f"{FEED_WIDTH:g}u", l=f"{FEED_LENGTH:g}u")
+    cap = kit.device(layout, "cmim", w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
+
+    # FEEDS AND LIFT
+    # Every resistor body ends at y = crest, so the iref heads line up under one bus
+    crest = max(FEED_LENGTH, LIFT_LENGTH)
+    feed_p_x = 0.0
+    feed_n_x = FEED_WIDTH + FEED_GAP
+    lift_x = feed_n_x + FEED_WIDTH + COLUMN_GAP
+    kit.place(top, feed, feed_p_x, crest - FEED_LENGTH)
+    kit.place(top, feed, feed_n_x, crest - FEED_LENGTH)
+    kit.place(top, lift, lift_x, crest - LIFT_LENGTH)
+
+    feed_bottom, feed_top = heads(feed)
+    lift_bottom, lift_top = heads(lift)
+    feed_p_out = shift(feed_bottom, feed_p_x, crest - FEED_LENGTH)
+    feed_n_out = shift(feed_bottom, feed_n_x, crest - FEED_LENGTH)
+    feed_p_in = shift(feed_top, feed_p_x, crest - FEED_LENGTH)
+    feed_n_in = shift(feed_top, feed_n_x, crest - FEED_LENGTH)
+    lift_out = shift(lift_bottom, lift_x, crest - LIFT_LENGTH)
+    lift_in = shift(lift_top, lift_x, crest - LIFT_LENGTH)
+
+    # REPLICA
+    active = boxes(replica, kit.ACTIV)
+    active_width = max(b[2] for b in active) - min(b[0] for b in active)
+    active_height = max(b[3] for b in active) - min(b[1] for b in active)
+    replica_x = lift_x + LIFT_WIDTH + COLUMN_GAP
+    # The gate strap's Metal1 tops out 1 um under the lift's low head
+    replica_y = lift_out[1] - 1.0 - active_height - 0.48
+    kit.place(top, replica, replica_x, replica_y)
+    active_top = replica_y + active_height
+
+    # Strips alternate source and drain from the left; drains rise to the gate strap
+    strips = [shift(s, replica_x, replica_y) for s in boxes(replica, kit.METAL1)]
+    drains = strips[1::2]
+    centres = [(g[0] + g[2]) / 2 + replica_x for g in boxes(replica, kit.GATPOLY)]
+    gate = kit.gate_strap(top, centres, active_top + 0.10)
+    kit.box(top, kit.METAL1, lift_out[0], gate[1], max(gate[2], drains[-1][2]), gate[3])
+    kit.box(top, kit.METAL1, lift_out[0], gate[1], lift_out[2], lift_out[3])
+    for drain in drains:
+        kit.box(top, kit.METAL1, drain[0], drain[3] - 0.01, drain[2], gate[1] + 0.01)
+
+    # SUBSTRATE TIES
+    tie = kit.device(layout, "ptap1", w=f"{active_width:g}u", l="0.6u")
+    tie_y = replica_y - 0.18 - 0.8 - 0.6
+    kit.place(top, tie, replica_x, tie_y)
+    tie_metal = shift(boxes(tie, kit.METAL1)[0], replica_x, tie_y)
+    for source in strips[0::2]:
+        kit.box(top, kit.METAL1, source[0], tie_metal[3] - 0.01, source[2], source[1] + 0.01)
+
+    # STACKS BESIDE THE CAPACITOR
+    stack_x = replica_x + active_width + 2.0
+    bus_y = crest + 1.0
+    iref_stack_y = bus_y + BUS_HEIGHT / 2
+    vss_stack_y = (tie_metal[1] + tie_metal[3]) / 2
+    kit.place(top, kit.via_stack(layout, "Metal1", "TopMetal1", 4, 4, 2, 2), stack_x, iref_stack_y)
+    kit.place(top, kit.via_stack(layout, "Metal1", "Metal5", 4, 4), stack_x, vss_stack_y)
+
+    # CAPACITOR
+    # Top plate on iref through TopMetal1, bottom plate on vss through Metal5
+    # The top plate's upper edge lines up with the iref stack, and each strap turns to the plate's centre
+    cap_x = stack_x + 2.6
+    cap_y = iref_stack_y + 1.05 + 0.55 - CAP_SIDE
+    kit.place(top, cap, cap_x, cap_y)
+    centre_x = cap_x + CAP_SIDE / 2
+    centre_y = cap_y + CAP_SIDE / 2
+    for layer, stack_y, half in ((kit.TOPMETAL1, iref_stack_y, 1.05), (kit.METAL5, vss_stack_y, 0.715)):
+        kit.box(top, layer, stack_x, stack_y - half, centre_x + half, stack_y + half)
+        kit.box(top, layer, centre_x - half, min(stack_y, centre_y) - half,
+                centre_x + half, max(stack_y, centre_y) + half)
+
+    # IREF
+    # The two feeds meet at their midpoint, so their routing mirrors
+    kit.box(top, kit.METAL1, feed_p_in[0], feed_p_in[1], feed_n_in[2], feed_n_in[3])
+    middle = (feed_p_in[2] + feed_n_in[0]) / 2
+    kit.box(top, kit.METAL1, middle - 0.2, feed_p_in[1], middle + 0.2, bus_y + BUS_HEIGHT)
+    kit.box(top, kit.METAL1, lift_in[0], lift_in[1], lift_in[2], bus_y + BUS_HEIGHT)
+    kit.box(top, kit.METAL1, middle - 0.2, bus_y, stack_x, bus_y + BUS_HEIGHT)
+
+    # VSS
+    kit.box(top, kit.METAL1, min(tie_metal[0], strips[0][0]), tie_metal[1], stack_x, tie_metal[3])
+
+    # GATE PADS
+    for pad in (feed_p_out, feed_n_out):
+        kit.box(top, kit.METAL1, pad[0], pad[1] - 0.5, pad[2], pad[3])
+
+    # PORTS
+    kit.label(top, kit.METAL1_TEXT, "iref", (lift_in[0] + lift_in[2]) / 2, bus_y + BUS_HEIGHT / 2)
+    kit.label(top, kit.METAL1_TEXT, "gate_p", (feed_p_out[0] + feed_p_out[2]) / 2, feed_p_out[1] - 0.25)
+    kit.label(top, kit.METAL1_TEXT, "gate_n", (feed_n_out[0] + feed_n_out[2]) / 2, feed_n_out[1] - 0.25)
+    kit.label(top, kit.METAL1_TEXT, "vss", (tie_metal[0] + tie_metal[2]) / 2, (tie_metal[1] + tie_metal[3]) / 2)
+    kit.label(top, kit.METAL1_TEXT, "replica", (gate[0] + gate[2]) / 2, (gate[1] + gate[3]) / 2)
+
+    return kit.write(layout, top, "bias_mirror")
+
+
+if __name__ == "__main__":
+    try:
+        target = draw()
+    except kit.LayoutError as error:
+        sys.exit(f"bias_mirror: {error}")
+    print(target)

@@ -2,14 +2,14 @@
 .subckt gain_switch out_p out_n low_gain vdd vss
 
 * SHUNT HALVES
-* 51 ohm each, with the switch about 117 ohm across the outputs for a step near 10 dB
+* 51 ohm each, with the switch about 116 ohm across the outputs for a step near 10 dB
 XRp out_p half_p vss rppd w=6.5u l=1u
 XRn out_n half_n vss rppd w=6.5u l=1u
 
 * SWITCH
-* the outputs sit near vdd, so only a PMOS turns on there; 180 um keeps its
-* on-resistance at 16 ohm (13% of the shunt) at ss_hot and 1.08 V
-XMs half_p drive half_n vdd sg13_lv_pmos w=180u l=0.13u ng=90
+* the outputs sit near vdd, so only a PMOS turns on there; 220 um keeps its
+* on-resistance near 14 ohm (12% of the shunt) at ss_hot and 1.08 V
+XMs half_p drive half_n vdd sg13_lv_pmos w=220u l=0.13u ng=110
 
 * GATE DRIVER
 * one inverter: low_gain high pulls the switch gate low and turns it on

@@ -39,8 +39,14 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
 METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
+
+CONT_SIZE = 0.16
+VIA_SIZE = 0.19        # Via1 to Via4
 
 
 def new_layout(top_name):
@@ -96,6 +102,24 @@ def box(cell, layer, x1, y1, x2, y2):
     """A rectangle in um."""
     index = cell.layout().layer(*layer)
     cell.shapes(index).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+
+def contact(cell, x, y):
+    """One Cont square centred on (x, y); the caller draws the poly or active and the Metal1 around it."""
+    half = CONT_SIZE / 2
+    box(cell, CONT, x - half, y - half, x + half, y + half)
+
+
+def via1(cell, x, y):
+    """One Via1 square centred on (x, y); the caller draws the Metal1 and Metal2 around it."""
+    half = VIA_SIZE / 2
+    box(cell, VIA1, x - half, y - half, x + half, y + half)
+
+
+def via2(cell, x, y):
+    """One Via2 square centred on (x, y); the caller draws the Metal2 and Metal3 around it."""
+    half = VIA_SIZE / 2
+    box(cell, VIA2, x - half, y - half, x + half, y + half)
 
 
 def label(cell, layer, text, x, y):

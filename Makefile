@@ -30,7 +30,7 @@ layout_%:
 	$(PYTHON_EXE) layout/$*.py
 
 standin:
-	python3 sweeps/standin.py input_pair gain_switch --record sweeps/standin.csv
+	python3 sweeps/standin.py input_pair --record sweeps/standin.csv
 
 # Once before the corners close, outside CI; a missed row is recorded in the table and fails the target
 crossings: layout

@@ -2,9 +2,9 @@
 .subckt gain_switch out_p out_n low_gain vdd vss
 
 * SHUNT HALVES
-* 51 ohm each, with the switch about 116 ohm across the outputs for a step near 10 dB
-XRp out_p half_p vss rppd w=6.5u l=1u
-XRn out_n half_n vss rppd w=6.5u l=1u
+* 44 ohm each, with the switch about 100 ohm across the outputs for a step near 10 dB
+XRp out_p half_p vss rppd w=7.5u l=1u
+XRn out_n half_n vss rppd w=7.5u l=1u
 
 * SWITCH
 * the outputs sit near vdd, so only a PMOS turns on there; 220 um keeps its

@@ -15,9 +15,10 @@ XLgn in_n gate_n coil l=1.3n q=15
 * Ls sets Re(Zin) near 90 ohm across the pins
 XLsp source_p vss coil l=0.5n q=10
 XLsn source_n vss coil l=0.5n q=10
-* Lload tunes about 420 fF a side near 6.5 GHz, above the input's peak
-XLlp out_p vdd coil l=1.4n q=10
-XLln out_n vdd coil l=1.4n q=10
+* Lload tunes the output near 6.5 GHz, above the input's peak, with the drawn switch's
+* off capacitance in place
+XLlp out_p vdd coil l=1.15n q=10
+XLln out_n vdd coil l=1.15n q=10
 
 * WIRE LOADS
 Cw_gate_p gate_p vss 10f

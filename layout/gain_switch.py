@@ -7,7 +7,7 @@ import kit
 from kit import box, db, label, um
 
 # RETUNABLE SIZES (um)
-SHUNT_WIDTH = 6.5
+SHUNT_WIDTH = 7.5
 SHUNT_LENGTH = 1.0
 SWITCH_WIDTH = 220.0
 SWITCH_FINGERS = 110

@@ -7,9 +7,10 @@ XRp out_p half_p vss rppd w=7.5u l=1u
 XRn out_n half_n vss rppd w=7.5u l=1u
 
 * SWITCH
-* the outputs sit near vdd, so only a PMOS turns on there; 220 um keeps its
-* on-resistance near 14 ohm (12% of the shunt) at ss_hot and 1.08 V
-XMs half_p drive half_n vdd sg13_lv_pmos w=220u l=0.13u ng=110
+* the outputs sit near vdd, so only a PMOS turns on there; 240 um keeps its
+* on-resistance near 13 ohm (14% of the shunt) at ss_hot and 1.08 V, while its
+* off capacitance behind the halves still costs the tank little
+XMs half_p drive half_n vdd sg13_lv_pmos w=240u l=0.13u ng=120
 
 * GATE DRIVER
 * one inverter: low_gain high pulls the switch gate low and turns it on

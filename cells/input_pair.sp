@@ -7,10 +7,11 @@ XM1p drain_p gate_p source_p vss sg13_lv_nmos w=300u l=0.13u ng=150
 XM1n drain_n gate_n source_n vss sg13_lv_nmos w=300u l=0.13u ng=150
 
 * CASCODES
-* two thirds of the input device: its drain is 40% of the tank capacitance, and at
-* ss_cold and 1.08 V the input device still keeps 0.12 V of V_DS above its overdrive
-XM2p out_p cascode drain_p vss sg13_lv_nmos w=200u l=0.13u ng=100
-XM2n out_n cascode drain_n vss sg13_lv_nmos w=200u l=0.13u ng=100
+* about two thirds of the input device, six units of 17 fingers: its drain is 40% of
+* the tank capacitance, and at ss_cold and 1.08 V the input device still keeps 0.12 V
+* of V_DS above its overdrive
+XM2p out_p cascode drain_p vss sg13_lv_nmos w=204u l=0.13u ng=102
+XM2n out_n cascode drain_n vss sg13_lv_nmos w=204u l=0.13u ng=102
 
 * ADDED GATE-SOURCE CAPACITANCE
 * 135 fF sets Re(Zopt) equal to Re(Zin) at 6 GHz with Lg retuned (sweeps/cex.csv)

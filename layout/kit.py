@@ -41,12 +41,28 @@ METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
-NWELL = (31, 0)
+METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
 METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+NWELL = (31, 0)
 
 CONT_SIZE = 0.16
 VIA_SIZE = 0.19        # Via1 to Via4
+
+# CUT RULES (size, space, space inside arrays over 3 by 3, margin kept inside the given box)
+# The margin is the larger enclosure of the two layers joined, 0.05 on the metals for the endcap rules.
+CUTS = {
+    CONT: (0.16, 0.18, 0.20, 0.07),
+    VIA1: (0.19, 0.22, 0.29, 0.05),
+    VIA2: (0.19, 0.22, 0.29, 0.05),
+    VIA3: (0.19, 0.22, 0.29, 0.05),
+    VIA4: (0.19, 0.22, 0.29, 0.05),
+    TOPVIA1: (0.42, 0.42, 0.42, 0.42),
+}
 
 
 def new_layout(top_name):
@@ -98,10 +114,40 @@ def um(value):
     return int(round(value * 1000))
 
 
+def snap(value, grid=0.005):
+    """The nearest point of the kit's 5 nm grid."""
+    return round(value / grid) * grid
+
+
 def box(cell, layer, x1, y1, x2, y2):
     """A rectangle in um."""
     index = cell.layout().layer(*layer)
     cell.shapes(index).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+
+def cuts(cell, layer, x1, y1, x2, y2):
+    """Fills a rectangle in um with as many cuts as fit, centred; returns their count."""
+    size, space, array_space, margin = CUTS[layer]
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+
+    def fit(length, gap):
+        return max(0, int((length - 2 * margin + gap + 1e-6) // (size + gap)))
+
+    columns, rows = fit(x2 - x1, space), fit(y2 - y1, space)
+    if columns > 3 and rows > 3:
+        space = array_space
+        columns, rows = fit(x2 - x1, space), fit(y2 - y1, space)
+    if columns == 0 or rows == 0:
+        raise LayoutError(f"no {layer} cut fits in ({x1:.3f}, {y1:.3f}; {x2:.3f}, {y2:.3f})")
+    pitch = size + space
+    left = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
+    bottom = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            box(cell, layer, x, y, x + size, y + size)
+    return columns * rows
 
 
 def contact(cell, x, y):

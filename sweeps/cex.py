@@ -1,10 +1,13 @@
-"""Sweep of the added gate-source capacitance against the fitted Zopt and S11, with Lg retuned."""
+"""Sweep of the added gate-source capacitance and Ls against the fitted Zopt, NF and S11, with Lg retuned.
+
+The input pair is redrawn at every Cex, so the figures come from its extraction."""
 
 import argparse
 import csv
 import math
 import re
 import shutil
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -16,17 +19,35 @@ import simulate  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 FIELDS = ("nf_hg_max_db", "nf_excess_max_db", "nfmin_6g_db", "zopt_6g_re_ohm", "zopt_6g_im_ohm",
-          "zin_6g_re_ohm", "zin_6g_im_ohm", "s11_hg_max_db", "s11_hg_6g_db", "gain_hg_6g_db")
+          "zin_6g_re_ohm", "zin_6g_im_ohm", "s11_hg_max_db", "s11_hg_6g_db", "s11_lg_max_db", "gain_hg_6g_db",
+          "gain_hg_min_db")
 CEX_LINE = re.compile(r"^(XCex[pn] \S+ \S+ cap_cmim) w=\S+ l=\S+", re.M)
 LG_LINE = re.compile(r"^(XLg[pn] \S+ \S+ coil) l=(\S+)n ", re.M)
+LS_LINE = re.compile(r"^(XLs[pn] \S+ \S+ coil) l=(\S+)n ", re.M)
+CEX_CONSTANT = re.compile(r"^CEX_SIDE = \S+", re.M)
+PARTS = ("cells", "benches", "measure", "signoff", "layout", "sweeps")
 SPOT = 6e9
 
 
 def side(text):
     value = float(text)
-    if not 0 <= value <= 20:
-        raise argparse.ArgumentTypeError(f"{text}: a side of 0 (no capacitor) to 20 um")
+    if not 2 <= value <= 20:
+        raise argparse.ArgumentTypeError(f"{text}: a side of 2 to 20 um, the drawn pair's range")
     return value
+
+
+def inductance(text):
+    value = float(text)
+    if not 0.1 <= value <= 2:
+        raise argparse.ArgumentTypeError(f"{text}: an Ls of 0.1 to 2 nH")
+    return value
+
+
+def one_value(lines, name, path):
+    values = {float(value) for _, value in lines}
+    if len(lines) != 2 or len(values) != 1:
+        sys.exit(f"{path}: expected two equal {name} lines with l in nH")
+    return values.pop()
 
 
 def figures(copy, bench, corner):
@@ -35,8 +56,9 @@ def figures(copy, bench, corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sides", type=side, nargs="+", default=[0, 4, 7, 9.5, 12],
-                        help="square cap_cmim sides in um, 0 for none")
+    parser.add_argument("--sides", type=side, nargs="+", default=[6, 8, 9.5],
+                        help="square cap_cmim sides in um")
+    parser.add_argument("--ls", type=inductance, nargs="+", default=[0.4, 0.5, 0.6], help="Ls values in nH")
     parser.add_argument("--corners", nargs="+", choices=CORNERS, default=["tt", "ss_hot"])
     parser.add_argument("--output", type=Path, default=ROOT / "sweeps" / "cex.csv")
     arguments = parser.parse_args()
@@ -46,39 +68,45 @@ def main():
     rows = []
     with tempfile.TemporaryDirectory() as folder:
         copy = Path(folder) / "saida"
-        for part in ("cells", "benches", "measure", "signoff"):
+        for part in PARTS:
             shutil.copytree(ROOT / part, copy / part)
+        shutil.copy(ROOT / "Makefile", copy / "Makefile")
         pair = copy / "cells" / "input_pair.sp"
+        drawing = copy / "layout" / "input_pair.py"
         top = copy / "cells" / "saida.sp"
         original = pair.read_text()
+        original_drawing = drawing.read_text()
         original_top = top.read_text()
         if len(CEX_LINE.findall(original)) != 2:
             sys.exit("cells/input_pair.sp: expected two XCex lines")
-        lg_values = {float(value) for _, value in LG_LINE.findall(original_top)}
-        if len(LG_LINE.findall(original_top)) != 2 or len(lg_values) != 1:
-            sys.exit("cells/saida.sp: expected two equal XLg lines with l in nH")
-        lg_design = lg_values.pop()
+        if len(CEX_CONSTANT.findall(original_drawing)) != 1:
+            sys.exit("layout/input_pair.py: expected one CEX_SIDE constant")
+        lg_design = one_value(LG_LINE.findall(original_top), "XLg", top)
+        one_value(LS_LINE.findall(original_top), "XLs", top)
+        subprocess.run(["make", "-s", "layout"], cwd=copy, check=True, stdout=subprocess.DEVNULL)
 
         for size in arguments.sides:
-            if size == 0:
-                pair.write_text(CEX_LINE.sub(r"* \g<0>", original))
-            else:
-                pair.write_text(CEX_LINE.sub(rf"\1 w={size:g}u l={size:g}u", original))
+            pair.write_text(CEX_LINE.sub(rf"\1 w={size:g}u l={size:g}u", original))
+            drawing.write_text(CEX_CONSTANT.sub(f"CEX_SIDE = {size:g}", original_drawing))
+            subprocess.run(["make", "-s", "layout_input_pair"], cwd=copy, check=True, stdout=subprocess.DEVNULL)
 
-            # retune Lg so that the input resonates at 6 GHz at tt, half the differential reactance a side
-            top.write_text(original_top)
-            reactance = figures(copy, "sparam", "tt")["xin_hg_6g_ohm"]
-            lg = lg_design - reactance / 2 / (2 * math.pi * SPOT) * 1e9
-            top.write_text(LG_LINE.sub(rf"\1 l={lg:.3f}n ", original_top))
+            for ls in arguments.ls:
+                # retune Lg so that the input resonates at 6 GHz at tt, half the differential reactance a side
+                with_ls = LS_LINE.sub(rf"\1 l={ls:g}n ", original_top)
+                top.write_text(with_ls)
+                reactance = figures(copy, "sparam", "tt")["xin_hg_6g_ohm"]
+                lg = lg_design - reactance / 2 / (2 * math.pi * SPOT) * 1e9
+                top.write_text(LG_LINE.sub(rf"\1 l={lg:.3f}n ", with_ls))
 
-            for corner in arguments.corners:
-                values = figures(copy, "noise", corner) | figures(copy, "sparam", corner)
-                rows.append({"side_um": size, "cex_area_ff": round(1.5 * size * size, 1), "lg_nh": round(lg, 3),
-                             "corner": corner}
-                            | {name: values[name] for name in FIELDS})
+                for corner in arguments.corners:
+                    values = figures(copy, "noise", corner) | figures(copy, "sparam", corner)
+                    rows.append({"side_um": size, "cex_area_ff": round(1.5 * size * size, 1), "ls_nh": ls,
+                                 "lg_nh": round(lg, 3), "corner": corner}
+                                | {name: values[name] for name in FIELDS})
+                    print(rows[-1], flush=True)
 
     with arguments.output.open("w", newline="") as handle:
-        handle.write("# generated by sweeps/cex.py from signoff sim noise and sparam on the schematic\n")
+        handle.write("# generated by sweeps/cex.py from signoff sim noise and sparam, the input pair extracted at each Cex\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)

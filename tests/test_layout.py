@@ -1,0 +1,58 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+# A size each script cannot draw, and the words its error must carry
+BAD_SIZES = {
+    "bias_mirror": [("REPLICA_FINGERS", "7", "REPLICA_WIDTH = 20.0 over 7 fingers"),
+                    ("FEED_WIDTH", "0.4", "FEED_WIDTH = 0.4: rppd needs at least 0.5 um"),
+                    ("CAP_SIDE", "80.0", "CAP_SIDE = 80.0")],
+    "gain_switch": [("SWITCH_FINGERS", "0", "SWITCH_FINGERS = 0 is not a whole number"),
+                    ("SWITCH_FINGERS", "7", "is not a multiple of 10 nm"),
+                    ("SHUNT_WIDTH", "0.4", "SHUNT_WIDTH = 0.4 um is under the kit's 0.5 um")],
+}
+
+
+def python_with_klayout():
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        pytest.fail("PYTHON_EXE is not set; it names the python with the klayout module")
+    return python
+
+
+def copy_of(tmp_path, script, constant=None, value=None):
+    (tmp_path / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "kit.py", tmp_path / "layout")
+    text = (ROOT / "layout" / f"{script}.py").read_text()
+    if constant:
+        text, count = re.subn(rf"^{constant} = \S+", f"{constant} = {value}", text, flags=re.M)
+        assert count == 1, f"{script}: no constant {constant}"
+    (tmp_path / "layout" / f"{script}.py").write_text(text)
+
+
+def draw(tmp_path, script):
+    return subprocess.run([python_with_klayout(), f"layout/{script}.py"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=300)
+
+
+@pytest.mark.parametrize("script", sorted(BAD_SIZES))
+def test_drawn_as_designed(tmp_path, script):
+    copy_of(tmp_path, script)
+    run = draw(tmp_path, script)
+    assert run.returncode == 0, run.stderr
+    assert (tmp_path / "build" / "layout" / f"{script}.gds").stat().st_size > 0
+
+
+@pytest.mark.parametrize("script, constant, value, message",
+                         [(script, *case) for script, cases in sorted(BAD_SIZES.items()) for case in cases])
+def test_size_it_cannot_draw(tmp_path, script, constant, value, message):
+    copy_of(tmp_path, script, constant, value)
+    run = draw(tmp_path, script)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert not (tmp_path / "build" / "layout" / f"{script}.gds").exists()

@@ -2,7 +2,7 @@
 .subckt saida in_p in_n out_p out_n low_gain iref vdd vss
 
 * BLOCKS
-Xpair gate_p gate_n source_p source_n out_p out_n cascode vss input_pair
+Xpair gate_dev_p gate_dev_n source_p source_n out_p out_n cascode vss input_pair
 Xbias iref gate_p gate_n vss bias_mirror
 Xcascode cascode vdd vss cascode_bias
 Xswitch out_p out_n low_gain vdd vss gain_switch
@@ -21,6 +21,12 @@ XLlp out_p vdd coil l=1.15n q=10
 XLln out_n vdd coil l=1.15n q=10
 
 * WIRE LOADS
+* The extraction is capacitance only, so the drawn input devices' gate resistance (poly
+* fingers contacted at one end, contacts and straps, estimated by hand) stands here
+Rw_gate_p gate_p gate_dev_p 1.2
+Rw_gate_n gate_n gate_dev_n 1.2
+* Wiring between the blocks, which nothing draws, is estimated; the drawn blocks carry
+* their own wiring from the extraction
 Cw_gate_p gate_p vss 10f
 Cw_gate_n gate_n vss 10f
 Cw_source_p source_p vss 5f

@@ -1,5 +1,5 @@
 SAIDA input pair transconductance balance of the two sides
-.param gate_bias=0.5 source_r=5
+.param gate_bias=0.64 source_r=5
 
 * PAIR UNDER TEST
 Xdut gate_p gate_n source_p source_n out_p out_n cascode 0 input_pair

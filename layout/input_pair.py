@@ -6,52 +6,79 @@ import kit  # noqa: E402
 from kit import db, LayoutError  # noqa: E402
 
 # RETUNABLE SIZES
-CEX_SIDE = 9.5        # um, side of each cap_cmim
-FINGER_WIDTH = 2.0    # um
-FINGER_COUNT = 150    # fingers of every input and cascode device
-UNITS_PER_SIDE = 6    # equal units of each device, half of them in each row
+CEX_SIDE = 8.4          # um, side of each cap_cmim
+FINGER_WIDTH = 2.0      # um, input and cascode devices alike
+INPUT_FINGERS = 150     # a side
+CASCODE_FINGERS = 102   # a side
+UNITS_PER_SIDE = 6      # equal units of each device, half of them in each row
 
 LENGTH = 0.13
 DUMMY_FINGERS = 2
 
-# STRAP GEOMETRY (um)
-BUS_WIDTH = 1.0
-BUS_SPACE = 0.4
-WIDTHS = {"gate": 2.0, "source": 2.0, "out": 2.0, "drain": 0.5}   # buses and joins
-DOUBLED = ("gate", "source", "out", "cascode")   # buses copied on Metal4
-UNIT_SPACE = 1.0      # between units, and between the end unit and its dummy
-STUB_WIDTH = 1.0      # on Metal3
-STUB_SPACE = 0.4
-COLUMN_WIDTH = 1.0    # joins between the two halves, outside the array
-COLUMN_SPACE = 0.6
+# WIDTHS (um)
+# A side's whole 7 mA flows only in the out bus next to its port, which widens in steps to
+# FULL_WIDTH (3.5 mA per um). A source bus takes half a side's current to the join, so it
+# stays 1.5 um, enough to keep the gate bus above it clear of the substrate. Unit stubs carry
+# 1.2 mA on 0.8 um. The sign-off does not check electromigration, and these widths were not
+# compared with the kit's current-density table.
+FULL_WIDTH = 2.0
+STUB_WIDTH = 0.8
+SOURCE_BUS_WIDTH = 1.5
+GATE_BUS_WIDTH = 0.5
+GATE_STUB_WIDTH = 0.5
+CASCODE_WIDTH = 0.5     # vertical join of the cascode lines
+JOIN_WIDTH = 1.5        # source joins at the ends, gate centred on them
+
+# PLACEMENT (um)
+UNIT_SPACE = 0.5        # active to active along a row, and to the dummies
+OUT_GAP = 4.0           # between the out_p and out_n buses
+OUT_BAR_GAP = 0.35      # out bar to the cascode active, away from the drain strip ends
+BUS_TO_BAR = 1.0        # widest out bus to the out bars
+DRAIN_GAP = 0.30        # drain bar to the ends of the input source strips
+SOURCE_GAP = 0.60       # source bar to the first gate-source stack
+STACK_SPACE = 2.0       # between the two gate-source stacks of a half
+OUT_STUB_OFFSET = 2.5   # p stubs left of a cascode's centre, n stubs right
+CASCODE_JOIN_GAP = 1.0  # dummy to the cascode join
+END_GAP = 2.0           # dummy to the gate-source join
+CEX_GAP = 0.5           # gate island to the Cex bottom-plate tab
+TAB = 1.2               # bottom-plate tab under the source vias
+PLATE_MARGIN = 0.6      # the cmim PCell's Metal5 beyond its MIM
+ISLAND_SIDE = 1.64      # Metal5 island and TopMetal1 strap for the top plate
 RING_WIDTH = 0.78
 RING_GAP = 0.6
+CONTACT_STEP = 2        # gate contacts on every second drain-side gap
+
+# UNIT FRAME: active from 0 to FINGER_WIDTH; spans above the active's top edge
+POLY_BAR = (0.18, 0.48)
+CONTACT = (0.25, 0.41)
+ISLAND = (0.18, 0.54)        # Metal1 over each gate contact, 0.09 um2 at least
+GATE_BAR = (0.17, 0.56)      # Metal2 joining the islands
+STRAP_BAR = (0.72, 1.12)     # Metal1 joining the strips that cross the gate strap
+ISLAND_WIDTH = 0.26
 
 SWAP = {"p": "n", "n": "p"}
-
-# CHANNELS, listed outwards from the units they serve
-# A pair of buses takes the places x and y: x holds the p side in the upper half and the n side
-# in the lower half. The vss shields and the cascode bus keep the two sides' buses apart.
-INPUT_CHANNEL = ["source x", "gate x", "shield", "gate y", "source y"]
-DRAIN_CHANNEL = ["drain x", "shield", "drain y"]
-CASCODE_CHANNEL = ["out x", "cascode", "out y"]
+JOIN_SIDE = {"p": -1, "n": +1}   # each side's gate and source join the halves at its own end
 
 
 def check_sizes():
-    if UNITS_PER_SIDE < 2 or UNITS_PER_SIDE % 2:
-        raise LayoutError(f"UNITS_PER_SIDE = {UNITS_PER_SIDE}: needs an even count of 2 or more, half in each row")
-    if FINGER_COUNT % UNITS_PER_SIDE:
-        raise LayoutError(f"FINGER_COUNT = {FINGER_COUNT} does not split into {UNITS_PER_SIDE} equal units")
-    if FINGER_COUNT // UNITS_PER_SIDE < 11:
-        raise LayoutError(f"{FINGER_COUNT // UNITS_PER_SIDE} fingers a unit: at least 11 are needed for the stubs")
-    if not 1.2 <= FINGER_WIDTH <= 10 or abs(FINGER_WIDTH * 100 - round(FINGER_WIDTH * 100)) > 1e-6:
-        raise LayoutError(f"FINGER_WIDTH = {FINGER_WIDTH} um: a multiple of 10 nm from 1.2 to 10 um is drawn")
-    if not 1.14 <= CEX_SIDE <= 40 or abs(CEX_SIDE * 100 - round(CEX_SIDE * 100)) > 1e-6:
-        raise LayoutError(f"CEX_SIDE = {CEX_SIDE} um: a multiple of 10 nm from 1.14 to 40 um is drawn")
+    units = UNITS_PER_SIDE
+    if units < 2 or units % 2:
+        raise LayoutError(f"UNITS_PER_SIDE = {units}: an even count of 2 or more is drawn, half in each row")
+    for name, fingers in (("INPUT_FINGERS", INPUT_FINGERS), ("CASCODE_FINGERS", CASCODE_FINGERS)):
+        if fingers % units:
+            raise LayoutError(f"{name} = {fingers} does not split into {units} equal units")
+        if fingers // units < 5:
+            raise LayoutError(f"{name} = {fingers}: {fingers // units} fingers a unit, at least 5 are drawn")
+    if CASCODE_FINGERS > INPUT_FINGERS:
+        raise LayoutError(f"CASCODE_FINGERS = {CASCODE_FINGERS}: a cascode unit wider than its input unit is not drawn")
+    if not 1.0 <= FINGER_WIDTH <= 10 or abs(FINGER_WIDTH * 100 - round(FINGER_WIDTH * 100)) > 1e-6:
+        raise LayoutError(f"FINGER_WIDTH = {FINGER_WIDTH} um: a multiple of 10 nm from 1 to 10 um is drawn")
+    if not 2.0 <= CEX_SIDE <= 40 or abs(CEX_SIDE * 100 - round(CEX_SIDE * 100)) > 1e-6:
+        raise LayoutError(f"CEX_SIDE = {CEX_SIDE} um: a multiple of 10 nm from 2 to 40 um is drawn")
 
 
 def row_pattern(units):
-    """Sides of one row: the right half mirrors the left half with the sides swapped."""
+    """Sides of the upper row; the right half mirrors the left half with the sides swapped."""
     left = ["p" if index % 4 in (0, 3) else "n" for index in range(units // 2)]
     return left + [SWAP[side] for side in reversed(left)]
 
@@ -86,7 +113,7 @@ class Pen:
 
 
 def device_geometry(cell, fingers):
-    """Centres of the source and drain strips and of the gate fingers, and the width."""
+    """Centres of the strips and of the gate fingers, and the active's width."""
     layout = cell.layout()
 
     def centres(layer):
@@ -102,121 +129,208 @@ def device_geometry(cell, fingers):
     return strips, gates, active.width()
 
 
-# UNIT FRAME
-# Gate strap below the active, the strip bar next to it (near) and the other (far) above it.
-# Buses of the gate-side channel are counted downwards from the gate strap.
-POLY_STRAP = (-0.50, -0.18)
-GATE_CONTACTS = (-0.43, -0.27)
-GATE_METAL1 = (-0.53, -0.22)
-GATE_METAL2 = (-0.92, -0.22)  # tall enough for two rows of Via2 under each gate stub
+# UNIT STRAPS
+# In the unit's frame the gate strap is above the active. The strips of one net (crossing)
+# run over the poly bar to a Metal1 bar above it, and the gate contacts sit on Metal1 islands
+# in the gaps between them; the other strips (facing) run down to whatever lies below.
+
+def above(span):
+    return FINGER_WIDTH + span[0], FINGER_WIDTH + span[1]
 
 
-def near_bar():
-    return 0.10, FINGER_WIDTH / 2 - 0.20
+def gate_strap(pen, geometry):
+    """Poly bar, contacts and islands over the fingers, and the Metal2 bar that joins them."""
+    strips, gates, _ = geometry
+    pen.box(kit.GATPOLY, gates[0] - LENGTH / 2, above(POLY_BAR)[0], gates[-1] + LENGTH / 2, above(POLY_BAR)[1])
+    gaps = [x for x in strips[1::2] if gates[0] < x < gates[-1]][::CONTACT_STEP]
+    level = sum(above(ISLAND)) / 2
+    for x in gaps:
+        pen.box(kit.CONT, x - 0.08, above(CONTACT)[0], x + 0.08, above(CONTACT)[1])
+        pen.box(kit.METAL1, x - ISLAND_WIDTH / 2, above(ISLAND)[0], x + ISLAND_WIDTH / 2, above(ISLAND)[1])
+        pen.box(kit.VIA1, x - kit.VIA_SIZE / 2, level - kit.VIA_SIZE / 2, x + kit.VIA_SIZE / 2, level + kit.VIA_SIZE / 2)
+    middle = (gates[0] + gates[-1]) / 2
+    left = min(gaps[0] - 0.15, middle - GATE_STUB_WIDTH / 2)
+    right = max(gaps[-1] + 0.15, middle + GATE_STUB_WIDTH / 2)
+    pen.box(kit.METAL2, left, above(GATE_BAR)[0], right, above(GATE_BAR)[1])
+    return left, right
 
 
-def far_bar():
-    return FINGER_WIDTH / 2 + 0.20, FINGER_WIDTH - 0.10
+def crossing_strips(pen, geometry):
+    """The even strips up over the gate strap to their own Metal1 bar."""
+    strips = geometry[0]
+    for x in strips[0::2]:
+        pen.box(kit.METAL1, x - 0.08, FINGER_WIDTH, x + 0.08, FINGER_WIDTH + STRAP_BAR[0])
+    pen.box(kit.METAL1, strips[0] - 0.08, FINGER_WIDTH + STRAP_BAR[0], strips[-2 + len(strips) % 2] + 0.08,
+            FINGER_WIDTH + STRAP_BAR[1])
 
 
-def width_of(name):
-    return WIDTHS.get(name.split()[0], BUS_WIDTH)
-
-
-def gate_side_bus(channel, index):
-    top = GATE_METAL2[0] - BUS_SPACE - sum(width_of(name) + BUS_SPACE for name in channel[:index])
-    return top - width_of(channel[index]), top
-
-
-def far_side_bus(index):
-    bottom = far_bar()[1] + BUS_SPACE + sum(width_of(name) + BUS_SPACE for name in DRAIN_CHANNEL[:index])
-    return bottom, bottom + width_of(DRAIN_CHANNEL[index])
-
-
-def own_bus(channel, kind, place):
-    return channel.index(f"{kind} {place}") if f"{kind} {place}" in channel else channel.index(kind)
-
-
-def gate_strap(pen, gates):
-    pen.box(kit.GATPOLY, gates[0] - 0.15, POLY_STRAP[0], gates[-1] + 0.15, POLY_STRAP[1])
-    for x in gates:
-        pen.box(kit.CONT, x - 0.08, GATE_CONTACTS[0], x + 0.08, GATE_CONTACTS[1])
-    pen.box(kit.METAL1, gates[0] - 0.15, GATE_METAL1[0], gates[-1] + 0.15, GATE_METAL1[1])
-
-
-def stub_centres(width):
-    """Centres of the strip stubs, and of the gate stubs that fit between them."""
-    count = max(2, round(width / 4.5))
-    pitch = width / count
-    centres = [kit.snap(pitch * (index + 0.5)) for index in range(count)]
-    fit = int((pitch - STUB_WIDTH - STUB_SPACE) // (STUB_WIDTH + STUB_SPACE))
-    if fit < 1:
-        raise LayoutError(f"a unit {width:.2f} um wide has no room for a gate stub")
-    gate_centres = [kit.snap(a + (b - a) * (index + 1) / (fit + 1))
-                    for a, b in zip(centres, centres[1:]) for index in range(fit)]
-    return centres, gate_centres
-
-
-def via2(pen, x, half, span):
-    pen.cuts(kit.VIA2, x - half, span[0], x + half, span[1])
-
-
-def tap(pen, x, half, channel, kind, place):
-    """A stub onto its own bus, and onto the bus's copy on Metal4."""
-    span = gate_side_bus(channel, own_bus(channel, kind, place))
-    via2(pen, x, half, span)
-    if kind in DOUBLED:
-        pen.cuts(kit.VIA3, x - half, span[0], x + half, span[1])
-
-
-def draw_unit(pen, device, geometry, channel, near_kind, gate_kind, place, drain_via):
-    """One unit with its straps and stubs, tapping the buses of its own place (x or y)."""
-    strips, gates, width = geometry
-    pen.place(device)
-    gate_strap(pen, gates)
-
-    # gate strap to Metal2 between fingers
-    pen.box(kit.METAL2, gates[0] - 0.15, GATE_METAL2[0], gates[-1] + 0.15, GATE_METAL2[1])
-    for x in strips[1:-1]:
-        pen.cuts(kit.VIA1, x - 0.145, GATE_METAL1[0], x + 0.145, GATE_METAL1[1])
-
-    # strips to their bars
-    for bar, chosen in ((near_bar(), strips[0::2]), (far_bar(), strips[1::2])):
-        pen.box(kit.METAL2, 0, bar[0], width, bar[1])
-        for x in chosen:
-            pen.box(kit.METAL1, x - 0.145, bar[0], x + 0.145, bar[1])
-            pen.cuts(kit.VIA1, x - 0.145, bar[0], x + 0.145, bar[1])
-
-    # Stubs end on their own bus. A side's units take place x in one half and y in the other,
-    # so both sides get the same stubs.
-    centres, gate_centres = stub_centres(width)
-    half = STUB_WIDTH / 2
-
-    near_bottom = gate_side_bus(channel, own_bus(channel, near_kind, place))[0]
-    gate_bottom = gate_side_bus(channel, own_bus(channel, gate_kind, place))[0]
-    for x in centres:
-        pen.box(kit.METAL3, x - half, near_bottom, x + half, near_bar()[1])
-        via2(pen, x, half, near_bar())
-        tap(pen, x, half, channel, near_kind, place)
-    for x in gate_centres:
-        pen.box(kit.METAL3, x - half, gate_bottom, x + half, GATE_METAL2[1])
-        via2(pen, x, half, GATE_METAL2)
-        tap(pen, x, half, channel, gate_kind, place)
-
-    # far stubs reach across the drain channel to the unit facing this one
-    far_top = far_side_bus(len(DRAIN_CHANNEL) - 1)[1]
-    for x in centres:
-        pen.box(kit.METAL3, x - half, far_bar()[0], x + half, far_top)
-        via2(pen, x, half, far_bar())
-        if drain_via:
-            via2(pen, x, half, far_side_bus(own_bus(DRAIN_CHANNEL, "drain", place)))
+def facing_strips(pen, geometry, bottom):
+    """The odd strips down to y = bottom, below the active."""
+    for x in geometry[0][1::2]:
+        pen.box(kit.METAL1, x - 0.08, bottom, x + 0.08, 0)
+    odd = geometry[0][1::2]
+    return odd[0] - 0.08, odd[-1] + 0.08
 
 
 def draw_dummy(pen, device, geometry):
+    """A dummy whose gate, strips and bulk are all vss; returns the left edge of its Metal1."""
     strips, gates, _ = geometry
     pen.place(device)
-    gate_strap(pen, gates)
-    pen.box(kit.METAL1, strips[0] - 0.08, GATE_METAL1[0], strips[-1] + 0.08, FINGER_WIDTH)
+    pen.box(kit.GATPOLY, gates[0] - LENGTH / 2, above(POLY_BAR)[0], gates[-1] + LENGTH / 2, above(POLY_BAR)[1])
+    for x in [x for x in strips if gates[0] < x < gates[-1]]:
+        pen.box(kit.CONT, x - 0.08, above(CONTACT)[0], x + 0.08, above(CONTACT)[1])
+    pen.box(kit.METAL1, strips[0] - 0.08, 0, strips[-1] + 0.08, above(ISLAND)[1])
+    return strips[0] - 0.08
+
+
+# HALF FRAME
+# y counts outwards from the centre line. The out buses lie on the centre line, then come
+# the cascode row, the drain bars, the input row and the gate-source stacks.
+
+def half_rows():
+    out_lane = OUT_GAP / 2
+    out_bar = (out_lane + FULL_WIDTH + BUS_TO_BAR, out_lane + FULL_WIDTH + BUS_TO_BAR + 0.40)
+    cascode_y = out_bar[1] + OUT_BAR_GAP
+    drain_bar = (cascode_y + FINGER_WIDTH + STRAP_BAR[0], cascode_y + FINGER_WIDTH + STRAP_BAR[1])
+    input_y = drain_bar[1] + DRAIN_GAP
+    source_bar = (input_y + FINGER_WIDTH + STRAP_BAR[0], input_y + FINGER_WIDTH + STRAP_BAR[1])
+    near = source_bar[1] + SOURCE_GAP
+    far = near + SOURCE_BUS_WIDTH + STACK_SPACE
+    drain_lane = (cascode_y + FINGER_WIDTH + 0.12, cascode_y + FINGER_WIDTH + 0.52)
+    return {"out_lane": out_lane, "out_bar": out_bar, "cascode_y": cascode_y, "drain_bar": drain_bar,
+            "drain_lane": drain_lane,
+            "input_y": input_y, "source_bar": source_bar,
+            "stacks": {"near": (near, near + SOURCE_BUS_WIDTH), "far": (far, far + SOURCE_BUS_WIDTH)},
+            "top": far + SOURCE_BUS_WIDTH}
+
+
+def gate_band(stack):
+    middle = sum(stack) / 2
+    return middle - GATE_BUS_WIDTH / 2, middle + GATE_BUS_WIDTH / 2
+
+
+def draw_half(pen, sides, devices, rows, edges):
+    """A row of cascodes under a row of input units, with every stub of their units.
+
+    sides["columns"] lists the side of each column, and the near stack, out lane and drain
+    lane belong to sides["near"]. Returns each side's stubs as (x, lane), for the buses.
+    """
+    unit, cascode, dummy_input, dummy_cascode = devices
+    input_geometry, cascode_geometry, dummy_geometry = edges["geometry"]
+    input_width, cascode_width = input_geometry[2], cascode_geometry[2]
+    inset = kit.snap((input_width - cascode_width) / 2)
+    near_side = sides["near"]
+    stubs = {kind: {"p": [], "n": []} for kind in ("source", "gate", "out", "drain")}
+    cascode_y, input_y = rows["cascode_y"], rows["input_y"]
+    out_bottom = rows["out_bar"][0]
+    half_stub = STUB_WIDTH / 2
+    cascode_span = []
+
+    for column, side in enumerate(sides["columns"]):
+        x = edges["array"][0] + column * (input_width + UNIT_SPACE)
+        lane = "near" if side == near_side else "far"
+
+        # cascode: gate strap towards the drain bar, out strips down to the out bar
+        cascode_pen = pen.moved(db.DTrans(x + inset, cascode_y))
+        cascode_pen.place(cascode)
+        left, right = gate_strap(cascode_pen, cascode_geometry)
+        cascode_span += [x + inset + left, x + inset + right]
+        crossing_strips(cascode_pen, cascode_geometry)
+        left, right = facing_strips(cascode_pen, cascode_geometry, out_bottom - cascode_y)
+        cascode_pen.box(kit.METAL1, left, out_bottom - cascode_y, right, rows["out_bar"][1] - cascode_y)
+
+        # out stub, down to its lane
+        offset = min(OUT_STUB_OFFSET, (right - left - STUB_WIDTH) / 2)
+        centre = kit.snap(x + input_width / 2 + (-offset if side == "p" else offset))
+        lane_y = (rows["out_lane"], rows["out_lane"] + STUB_WIDTH) if lane == "near" else \
+            (-rows["out_lane"] - STUB_WIDTH, -rows["out_lane"])
+        pen.box(kit.METAL2, centre - half_stub, lane_y[0], centre + half_stub, rows["out_bar"][1])
+        pen.cuts(kit.VIA1, centre - half_stub, rows["out_bar"][0], centre + half_stub, rows["out_bar"][1])
+        pen.box(kit.METAL3, centre - half_stub, lane_y[0], centre + half_stub, lane_y[1])
+        pen.cuts(kit.VIA2, centre - half_stub, lane_y[0], centre + half_stub, lane_y[1])
+        pen.cuts(kit.VIA3, centre - half_stub, lane_y[0], centre + half_stub, lane_y[1])
+        stubs["out"][side].append((centre, lane))
+
+        # input: drain strips down to the drain bar, source strips up over the gate strap
+        input_pen = pen.moved(db.DTrans(x, input_y))
+        input_pen.place(unit)
+        gate_strap(input_pen, input_geometry)
+        crossing_strips(input_pen, input_geometry)
+        bar_bottom = rows["drain_bar"][0] - input_y
+        left, right = facing_strips(input_pen, input_geometry, bar_bottom)
+        drain_left = min(left, inset + cascode_geometry[0][0] - 0.08)
+        drain_right = max(right, inset + cascode_geometry[0][-2 + len(cascode_geometry[0]) % 2] + 0.08)
+        input_pen.box(kit.METAL1, drain_left, bar_bottom, drain_right, rows["drain_bar"][1] - input_y)
+
+        # Drain taps sit beside the cascode, p on its left and n on its right. The near side
+        # drops onto its lane; the far side jumps on Metal5 through the gap between cascodes
+        # to its lane in the other half.
+        beside = max(inset / 2, 1.0)
+        tap = kit.snap(x + (beside if side == "p" else input_width - beside))
+        island = (rows["drain_bar"][1] - 0.35, rows["drain_bar"][1])
+        drain_lane = rows["drain_lane"]
+        pen.box(kit.METAL2, tap - 0.25, island[0], tap + 0.25, island[1])
+        pen.cuts(kit.VIA1, tap - 0.25, island[0], tap + 0.25, island[1])
+        pen.cuts(kit.VIA2, tap - 0.25, island[0], tap + 0.25, island[1])
+        if lane == "near":
+            pen.box(kit.METAL3, tap - 0.25, drain_lane[0], tap + 0.25, island[1])
+        else:
+            landing = (-drain_lane[1], -drain_lane[0])
+            for span in (island, landing):
+                pen.box(kit.METAL4, tap - 0.25, span[0], tap + 0.25, span[1])
+                pen.cuts(kit.VIA3, tap - 0.25, span[0], tap + 0.25, span[1])
+                pen.cuts(kit.VIA4, tap - 0.25, span[0], tap + 0.25, span[1])
+            pen.box(kit.METAL3, tap - 0.25, island[0], tap + 0.25, island[1])
+            pen.box(kit.METAL5, tap - 0.2, landing[0], tap + 0.2, island[1])
+        stubs["drain"][side].append((tap, lane))
+
+        # source stubs at a quarter and three quarters of the unit
+        stack = rows["stacks"][lane]
+        source_bottom = input_y + FINGER_WIDTH + GATE_BAR[1] + 0.21
+        for fraction in (0.25, 0.75):
+            centre = kit.snap(x + input_width * fraction)
+            pen.box(kit.METAL2, centre - half_stub, source_bottom, centre + half_stub, stack[1])
+            pen.cuts(kit.VIA1, centre - half_stub, source_bottom, centre + half_stub, rows["source_bar"][1])
+            pen.cuts(kit.VIA2, centre - half_stub, stack[0], centre + half_stub, stack[1])
+            stubs["source"][side].append((centre, lane))
+
+        # gate stub from the middle of the Metal2 bar: Metal4 to the near stack, Metal5 over it to the far one
+        centre = kit.snap(x + input_width / 2)
+        half_gate = GATE_STUB_WIDTH / 2
+        bar = (input_y + FINGER_WIDTH + GATE_BAR[0], input_y + FINGER_WIDTH + GATE_BAR[1])
+        band = gate_band(rows["stacks"][lane])
+        pen.box(kit.METAL3, centre - half_gate, bar[0], centre + half_gate, bar[1])
+        pen.cuts(kit.VIA2, centre - half_gate, bar[0], centre + half_gate, bar[1])
+        pen.cuts(kit.VIA3, centre - half_gate, bar[0], centre + half_gate, bar[1])
+        if lane == "near":
+            pen.box(kit.METAL4, centre - half_gate, bar[0], centre + half_gate, band[1])
+        else:
+            pen.box(kit.METAL4, centre - half_gate, bar[0], centre + half_gate, bar[1])
+            pen.cuts(kit.VIA4, centre - half_gate, bar[0], centre + half_gate, bar[1])
+            pen.box(kit.METAL5, centre - half_gate, bar[0], centre + half_gate, band[1])
+            pen.cuts(kit.VIA4, centre - half_gate, band[0], centre + half_gate, band[1])
+        stubs["gate"][side].append((centre, lane))
+
+    # cascode line through every gate bar of the row, to the join at the right end
+    line = (cascode_y + FINGER_WIDTH + GATE_BAR[0], cascode_y + FINGER_WIDTH + GATE_BAR[1])
+    pen.box(kit.METAL2, min(cascode_span), line[0], edges["cascode_join"] + CASCODE_WIDTH / 2, line[1])
+
+    # DUMMIES, tied to the ring along their rows
+    for sign in (-1, +1):
+        for device, y, inner in ((dummy_input, input_y, edges["array"][1]),
+                                 (dummy_cascode, cascode_y, edges["array"][1] - inset)):
+            x = inner + UNIT_SPACE
+            trans = db.DTrans(x, y) if sign > 0 else db.DTrans(db.DTrans.M90, -x, y)
+            start = x + draw_dummy(pen.moved(trans), device, dummy_geometry)
+            pen.box(kit.METAL1, sign * start, y, sign * edges["ring"], y + above(ISLAND)[1])
+    return stubs
+
+
+def bus(pen, layer, lane, sign, spans):
+    """Boxes along x on a lane that grows away from the centre line by sign; spans are (x1, x2, width)."""
+    for x1, x2, width in spans:
+        y1, y2 = (lane, lane + width) if sign > 0 else (-lane - width, -lane)
+        pen.box(layer, min(x1, x2), y1, max(x1, x2), y2)
 
 
 def main():
@@ -224,170 +338,128 @@ def main():
     layout, top = kit.new_layout("input_pair")
     pen = Pen(top)
 
-    fingers = FINGER_COUNT // UNITS_PER_SIDE
-    unit = kit.device(layout, "nmos", w=f"{FINGER_WIDTH * fingers:.3f}u", l=f"{LENGTH}u", ng=fingers)
-    dummy = kit.device(layout, "nmos", w=f"{FINGER_WIDTH * DUMMY_FINGERS:.3f}u", l=f"{LENGTH}u", ng=DUMMY_FINGERS)
-    unit_geometry = device_geometry(unit, fingers)
-    dummy_geometry = device_geometry(dummy, DUMMY_FINGERS)
-    unit_width, dummy_width = unit_geometry[2], dummy_geometry[2]
+    input_fingers = INPUT_FINGERS // UNITS_PER_SIDE
+    cascode_fingers = CASCODE_FINGERS // UNITS_PER_SIDE
 
-    # ROWS
-    # Upper half from the centre shield: input channel, input row, drain channel, cascode row,
-    # cascode channel. The lower half mirrors it with the sides swapped.
-    input_y = BUS_WIDTH / 2 + BUS_SPACE - gate_side_bus(INPUT_CHANNEL, len(INPUT_CHANNEL) - 1)[0]
-    cascode_y = input_y + far_side_bus(len(DRAIN_CHANNEL) - 1)[1] + BUS_SPACE + far_bar()[1]
-    ring_y = cascode_y - gate_side_bus(CASCODE_CHANNEL, len(CASCODE_CHANNEL) - 1)[0] + RING_GAP
+    def nmos(fingers):
+        return kit.device(layout, "nmos", w=f"{FINGER_WIDTH * fingers:.3f}u", l=f"{LENGTH}u", ng=fingers)
 
-    units = UNITS_PER_SIDE
-    pitch = unit_width + UNIT_SPACE
-    array_edge = (units * unit_width + (units - 1) * UNIT_SPACE) / 2
-    outer_edge = array_edge + UNIT_SPACE + dummy_width
-    pattern = row_pattern(units)
+    unit, cascode, dummy = nmos(input_fingers), nmos(cascode_fingers), nmos(DUMMY_FINGERS)
+    geometry = (device_geometry(unit, input_fingers), device_geometry(cascode, cascode_fingers),
+                device_geometry(dummy, DUMMY_FINGERS))
+    input_width, dummy_width = geometry[0][2], geometry[2][2]
 
+    # PLAN
+    rows = half_rows()
+    columns = UNITS_PER_SIDE
+    array_edge = (columns * input_width + (columns - 1) * UNIT_SPACE) / 2
+    dummy_edge = array_edge + UNIT_SPACE + dummy_width
+    cascode_join = dummy_edge + CASCODE_JOIN_GAP
+    join_inner = dummy_edge + END_GAP
+    join_outer = join_inner + JOIN_WIDTH
+    island = (join_inner + JOIN_WIDTH / 2 - ISLAND_SIDE / 2, join_inner + JOIN_WIDTH / 2 + ISLAND_SIDE / 2)
+    tab = (island[1] + CEX_GAP, island[1] + CEX_GAP + TAB)
+    mim = (tab[1] + PLATE_MARGIN, tab[1] + PLATE_MARGIN + CEX_SIDE)
+    ring_inner_x = mim[1] + PLATE_MARGIN + RING_GAP
+    ring_inner_y = max(rows["top"], CEX_SIDE / 2 + PLATE_MARGIN) + RING_GAP
+    edges = {"geometry": geometry, "array": (-array_edge, array_edge), "cascode_join": cascode_join,
+             "ring": ring_inner_x + RING_WIDTH / 2}
+
+    # HALVES: the lower half mirrors the upper one with the sides swapped
+    upper = row_pattern(columns)
+    stubs = {}
     for half, flip in ((+1, db.DTrans.R0), (-1, db.DTrans.M0)):
-        sides = pattern if half > 0 else [SWAP[side] for side in pattern]
-        half_pen = pen.moved(db.DTrans(flip))
-        for column, side in enumerate(sides):
-            x = -array_edge + column * pitch
-            place = "x" if (side == "p") == (half > 0) else "y"
-            if column >= units // 2:
-                input_pen = half_pen.moved(db.DTrans(db.DTrans.M90, x + unit_width, input_y))
-                cascode_pen = half_pen.moved(db.DTrans(db.DTrans.R180, x + unit_width, cascode_y))
-            else:
-                input_pen = half_pen.moved(db.DTrans(db.DTrans.R0, x, input_y))
-                cascode_pen = half_pen.moved(db.DTrans(db.DTrans.M0, x, cascode_y))
-            draw_unit(input_pen, unit, unit_geometry, INPUT_CHANNEL, "source", "gate", place, True)
-            draw_unit(cascode_pen, unit, unit_geometry, CASCODE_CHANNEL, "out", "cascode", place, False)
-        for x, code, cascode_code in ((-outer_edge, db.DTrans.R0, db.DTrans.M0),
-                                      (outer_edge, db.DTrans.M90, db.DTrans.R180)):
-            draw_dummy(half_pen.moved(db.DTrans(code, x, input_y)), dummy, dummy_geometry)
-            draw_dummy(half_pen.moved(db.DTrans(cascode_code, x, cascode_y)), dummy, dummy_geometry)
+        sides = upper if half > 0 else [SWAP[side] for side in upper]
+        near = "p" if half > 0 else "n"
+        stubs[half] = draw_half(pen.moved(db.DTrans(flip)), {"columns": sides, "near": near},
+                                (unit, cascode, dummy, dummy), rows, edges)
 
-    # PERIPHERY
-    # Columns outside the dummies join each side's buses of the two halves; the p side's
-    # periphery is on the left, and the n side's is the same turned by 180 degrees.
-    widths = {kind: max(WIDTHS.get(kind, 0), COLUMN_WIDTH) for kind in ("drain", "out", "cascode", "gate", "source")}
-    columns = {}
-    distance = UNIT_SPACE
-    for kind in ("drain", "out", "cascode", "gate"):
-        columns[kind] = distance
-        distance += widths[kind] + COLUMN_SPACE
-    mim_x = distance + 0.6
-    columns["source"] = mim_x + 0.2
-    ring_x = mim_x + CEX_SIDE + 0.6 + 1.0
-    inner_x = outer_edge + ring_x
-    ring_outer_x = inner_x + RING_WIDTH
-    ring_outer_y = ring_y + RING_WIDTH
+    # OUT BUSES on Metal4, p above the centre line and n below, each widening towards its port
+    for side, sign in (("p", +1), ("n", -1)):
+        xs = sorted(x for half in (+1, -1) for x, _ in stubs[half]["out"][side])
+        port = JOIN_SIDE[side]
+        ordered = xs if port < 0 else xs[::-1]
+        end = ordered[0] + port * STUB_WIDTH / 2
+        spans = []
+        for index, x in enumerate(ordered):
+            start = end if index == 0 else ordered[index - 1]
+            share = (len(ordered) - index) / len(ordered)
+            spans.append((start, x, max(STUB_WIDTH, kit.snap(FULL_WIDTH * share))))
+        spans.append((ordered[-1], ordered[-1] - port * STUB_WIDTH / 2, STUB_WIDTH))
+        bus(pen, kit.METAL4, rows["out_lane"], sign, spans)
+        pen.label(kit.METAL4_TEXT, f"out_{side}", end - port * 0.2, sign * (rows["out_lane"] + STUB_WIDTH / 2))
 
-    def shifted(span, y, sign=+1):
-        return tuple(sorted((y + sign * span[0], y + sign * span[1])))
+    # DRAIN LANES on Metal3 over the cascode lines, p above the centre line and n below
+    for side, sign in (("p", +1), ("n", -1)):
+        xs = [x for half in (+1, -1) for x, _ in stubs[half]["drain"][side]]
+        bus(pen, kit.METAL3, rows["drain_lane"][0], sign,
+            [(min(xs) - 0.25, max(xs) + 0.25, rows["drain_lane"][1] - rows["drain_lane"][0])])
 
-    def lower(span):
-        return -span[1], -span[0]
+    # GATE-SOURCE STACKS: source on Metal3, gate on Metal4 over its middle
+    for half in (+1, -1):
+        near_side = "p" if half > 0 else "n"
+        for lane, side in (("near", near_side), ("far", SWAP[near_side])):
+            stack = rows["stacks"][lane]
+            direction = JOIN_SIDE[side]
+            join = direction * join_outer
+            for kind, layer, width, y in (("source", kit.METAL3, SOURCE_BUS_WIDTH, stack[0]),
+                                          ("gate", kit.METAL4, GATE_BUS_WIDTH, gate_band(stack)[0])):
+                xs = [x for owner in ("p", "n") for x, place in stubs[half][kind][owner] if place == lane]
+                stub = STUB_WIDTH if kind == "source" else GATE_STUB_WIDTH
+                far_end = max(xs) + stub / 2 if direction < 0 else min(xs) - stub / 2
+                start = join if kind == "source" else join - direction * (JOIN_WIDTH - GATE_BUS_WIDTH) / 2
+                bus(pen, layer, y, half, [(start, far_end, width)])
 
-    # BUSES in upper-half coordinates
-    buses = {}
-    for index, name in enumerate(INPUT_CHANNEL):
-        buses[("input", name)] = shifted(gate_side_bus(INPUT_CHANNEL, index), input_y)
-    for index, name in enumerate(DRAIN_CHANNEL):
-        buses[("drain", name)] = shifted(far_side_bus(index), input_y)
-    for index, name in enumerate(CASCODE_CHANNEL):
-        buses[("cascode", name)] = shifted(gate_side_bus(CASCODE_CHANNEL, index), cascode_y, -1)
-
-    shields = [(-BUS_WIDTH / 2, BUS_WIDTH / 2)]
-    for (channel, name), span in buses.items():
-        kind, _, place = name.partition(" ")
-        for half in (+1, -1):
-            y1, y2 = span if half > 0 else lower(span)
-            if kind == "shield":
-                shields.append((y1, y2))
-                continue
-            end = outer_edge + columns[kind] + widths[kind]
-            if kind == "cascode":
-                x1, x2 = -end, end
-            elif (place == "x") == (half > 0):
-                x1, x2 = -end, array_edge
-            else:
-                x1, x2 = -array_edge, end
-            pen.box(kit.METAL2, x1, y1, x2, y2)
-            if kind in DOUBLED:
-                pen.box(kit.METAL4, x1, y1, x2, y2)
-    # Shields reach the ring on Metal2; their Metal4 copies end over the dummies, clear of the joins
-    for y1, y2 in shields:
-        pen.box(kit.METAL2, -ring_outer_x, y1, ring_outer_x, y2)
-        pen.box(kit.METAL4, -outer_edge, y1, outer_edge, y2)
-        for sign in (+1, -1):
-            pen.cuts(kit.VIA1, sign * inner_x, y1, sign * ring_outer_x, y2)
-            x1, x2 = sorted((sign * (array_edge + 0.2), sign * outer_edge))
-            pen.box(kit.METAL3, x1, y1, x2, y2)
-            pen.cuts(kit.VIA2, x1, y1, x2, y2)
-            pen.cuts(kit.VIA3, x1, y1, x2, y2)
-
-    channel_of = {"drain": "drain", "out": "cascode", "cascode": "cascode", "gate": "input", "source": "input"}
+    # JOINS AND CEX at each side's own end
     cex = kit.device(layout, "cmim", w=f"{CEX_SIDE}u", l=f"{CEX_SIDE}u")
-    for side, trans in (("p", db.DTrans(db.DTrans.M90, -outer_edge, 0)), ("n", db.DTrans(db.DTrans.M0, outer_edge, 0))):
-        side_pen = pen.moved(trans)
+    for side in ("p", "n"):
+        direction = JOIN_SIDE[side]
+        end_pen = pen.moved(db.DTrans(db.DTrans.M90)) if direction < 0 else pen
+        top_stack = rows["stacks"]["near" if side == "p" else "far"]
+        bottom_stack = rows["stacks"]["far" if side == "p" else "near"]
+        low, high = -bottom_stack[1], top_stack[1]
+        end_pen.box(kit.METAL3, join_inner, low, join_outer, high)
+        middle = join_inner + JOIN_WIDTH / 2
+        gate_low, gate_high = -gate_band(bottom_stack)[1], gate_band(top_stack)[1]
+        end_pen.box(kit.METAL4, middle - GATE_BUS_WIDTH / 2, gate_low, middle + GATE_BUS_WIDTH / 2, gate_high)
 
-        # joins: place x above the centre line, place y below it
-        ends = {}
-        for kind, channel in channel_of.items():
-            if kind == "cascode":
-                top_bus, bottom_bus = buses[(channel, kind)], lower(buses[(channel, kind)])
-            else:
-                top_bus, bottom_bus = buses[(channel, f"{kind} x")], lower(buses[(channel, f"{kind} y")])
-            x1, x2 = columns[kind], columns[kind] + widths[kind]
-            side_pen.box(kit.METAL3, x1, bottom_bus[0], x2, top_bus[1])
-            for y1, y2 in (top_bus, bottom_bus):
-                side_pen.cuts(kit.VIA2, x1, y1, x2, y2)
-                if kind in DOUBLED and kind != "source":
-                    side_pen.cuts(kit.VIA3, x1, y1, x2, y2)
-            ends[kind] = (x1, bottom_bus[0], top_bus[1])
-            if kind != "drain":
-                port = kind if kind == "cascode" else f"{kind}_{side}"
-                side_pen.label(kit.METAL2_TEXT, port, (x1 + x2) / 2, sum(top_bus) / 2)
+        # gate up to the top plate through a Metal5 island and TopMetal1
+        half_island = ISLAND_SIDE / 2
+        end_pen.box(kit.METAL5, island[0], -half_island, island[1], half_island)
+        end_pen.cuts(kit.VIA4, middle - GATE_BUS_WIDTH / 2, -half_island, middle + GATE_BUS_WIDTH / 2, half_island)
+        end_pen.cuts(kit.TOPVIA1, island[0], -half_island, island[1], half_island)
+        end_pen.box(kit.TOPMETAL1, island[0], -half_island, (mim[0] + mim[1]) / 2, half_island)
 
-        # Cex centred on the gate join, its bottom plate stacked onto the source join
-        x1, y1, y2 = ends["gate"]
-        centre = (y1 + y2) / 2
-        side_pen.place(cex, mim_x, centre - CEX_SIDE / 2)
-        plate = (centre - CEX_SIDE / 2 - 0.6, centre + CEX_SIDE / 2 + 0.6)
-        sx, sy1, sy2 = ends["source"]
-        stack = (sx, max(sy1, plate[0]), sx + widths["source"], min(sy2, plate[1]))
-        side_pen.box(kit.METAL4, *stack)
-        side_pen.cuts(kit.VIA3, *stack)
-        side_pen.cuts(kit.VIA4, *stack)
+        # source to the bottom plate through a tab beside it
+        end_pen.place(cex, mim[0], -CEX_SIDE / 2)
+        end_pen.box(kit.METAL3, join_outer, -half_island, tab[1], half_island)
+        end_pen.box(kit.METAL4, tab[0], -half_island, tab[1], half_island)
+        end_pen.box(kit.METAL5, tab[0], -half_island, mim[0], half_island)
+        end_pen.cuts(kit.VIA3, tab[0], -half_island, tab[1], half_island)
+        end_pen.cuts(kit.VIA4, tab[0], -half_island, tab[1], half_island)
 
-        # gate join up to the top plate through an island of Metal5, clear of the source bus on Metal4
-        x2 = x1 + widths["gate"]
-        island = (x1, centre - 0.5, x2, centre + 0.5)
-        for y1, y2 in (buses[("input", "source x")], lower(buses[("input", "source y")])):
-            if island[1] < y2 + BUS_SPACE and island[3] > y1 - BUS_SPACE:
-                raise LayoutError(f"the Cex gate island at {centre:.2f} um meets a bus on Metal4")
-        for layer in (kit.METAL4, kit.METAL5):
-            side_pen.box(layer, *island)
-        side_pen.cuts(kit.VIA3, *island)
-        side_pen.cuts(kit.VIA4, *island)
-        side_pen.cuts(kit.TOPVIA1, x1 - 0.42, centre - 0.63, x2 + 0.42, centre + 0.63)
-        side_pen.box(kit.TOPMETAL1, x1 - 0.42, centre - 1.0, mim_x + 1.5, centre + 1.0)
+        end_pen.label(kit.METAL4_TEXT, f"gate_{side}", middle, gate_high - GATE_BUS_WIDTH / 2)
+        end_pen.label(kit.METAL3_TEXT, f"source_{side}", join_inner + 0.2, high - 0.2)
 
-        # dummies to the ring
-        for y1, y2 in ((input_y + GATE_METAL1[0], input_y + FINGER_WIDTH),
-                       (cascode_y - FINGER_WIDTH, cascode_y - GATE_METAL1[0])):
-            for a, b in ((y1, y2), (-y2, -y1)):
-                side_pen.box(kit.METAL1, -dummy_width / 2, a, ring_x + RING_WIDTH / 2, b)
+    # CASCODE JOIN at the right end
+    line_top = rows["cascode_y"] + FINGER_WIDTH + GATE_BAR[1]
+    half_join = CASCODE_WIDTH / 2
+    pen.box(kit.METAL2, cascode_join - half_join, -line_top, cascode_join + half_join, line_top)
+    pen.label(kit.METAL2_TEXT, "cascode", cascode_join, 0)
 
     # RING
+    ring_outer_x, ring_outer_y = ring_inner_x + RING_WIDTH, ring_inner_y + RING_WIDTH
     vertical = kit.device(layout, "ptap1", w=f"{RING_WIDTH}u", l=f"{2 * ring_outer_y:.3f}u")
-    horizontal = kit.device(layout, "ptap1", w=f"{RING_WIDTH}u", l=f"{2 * inner_x:.3f}u")
+    horizontal = kit.device(layout, "ptap1", w=f"{RING_WIDTH}u", l=f"{2 * ring_inner_x:.3f}u")
     pen.place(vertical, -ring_outer_x, -ring_outer_y)
-    pen.place(vertical, inner_x, -ring_outer_y)
-    pen.moved(db.DTrans(db.DTrans.R90, inner_x, 0)).place(horizontal, ring_y, 0)
-    pen.moved(db.DTrans(db.DTrans.R90, inner_x, 0)).place(horizontal, -ring_outer_y, 0)
+    pen.place(vertical, ring_inner_x, -ring_outer_y)
+    turned = pen.moved(db.DTrans(db.DTrans.R90, ring_inner_x, 0))
+    turned.place(horizontal, ring_inner_y, 0)
+    turned.place(horizontal, -ring_outer_y, 0)
     for sign in (+1, -1):
-        pen.box(kit.METAL1, sign * inner_x, -ring_outer_y + 0.14, sign * ring_outer_x, ring_outer_y - 0.14)
-        pen.box(kit.METAL1, -ring_outer_x + 0.14, sign * ring_y, ring_outer_x - 0.14, sign * ring_outer_y)
-    pen.label(kit.METAL1_TEXT, "vss", 0, ring_y + RING_WIDTH / 2)
-
+        pen.box(kit.METAL1, sign * ring_inner_x, -ring_outer_y + 0.14, sign * ring_outer_x, ring_outer_y - 0.14)
+        pen.box(kit.METAL1, -ring_outer_x + 0.14, sign * ring_inner_y, ring_outer_x - 0.14, sign * ring_outer_y)
+    pen.label(kit.METAL1_TEXT, "vss", 0, ring_inner_y + RING_WIDTH / 2)
     return layout, top
 
 
@@ -395,5 +467,7 @@ if __name__ == "__main__":
     try:
         layout, top = main()
     except LayoutError as error:
-        sys.exit(f"input_pair: {error}")
-    print(kit.write(layout, top, "input_pair"))
+        sys.exit(f"input_pair: {error}; no GDS written")
+    target = kit.write(layout, top, "input_pair")
+    outline = top.dbbox()
+    print(f"{target}: {outline.width():.2f} x {outline.height():.2f} um")

@@ -1,7 +1,10 @@
 """Kit PCells in KLayout without the application, and the few layers the drawn core uses."""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 
@@ -17,6 +20,12 @@ def _load_library():
     if not python.is_dir():
         raise LayoutError(f"{python}: the kit's KLayout python folder is missing")
     sys.path[:0] = [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+
+    # The library writes and deletes fixed names in the temporary folder while it loads, so
+    # two drawings started together break each other. Each run gets its own folder.
+    private = tempfile.mkdtemp(prefix="saida-pcells-")
+    atexit.register(shutil.rmtree, private, True)
+    tempfile.tempdir = private
 
     # The PCell library imports pya; the standalone module serves it
     import klayout.db as db

@@ -21,10 +21,11 @@ XLlp out_p vdd coil l=1.15n q=10
 XLln out_n vdd coil l=1.15n q=10
 
 * WIRE LOADS
-* The extraction is capacitance only, so the drawn input devices' gate resistance (poly
-* fingers contacted at one end, contacts and straps, estimated by hand) stands here
-Rw_gate_p gate_p gate_dev_p 1.2
-Rw_gate_n gate_n gate_dev_n 1.2
+* The device model has no gate resistance and the extraction stops at the poly contacts, so
+* the drawn fingers' own poly stands here: 7 ohm/sq, 2 um by 0.13 um, fed from one end (R/3),
+* 150 fingers in parallel
+Rw_gate_p gate_p gate_dev_p 0.24
+Rw_gate_n gate_n gate_dev_n 0.24
 * Wiring between the blocks, which nothing draws, is estimated; the drawn blocks carry
 * their own wiring from the extraction
 Cw_gate_p gate_p vss 10f

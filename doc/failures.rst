@@ -20,3 +20,19 @@ A first Cex sweep held Lg at its value for 54 fF. At 150 fF the input resonance 
 Stale sweep hidden by the residual
 ----------------------------------
 With one particular set of five sources, a sweep 4.6% stale in F left a residual of only 3.3e-4, inside the 0.1% limit, because that source lay almost on the circle through the other four. The fit now also rejects a set in which any one sweep could be off by 10% and still pass the residual, and the noise and device benches use six sources.
+
+Band-edge gain on the finger-by-finger stand-in
+-----------------------------------------------
+The extraction writes one device a finger with pre_layout=0, which moves capacitance onto the gate-drain fringe. A finger-by-finger stand-in of the first cut (sweeps/standin.py, shared diffusion split between fingers, no wiring) put the gain peak at 5.75 GHz and the lowest in-band gain at ss_hot at 11.6 dB, at 7.5 GHz, with a step of 9.4 dB. The cascode's drain is about 40% of the tank capacitance, so the cascode went from 300 to about 200 um (six units of 17 fingers), Lload from 1.35 to 1.4 nH and the shunt halves from 6 to 6.5 um wide. The stand-in then gave 12.7 dB and a step of 10.2 dB at ss_hot. At ss_cold and 1.08 V the input device keeps 0.31 V of V_DS against an overdrive of 0.19 V.
+
+Off switch loading the tank
+---------------------------
+With the gain switch drawn and extracted, the lowest in-band high-gain gain at ss_hot fell from 12.8 to 10.1 dB. The off PMOS's capacitance between half_p and half_n (58 fF from the device, 74 fF with the drawn strips) sits in series with the two shunt halves, about 100 ohm, and so loads the outputs with 0.85 mS at 6 GHz, rising with the square of frequency. Resistors in the switch's gate and n-well feeds changed nothing, because both nodes are virtual grounds for the differential signal. We retuned with that loss in place: Lload 1.15 nH, the de-Q resistor raised from 840 ohm to 1.7 kohm since the off switch now does part of its work, and the shunt halves widened to 7.5 um with the switch at 240 um for a step near 10 dB and a switch share of 13.9% at ss_hot.
+
+Wiring of the first drawn input pair
+------------------------------------
+The first drawn input pair ran 2 um buses doubled on Metal4 beside vss shields, and its extraction put about 190 fF of wiring on each output and 210 fF on each gate. In the whole LNA at ss_hot the lowest in-band gain fell to 6.4 dB and S11 to -8.2 dB. The pair was redrawn with each cascode unit above its own input unit, the out buses on the centre line and one gate-source stack a side per row, which brought the wiring down to about 41 fF on each output and 37 fF from each gate to other nets. The 30 fF between each gate and its own source acts in parallel with Cex, so Cex went from 9.5 to 8.4 um.
+
+Wiring resistance of the redrawn input pair
+-------------------------------------------
+The sign-off first extracted capacitance only. Magic's resistance extraction of the redrawn pair showed its narrow gate and source buses (0.5 um and 1.5 um, single vias in places, poly contacts on every second gap) at about 4.5 ohm in series with each gate and 3.5 ohm with each source. With them, NF at tt rose from 2.81 to 3.66 dB and the lowest in-band gain at ss_hot fell to 9.5 dB, below the limit. The RF blocks are now extracted with wire resistance in the sign-off, and the stated gate element keeps only the fingers' own poly.

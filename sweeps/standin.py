@@ -55,9 +55,10 @@ def expand(lines, source):
         name, drain, gate, src, bulk, model, rest = match.groups()
         values = parameters(rest, where)
         fingers = int(values["ng"])
-        width = micrometres(values["w"], where) / fingers
-        if fingers < 1 or width <= 0:
+        total = micrometres(values["w"], where)
+        if fingers < 1 or total <= 0:
             raise StandinError(f"{where}: ng={values['ng']} w={values['w']} gives no finger")
+        width = total / fingers
         area = width * SHARED_DIFFUSION_UM / 2
         perimeter = width + SHARED_DIFFUSION_UM
         for finger in range(fingers):

@@ -54,6 +54,8 @@ def expand(lines, source):
         where = f"{source}:{number}"
         name, drain, gate, src, bulk, model, rest = match.groups()
         values = parameters(rest, where)
+        if not values["ng"].isdigit():
+            raise StandinError(f"{where}: ng={values['ng']} is not a whole number")
         fingers = int(values["ng"])
         total = micrometres(values["w"], where)
         if fingers < 1 or total <= 0:

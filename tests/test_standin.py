@@ -28,6 +28,7 @@ def test_pmos_and_single_finger():
     ("XM1 d g s b sg13_lv_nmos w=6u l=0.13u", "case.sp:1: the MOS has no ng="),
     ("XM1 d g s b sg13_lv_nmos w=6 l=0.13u ng=3", "case.sp:1: size 6 is not in um"),
     ("XM1 d g s b sg13_lv_nmos w=6u l=0.13u ng=0", "case.sp:1: ng=0 w=6u gives no finger"),
+    ("XM1 d g s b sg13_lv_nmos w=6u l=0.13u ng=2.5", "case.sp:1: ng=2.5 is not a whole number"),
 ])
 def test_unreadable_device(line, message):
     with pytest.raises(StandinError, match=message):

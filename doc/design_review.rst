@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR-1
      - An NMOS switch at the outputs (about 60 mV below vdd) never turns on at 1.08 V, and a PMOS on the wrong drive cuts high gain to about 6.5 dB.
      - blocking
-     - PMOS between the two rppd halves, n-well at vdd, gated by one inverter of low_gain. 180 um keeps its on-resistance at 16.4 ohm, 13% of the shunt, at ss_hot.
-     - sparam and tran in both modes at every corner. sparam prints switch_vgs_v and switch_ron_ohm (ss_hot -1.05 V and 16.4 ohm, ff_cold -1.28 V and 7.6 ohm). The fault that drops the inverter is pending (fault_switch_polarity).
+     - PMOS between the two rppd halves, n-well at vdd, gated by one inverter of low_gain. The drawn switch is 240 um between two 7.5 um halves, so its on-resistance is 13.0 ohm, 13.9% of the shunt, at ss_hot.
+     - sparam and tran in both modes at every corner. The gain switch's own configuration (signoff/gain_switch.toml) holds the switch's share of the low-gain shunt to 15% at tt, ss_hot and ff_cold on the extracted switch, with its gate driven to within 5 uV of ground: 8.9, 13.0 and 5.8 ohm, 9.2, 13.9 and 5.8%. The switch_polarity fault drops the inverter.
    * - DR-2
      - A blocking cap and Cgd left out of the input loop push S11 at 4.5 GHz to -7.2 dB at tt.
      - blocking
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - R_B of 5 kohm costs about 0.2 dB of NF.
      - minor
      - R_B is 10.3 kohm of rppd.
-     - noise prints rb_share_7g5_pct, 0.68% of the output noise at tt and 0.79% at ss_hot.
+     - rb_noise prints rb_share_7g5_pct, 0.71% of the output noise at tt and 0.82% at ss_hot (``signoff sim signoff/saida.toml rb_noise --schematic``). The deck names the feed resistors as the schematic does, so it runs on the schematic only. The drawn feeds extract with the schematic's w and l.
    * - DR-8
      - Switching the shunt steps the output common mode.
      - minor

@@ -14,8 +14,9 @@ XM2p out_p cascode drain_p vss sg13_lv_nmos w=204u l=0.13u ng=102
 XM2n out_n cascode drain_n vss sg13_lv_nmos w=204u l=0.13u ng=102
 
 * ADDED GATE-SOURCE CAPACITANCE
-* 135 fF sets Re(Zopt) equal to Re(Zin) at 6 GHz with Lg retuned (sweeps/cex.csv); the drawn
-* pair adds about 30 fF of gate-source wiring in parallel, so the cap itself is about 106 fF
-XCexp gate_p source_p cap_cmim w=8.4u l=8.4u
-XCexn gate_n source_n cap_cmim w=8.4u l=8.4u
+* 135 fF sets Re(Zopt) equal to Re(Zin) at 6 GHz with Lg retuned (sweeps/cex.csv). The drawn
+* pair adds about 65 fF of gate-source wiring in parallel, so the cap itself is about 61 fF.
+* In the extracted LNA at ss_hot a larger cap improves S11 and lowers the in-band gain.
+XCexp gate_p source_p cap_cmim w=6.4u l=6.4u
+XCexn gate_n source_n cap_cmim w=6.4u l=6.4u
 .ends input_pair

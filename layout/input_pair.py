@@ -6,7 +6,7 @@ import kit  # noqa: E402
 from kit import db, LayoutError  # noqa: E402
 
 # RETUNABLE SIZES
-CEX_SIDE = 8.4          # um, side of each cap_cmim
+CEX_SIDE = 6.4          # um, side of each cap_cmim
 FINGER_WIDTH = 2.0      # um, input and cascode devices alike
 INPUT_FINGERS = 150     # a side
 CASCODE_FINGERS = 102   # a side
@@ -17,17 +17,20 @@ DUMMY_FINGERS = 2
 
 # WIDTHS (um)
 # A side's whole 7 mA flows only in the out bus next to its port, which widens in steps to
-# FULL_WIDTH (3.5 mA per um). A source bus takes half a side's current to the join, so it
-# stays 1.5 um, enough to keep the gate bus above it clear of the substrate. Unit stubs carry
-# 1.2 mA on 0.8 um. The sign-off does not check electromigration, and these widths were not
-# compared with the kit's current-density table.
+# FULL_WIDTH (3.5 mA per um). The sign-off does not check electromigration, and these widths
+# were not compared with the kit's current-density table.
 FULL_WIDTH = 2.0
-STUB_WIDTH = 0.8
-SOURCE_BUS_WIDTH = 1.5
-GATE_BUS_WIDTH = 0.5
-GATE_STUB_WIDTH = 0.5
+STUB_WIDTH = 0.8        # out stubs, and the out bus at its far end
+SOURCE_LANE = 6.0       # Metal2 to Metal4 source lane of each side in each row
+LANE_GAP = 1.5          # near source lane to far source lane
+NEAR_GATE = 2.0         # TopMetal1 near gate lane over the input row
+NEAR_GATE_DROP = 0.3    # its top edge below the input active's top edge
+GATE_INSET = 1.0        # TopMetal1 gate kept this far inside the source metal under it
+GATE_TONGUE = 1.5       # Metal5 from a far unit's gate bars over the near source lane
+SOURCE_TONGUE = 3.5     # Metal2 from a far unit's source plate to its lane, two a unit
 CASCODE_WIDTH = 0.5     # vertical join of the cascode lines
-JOIN_WIDTH = 1.5        # source joins at the ends, gate centred on them
+JOIN_WIDTH = 5.0        # source and gate joins of the two rows at a side's own end
+CEX_STRAP = 4.0         # gate strap and source tab to the Cex, both centred on y = 0
 
 # PLACEMENT (um)
 UNIT_SPACE = 0.5        # active to active along a row, and to the dummies
@@ -35,26 +38,25 @@ OUT_GAP = 4.0           # between the out_p and out_n buses
 OUT_BAR_GAP = 0.35      # out bar to the cascode active, away from the drain strip ends
 BUS_TO_BAR = 1.0        # widest out bus to the out bars
 DRAIN_GAP = 0.30        # drain bar to the ends of the input source strips
-SOURCE_GAP = 0.60       # source bar to the first gate-source stack
-STACK_SPACE = 2.0       # between the two gate-source stacks of a half
 OUT_STUB_OFFSET = 2.5   # p stubs left of a cascode's centre, n stubs right
 CASCODE_JOIN_GAP = 1.0  # dummy to the cascode join
 END_GAP = 2.0           # dummy to the gate-source join
-CEX_GAP = 0.5           # gate island to the Cex bottom-plate tab
-TAB = 1.2               # bottom-plate tab under the source vias
+TAB = 1.2               # source tab between the join and the Cex bottom plate
 PLATE_MARGIN = 0.6      # the cmim PCell's Metal5 beyond its MIM
-ISLAND_SIDE = 1.64      # Metal5 island and TopMetal1 strap for the top plate
 RING_WIDTH = 0.78
 RING_GAP = 0.6
-CONTACT_STEP = 2        # gate contacts on every second drain-side gap
+CROSSING_CLEAR = 0.3    # a lane's metal left out beside a tongue that crosses it on the next layer
 
-# UNIT FRAME: active from 0 to FINGER_WIDTH; spans above the active's top edge
-POLY_BAR = (0.18, 0.48)
-CONTACT = (0.25, 0.41)
-ISLAND = (0.18, 0.54)        # Metal1 over each gate contact, 0.09 um2 at least
-GATE_BAR = (0.17, 0.56)      # Metal2 joining the islands
-STRAP_BAR = (0.72, 1.12)     # Metal1 joining the strips that cross the gate strap
-ISLAND_WIDTH = 0.26
+# UNIT STRAPS: spans above the active's top edge, and the width of the gate contact islands
+# The input strap has two rows of gate contacts and two Via1 on each narrow island, which
+# starts 0.29 um above the active because it faces the end of a drain strip. The cascode and
+# the dummies keep one row.
+INPUT_STRAP = {"poly": (0.18, 0.91), "contacts": ((0.34, 0.50), (0.68, 0.84)), "island": (0.29, 0.99),
+               "vias": ((0.34, 0.53), (0.75, 0.94)), "bar": (0.28, 1.00), "strap": (1.21, 1.98), "width": 0.21}
+CASCODE_STRAP = {"poly": (0.18, 0.48), "contacts": ((0.25, 0.41),), "island": (0.18, 0.54),
+                 "vias": ((0.265, 0.455),), "bar": (0.17, 0.56), "strap": (0.72, 1.12), "width": 0.26}
+SOURCE_PLATE = (1.24, 1.98)  # Metal2 over the input source bar
+LANE_START = 2.3             # the near source lane, well clear of the far units' gate bars
 
 SWAP = {"p": "n", "n": "p"}
 JOIN_SIDE = {"p": -1, "n": +1}   # each side's gate and source join the halves at its own end
@@ -100,9 +102,9 @@ class Pen:
         area = self.frame(x1, y1, x2, y2)
         kit.box(self.cell, layer, area.left, area.bottom, area.right, area.top)
 
-    def cuts(self, layer, x1, y1, x2, y2):
+    def cuts(self, layer, x1, y1, x2, y2, margin=None):
         area = self.frame(x1, y1, x2, y2)
-        return kit.cuts(self.cell, layer, area.left, area.bottom, area.right, area.top)
+        return kit.cuts(self.cell, layer, area.left, area.bottom, area.right, area.top, margin)
 
     def label(self, layer, text, x, y):
         point = self.trans * db.DPoint(x, y)
@@ -138,30 +140,32 @@ def above(span):
     return FINGER_WIDTH + span[0], FINGER_WIDTH + span[1]
 
 
-def gate_strap(pen, geometry):
-    """Poly bar, contacts and islands over the fingers, and the Metal2 bar that joins them."""
+def gate_strap(pen, geometry, strap):
+    """Poly bar, contacts and islands over every facing gap, and the Metal2 bar that joins them."""
     strips, gates, _ = geometry
-    pen.box(kit.GATPOLY, gates[0] - LENGTH / 2, above(POLY_BAR)[0], gates[-1] + LENGTH / 2, above(POLY_BAR)[1])
-    gaps = [x for x in strips[1::2] if gates[0] < x < gates[-1]][::CONTACT_STEP]
-    level = sum(above(ISLAND)) / 2
+    gaps = [x for x in strips[1::2] if x > gates[0]]
+    poly = above(strap["poly"])
+    pen.box(kit.GATPOLY, gates[0] - LENGTH / 2, poly[0], max(gates[-1] + LENGTH / 2, gaps[-1] + 0.15), poly[1])
+    island = above(strap["island"])
     for x in gaps:
-        pen.box(kit.CONT, x - 0.08, above(CONTACT)[0], x + 0.08, above(CONTACT)[1])
-        pen.box(kit.METAL1, x - ISLAND_WIDTH / 2, above(ISLAND)[0], x + ISLAND_WIDTH / 2, above(ISLAND)[1])
-        pen.box(kit.VIA1, x - kit.VIA_SIZE / 2, level - kit.VIA_SIZE / 2, x + kit.VIA_SIZE / 2, level + kit.VIA_SIZE / 2)
-    middle = (gates[0] + gates[-1]) / 2
-    left = min(gaps[0] - 0.15, middle - GATE_STUB_WIDTH / 2)
-    right = max(gaps[-1] + 0.15, middle + GATE_STUB_WIDTH / 2)
-    pen.box(kit.METAL2, left, above(GATE_BAR)[0], right, above(GATE_BAR)[1])
+        for row in strap["contacts"]:
+            pen.box(kit.CONT, x - 0.08, above(row)[0], x + 0.08, above(row)[1])
+        pen.box(kit.METAL1, x - strap["width"] / 2, island[0], x + strap["width"] / 2, island[1])
+        for row in strap["vias"]:
+            pen.box(kit.VIA1, x - kit.VIA_SIZE / 2, above(row)[0], x + kit.VIA_SIZE / 2, above(row)[1])
+    left, right = gaps[0] - 0.15, gaps[-1] + 0.15
+    pen.box(kit.METAL2, left, above(strap["bar"])[0], right, above(strap["bar"])[1])
     return left, right
 
 
-def crossing_strips(pen, geometry):
-    """The even strips up over the gate strap to their own Metal1 bar."""
+def crossing_strips(pen, geometry, strap):
+    """The even strips up over the gate strap to their own Metal1 bar; returns the bar's ends."""
     strips = geometry[0]
     for x in strips[0::2]:
-        pen.box(kit.METAL1, x - 0.08, FINGER_WIDTH, x + 0.08, FINGER_WIDTH + STRAP_BAR[0])
-    pen.box(kit.METAL1, strips[0] - 0.08, FINGER_WIDTH + STRAP_BAR[0], strips[-2 + len(strips) % 2] + 0.08,
-            FINGER_WIDTH + STRAP_BAR[1])
+        pen.box(kit.METAL1, x - 0.08, FINGER_WIDTH, x + 0.08, above(strap["strap"])[0])
+    left, right = strips[0] - 0.08, strips[-2 + len(strips) % 2] + 0.08
+    pen.box(kit.METAL1, left, above(strap["strap"])[0], right, above(strap["strap"])[1])
+    return left, right
 
 
 def facing_strips(pen, geometry, bottom):
@@ -176,55 +180,66 @@ def draw_dummy(pen, device, geometry):
     """A dummy whose gate, strips and bulk are all vss; returns the left edge of its Metal1."""
     strips, gates, _ = geometry
     pen.place(device)
-    pen.box(kit.GATPOLY, gates[0] - LENGTH / 2, above(POLY_BAR)[0], gates[-1] + LENGTH / 2, above(POLY_BAR)[1])
+    poly, contact = above(CASCODE_STRAP["poly"]), above(CASCODE_STRAP["contacts"][0])
+    pen.box(kit.GATPOLY, gates[0] - LENGTH / 2, poly[0], gates[-1] + LENGTH / 2, poly[1])
     for x in [x for x in strips if gates[0] < x < gates[-1]]:
-        pen.box(kit.CONT, x - 0.08, above(CONTACT)[0], x + 0.08, above(CONTACT)[1])
-    pen.box(kit.METAL1, strips[0] - 0.08, 0, strips[-1] + 0.08, above(ISLAND)[1])
+        pen.box(kit.CONT, x - 0.08, contact[0], x + 0.08, contact[1])
+    pen.box(kit.METAL1, strips[0] - 0.08, 0, strips[-1] + 0.08, above(CASCODE_STRAP["island"])[1])
     return strips[0] - 0.08
+
+
+def spans_without(span, holes):
+    """The parts of span = (x1, x2) outside every hole (x1, x2)."""
+    parts, start = [], span[0]
+    for hole in sorted(holes):
+        if hole[0] > start:
+            parts.append((start, min(hole[0], span[1])))
+        start = max(start, hole[1])
+    if start < span[1]:
+        parts.append((start, span[1]))
+    return [part for part in parts if part[1] - part[0] > 0.5]
 
 
 # HALF FRAME
 # y counts outwards from the centre line. The out buses lie on the centre line, then come
-# the cascode row, the drain bars, the input row and the gate-source stacks.
+# the cascode row, the drain bars, the input row under the near side's TopMetal1 gate lane,
+# and the two source lanes, near side first. The far side's gate lane lies over its own.
 
 def half_rows():
     out_lane = OUT_GAP / 2
     out_bar = (out_lane + FULL_WIDTH + BUS_TO_BAR, out_lane + FULL_WIDTH + BUS_TO_BAR + 0.40)
     cascode_y = out_bar[1] + OUT_BAR_GAP
-    drain_bar = (cascode_y + FINGER_WIDTH + STRAP_BAR[0], cascode_y + FINGER_WIDTH + STRAP_BAR[1])
+    drain_bar = (cascode_y + FINGER_WIDTH + CASCODE_STRAP["strap"][0],
+                 cascode_y + FINGER_WIDTH + CASCODE_STRAP["strap"][1])
     input_y = drain_bar[1] + DRAIN_GAP
-    source_bar = (input_y + FINGER_WIDTH + STRAP_BAR[0], input_y + FINGER_WIDTH + STRAP_BAR[1])
-    near = source_bar[1] + SOURCE_GAP
-    far = near + SOURCE_BUS_WIDTH + STACK_SPACE
+    edge = input_y + FINGER_WIDTH
+    near = (edge + LANE_START, edge + LANE_START + SOURCE_LANE)
+    far = (near[1] + LANE_GAP, near[1] + LANE_GAP + SOURCE_LANE)
     drain_lane = (cascode_y + FINGER_WIDTH + 0.12, cascode_y + FINGER_WIDTH + 0.52)
     return {"out_lane": out_lane, "out_bar": out_bar, "cascode_y": cascode_y, "drain_bar": drain_bar,
-            "drain_lane": drain_lane,
-            "input_y": input_y, "source_bar": source_bar,
-            "stacks": {"near": (near, near + SOURCE_BUS_WIDTH), "far": (far, far + SOURCE_BUS_WIDTH)},
-            "top": far + SOURCE_BUS_WIDTH}
-
-
-def gate_band(stack):
-    middle = sum(stack) / 2
-    return middle - GATE_BUS_WIDTH / 2, middle + GATE_BUS_WIDTH / 2
+            "drain_lane": drain_lane, "input_y": input_y, "edge": edge,
+            "lanes": {"near": near, "far": far}, "top": far[1]}
 
 
 def draw_half(pen, sides, devices, rows, edges):
     """A row of cascodes under a row of input units, with every stub of their units.
 
-    sides["columns"] lists the side of each column, and the near stack, out lane and drain
-    lane belong to sides["near"]. Returns each side's stubs as (x, lane), for the buses.
+    sides["columns"] lists the side of each column, and the near lanes, out lane and drain
+    lane belong to sides["near"]. Returns the out and drain stubs as (x, lane) for the buses,
+    and each input unit's side, lanes and tongues for the gate-source lanes.
     """
     unit, cascode, dummy_input, dummy_cascode = devices
     input_geometry, cascode_geometry, dummy_geometry = edges["geometry"]
     input_width, cascode_width = input_geometry[2], cascode_geometry[2]
     inset = kit.snap((input_width - cascode_width) / 2)
     near_side = sides["near"]
-    stubs = {kind: {"p": [], "n": []} for kind in ("source", "gate", "out", "drain")}
+    stubs = {kind: {"p": [], "n": []} for kind in ("out", "drain")}
+    units = []
     cascode_y, input_y = rows["cascode_y"], rows["input_y"]
     out_bottom = rows["out_bar"][0]
     half_stub = STUB_WIDTH / 2
     cascode_span = []
+    far_lane = rows["lanes"]["far"]
 
     for column, side in enumerate(sides["columns"]):
         x = edges["array"][0] + column * (input_width + UNIT_SPACE)
@@ -233,11 +248,14 @@ def draw_half(pen, sides, devices, rows, edges):
         # cascode: gate strap towards the drain bar, out strips down to the out bar
         cascode_pen = pen.moved(db.DTrans(x + inset, cascode_y))
         cascode_pen.place(cascode)
-        left, right = gate_strap(cascode_pen, cascode_geometry)
+        left, right = gate_strap(cascode_pen, cascode_geometry, CASCODE_STRAP)
         cascode_span += [x + inset + left, x + inset + right]
-        crossing_strips(cascode_pen, cascode_geometry)
+        crossing_strips(cascode_pen, cascode_geometry, CASCODE_STRAP)
         left, right = facing_strips(cascode_pen, cascode_geometry, out_bottom - cascode_y)
-        cascode_pen.box(kit.METAL1, left, out_bottom - cascode_y, right, rows["out_bar"][1] - cascode_y)
+        bar = (out_bottom - cascode_y, rows["out_bar"][1] - cascode_y)
+        cascode_pen.box(kit.METAL1, left, bar[0], right, bar[1])
+        cascode_pen.box(kit.METAL2, left, bar[0], right, bar[1])
+        cascode_pen.cuts(kit.VIA1, left, bar[0], right, bar[1])
 
         # out stub, down to its lane
         offset = min(OUT_STUB_OFFSET, (right - left - STUB_WIDTH) / 2)
@@ -245,7 +263,6 @@ def draw_half(pen, sides, devices, rows, edges):
         lane_y = (rows["out_lane"], rows["out_lane"] + STUB_WIDTH) if lane == "near" else \
             (-rows["out_lane"] - STUB_WIDTH, -rows["out_lane"])
         pen.box(kit.METAL2, centre - half_stub, lane_y[0], centre + half_stub, rows["out_bar"][1])
-        pen.cuts(kit.VIA1, centre - half_stub, rows["out_bar"][0], centre + half_stub, rows["out_bar"][1])
         pen.box(kit.METAL3, centre - half_stub, lane_y[0], centre + half_stub, lane_y[1])
         pen.cuts(kit.VIA2, centre - half_stub, lane_y[0], centre + half_stub, lane_y[1])
         pen.cuts(kit.VIA3, centre - half_stub, lane_y[0], centre + half_stub, lane_y[1])
@@ -254,8 +271,8 @@ def draw_half(pen, sides, devices, rows, edges):
         # input: drain strips down to the drain bar, source strips up over the gate strap
         input_pen = pen.moved(db.DTrans(x, input_y))
         input_pen.place(unit)
-        gate_strap(input_pen, input_geometry)
-        crossing_strips(input_pen, input_geometry)
+        gate = gate_strap(input_pen, input_geometry, INPUT_STRAP)
+        source = crossing_strips(input_pen, input_geometry, INPUT_STRAP)
         bar_bottom = rows["drain_bar"][0] - input_y
         left, right = facing_strips(input_pen, input_geometry, bar_bottom)
         drain_left = min(left, inset + cascode_geometry[0][0] - 0.08)
@@ -284,35 +301,49 @@ def draw_half(pen, sides, devices, rows, edges):
             pen.box(kit.METAL5, tap - 0.2, landing[0], tap + 0.2, island[1])
         stubs["drain"][side].append((tap, lane))
 
-        # source stubs at a quarter and three quarters of the unit
-        stack = rows["stacks"][lane]
-        source_bottom = input_y + FINGER_WIDTH + GATE_BAR[1] + 0.21
-        for fraction in (0.25, 0.75):
-            centre = kit.snap(x + input_width * fraction)
-            pen.box(kit.METAL2, centre - half_stub, source_bottom, centre + half_stub, stack[1])
-            pen.cuts(kit.VIA1, centre - half_stub, source_bottom, centre + half_stub, rows["source_bar"][1])
-            pen.cuts(kit.VIA2, centre - half_stub, stack[0], centre + half_stub, stack[1])
-            stubs["source"][side].append((centre, lane))
+        # gate bar doubled on Metal3 and Metal4, source bar doubled on Metal2
+        band = (input_y + above(INPUT_STRAP["bar"])[0], input_y + above(INPUT_STRAP["bar"])[1])
+        gate = (x + gate[0], x + gate[1])
+        for metal, via in ((kit.METAL3, kit.VIA2), (kit.METAL4, kit.VIA3)):
+            pen.box(metal, gate[0], band[0], gate[1], band[1])
+            pen.cuts(via, gate[0], band[0], gate[1], band[1])
+        plate = (input_y + above(SOURCE_PLATE)[0], input_y + above(SOURCE_PLATE)[1])
+        source = (x + source[0], x + source[1])
+        pen.box(kit.METAL2, source[0], plate[0], source[1], plate[1])
+        pen.cuts(kit.VIA1, source[0], plate[0], source[1], plate[1])
+        record = {"side": side, "lane": lane, "span": (x, x + input_width), "gate_tongue": None, "source_tongues": []}
 
-        # gate stub from the middle of the Metal2 bar: Metal4 to the near stack, Metal5 over it to the far one
-        centre = kit.snap(x + input_width / 2)
-        half_gate = GATE_STUB_WIDTH / 2
-        bar = (input_y + FINGER_WIDTH + GATE_BAR[0], input_y + FINGER_WIDTH + GATE_BAR[1])
-        band = gate_band(rows["stacks"][lane])
-        pen.box(kit.METAL3, centre - half_gate, bar[0], centre + half_gate, bar[1])
-        pen.cuts(kit.VIA2, centre - half_gate, bar[0], centre + half_gate, bar[1])
-        pen.cuts(kit.VIA3, centre - half_gate, bar[0], centre + half_gate, bar[1])
+        # source: the plate reaches up to the near lane, or Metal2 tongues reach the far one
         if lane == "near":
-            pen.box(kit.METAL4, centre - half_gate, bar[0], centre + half_gate, band[1])
+            pen.box(kit.METAL2, source[0], plate[0], source[1], rows["lanes"]["near"][0])
         else:
-            pen.box(kit.METAL4, centre - half_gate, bar[0], centre + half_gate, bar[1])
-            pen.cuts(kit.VIA4, centre - half_gate, bar[0], centre + half_gate, bar[1])
-            pen.box(kit.METAL5, centre - half_gate, bar[0], centre + half_gate, band[1])
-            pen.cuts(kit.VIA4, centre - half_gate, band[0], centre + half_gate, band[1])
-        stubs["gate"][side].append((centre, lane))
+            half_tongue = min(SOURCE_TONGUE, input_width / 2 - 0.3) / 2
+            for fraction in (0.25, 0.75):
+                centre = kit.snap(x + input_width * fraction)
+                pen.box(kit.METAL2, centre - half_tongue, plate[0], centre + half_tongue, far_lane[0])
+                record["source_tongues"].append((centre - half_tongue, centre + half_tongue))
+
+        # gate: a Metal5 bar and TopVia1 into a tooth of the near lane, or a Metal5 tongue over
+        # the near source lane to the far gate lane
+        gate_lane = lane
+        pen.box(kit.METAL5, gate[0], band[0], gate[1], band[1])
+        pen.cuts(kit.VIA4, gate[0], band[0], gate[1], band[1])
+        if gate_lane == "near":
+            pen.cuts(kit.TOPVIA1, gate[0], band[0], gate[1], band[1], margin=0.1)
+        else:
+            half_tongue = min(GATE_TONGUE, input_width - 0.6) / 2
+            centre = kit.snap(x + input_width / 2)
+            landing = (far_lane[0] + GATE_INSET, far_lane[1] - GATE_INSET)
+            pen.box(kit.METAL5, centre - half_tongue, band[0], centre + half_tongue, landing[1])
+            pen.cuts(kit.TOPVIA1, centre - half_tongue, landing[0] + 0.32, centre + half_tongue,
+                     landing[1] - 0.32, margin=0.1)
+            record["gate_tongue"] = (centre - half_tongue, centre + half_tongue)
+        record["gate_lane"] = gate_lane
+        record["band"] = band
+        units.append(record)
 
     # cascode line through every gate bar of the row, to the join at the right end
-    line = (cascode_y + FINGER_WIDTH + GATE_BAR[0], cascode_y + FINGER_WIDTH + GATE_BAR[1])
+    line = (cascode_y + above(CASCODE_STRAP["bar"])[0], cascode_y + above(CASCODE_STRAP["bar"])[1])
     pen.box(kit.METAL2, min(cascode_span), line[0], edges["cascode_join"] + CASCODE_WIDTH / 2, line[1])
 
     # DUMMIES, tied to the ring along their rows
@@ -322,8 +353,49 @@ def draw_half(pen, sides, devices, rows, edges):
             x = inner + UNIT_SPACE
             trans = db.DTrans(x, y) if sign > 0 else db.DTrans(db.DTrans.M90, -x, y)
             start = x + draw_dummy(pen.moved(trans), device, dummy_geometry)
-            pen.box(kit.METAL1, sign * start, y, sign * edges["ring"], y + above(ISLAND)[1])
-    return stubs
+            pen.box(kit.METAL1, sign * start, y, sign * edges["ring"], y + above(CASCODE_STRAP["island"])[1])
+    return stubs, units
+
+
+def draw_lanes(pen, units, rows, near_side, edges):
+    """Each side's source lane on Metal2 to Metal4 and its gate lane on TopMetal1, from its join."""
+    for lane, side in (("near", near_side), ("far", SWAP[near_side])):
+        low, high = rows["lanes"][lane]
+        direction = JOIN_SIDE[side]
+        own = [unit for unit in units if unit["side"] == side]
+        # the lane runs through its join, whose own cuts it leaves alone
+        if direction < 0:
+            span = (-edges["join"][1], max(unit["span"][1] for unit in own) + UNIT_SPACE / 2)
+            cut_span = (-edges["join"][0] + 0.3, span[1])
+        else:
+            span = (min(unit["span"][0] for unit in own) - UNIT_SPACE / 2, edges["join"][1])
+            cut_span = (span[0], edges["join"][0] - 0.3)
+
+        # The far units' tongues cross the near source lane, which leaves out its Metal2 around
+        # their source tongues and its Metal4 under their gate tongues; Metal3 stays whole.
+        crossing = units if lane == "near" else []
+        source_tongues = [tongue for unit in crossing for tongue in unit["source_tongues"]]
+        gate_tongues = [unit["gate_tongue"] for unit in crossing if unit["gate_tongue"]]
+        pen.box(kit.METAL3, span[0], low, span[1], high)
+        for metal, via, tongues in ((kit.METAL2, kit.VIA2, source_tongues), (kit.METAL4, kit.VIA3, gate_tongues)):
+            holes = [(a - CROSSING_CLEAR, b + CROSSING_CLEAR) for a, b in tongues]
+            for x1, x2 in spans_without(span, holes):
+                pen.box(metal, x1, low, x2, high)
+            for x1, x2 in spans_without(cut_span, holes):
+                pen.cuts(via, x1, low, x2, high)
+
+        # The near gate lane lies over the input row, clear of the far units' gate bars, with
+        # teeth up over the near units' bars; the far one lies over its own source lane.
+        if lane == "far":
+            pen.box(kit.TOPMETAL1, span[0], low + GATE_INSET, span[1], high - GATE_INSET)
+            continue
+        top = rows["edge"] - NEAR_GATE_DROP
+        pen.box(kit.TOPMETAL1, span[0], top - NEAR_GATE, span[1], top)
+        for unit in units:
+            if unit["gate_lane"] == "near":
+                tv1_high = (unit["band"][0] + unit["band"][1]) / 2 + kit.CUTS[kit.TOPVIA1][0] / 2
+                pen.box(kit.TOPMETAL1, unit["span"][0] - UNIT_SPACE / 2, top - NEAR_GATE,
+                        unit["span"][1] + UNIT_SPACE / 2, kit.snap(tv1_high + 0.42))
 
 
 def bus(pen, layer, lane, sign, spans):
@@ -355,15 +427,13 @@ def main():
     array_edge = (columns * input_width + (columns - 1) * UNIT_SPACE) / 2
     dummy_edge = array_edge + UNIT_SPACE + dummy_width
     cascode_join = dummy_edge + CASCODE_JOIN_GAP
-    join_inner = dummy_edge + END_GAP
-    join_outer = join_inner + JOIN_WIDTH
-    island = (join_inner + JOIN_WIDTH / 2 - ISLAND_SIDE / 2, join_inner + JOIN_WIDTH / 2 + ISLAND_SIDE / 2)
-    tab = (island[1] + CEX_GAP, island[1] + CEX_GAP + TAB)
+    join = (dummy_edge + END_GAP, dummy_edge + END_GAP + JOIN_WIDTH)
+    tab = (join[1], join[1] + TAB)
     mim = (tab[1] + PLATE_MARGIN, tab[1] + PLATE_MARGIN + CEX_SIDE)
     ring_inner_x = mim[1] + PLATE_MARGIN + RING_GAP
     ring_inner_y = max(rows["top"], CEX_SIDE / 2 + PLATE_MARGIN) + RING_GAP
     edges = {"geometry": geometry, "array": (-array_edge, array_edge), "cascode_join": cascode_join,
-             "ring": ring_inner_x + RING_WIDTH / 2}
+             "join": join, "ring": ring_inner_x + RING_WIDTH / 2}
 
     # HALVES: the lower half mirrors the upper one with the sides swapped
     upper = row_pattern(columns)
@@ -371,8 +441,10 @@ def main():
     for half, flip in ((+1, db.DTrans.R0), (-1, db.DTrans.M0)):
         sides = upper if half > 0 else [SWAP[side] for side in upper]
         near = "p" if half > 0 else "n"
-        stubs[half] = draw_half(pen.moved(db.DTrans(flip)), {"columns": sides, "near": near},
-                                (unit, cascode, dummy, dummy), rows, edges)
+        half_pen = pen.moved(db.DTrans(flip))
+        stubs[half], units = draw_half(half_pen, {"columns": sides, "near": near},
+                                       (unit, cascode, dummy, dummy), rows, edges)
+        draw_lanes(half_pen, units, rows, near, edges)
 
     # OUT BUSES on Metal4, p above the centre line and n below, each widening towards its port
     for side, sign in (("p", +1), ("n", -1)):
@@ -395,54 +467,32 @@ def main():
         bus(pen, kit.METAL3, rows["drain_lane"][0], sign,
             [(min(xs) - 0.25, max(xs) + 0.25, rows["drain_lane"][1] - rows["drain_lane"][0])])
 
-    # GATE-SOURCE STACKS: source on Metal3, gate on Metal4 over its middle
-    for half in (+1, -1):
-        near_side = "p" if half > 0 else "n"
-        for lane, side in (("near", near_side), ("far", SWAP[near_side])):
-            stack = rows["stacks"][lane]
-            direction = JOIN_SIDE[side]
-            join = direction * join_outer
-            for kind, layer, width, y in (("source", kit.METAL3, SOURCE_BUS_WIDTH, stack[0]),
-                                          ("gate", kit.METAL4, GATE_BUS_WIDTH, gate_band(stack)[0])):
-                xs = [x for owner in ("p", "n") for x, place in stubs[half][kind][owner] if place == lane]
-                stub = STUB_WIDTH if kind == "source" else GATE_STUB_WIDTH
-                far_end = max(xs) + stub / 2 if direction < 0 else min(xs) - stub / 2
-                start = join if kind == "source" else join - direction * (JOIN_WIDTH - GATE_BUS_WIDTH) / 2
-                bus(pen, layer, y, half, [(start, far_end, width)])
-
-    # JOINS AND CEX at each side's own end
+    # JOINS AND CEX at each side's own end, the ports on their middles
     cex = kit.device(layout, "cmim", w=f"{CEX_SIDE}u", l=f"{CEX_SIDE}u")
+    half_strap = CEX_STRAP / 2
     for side in ("p", "n"):
         direction = JOIN_SIDE[side]
         end_pen = pen.moved(db.DTrans(db.DTrans.M90)) if direction < 0 else pen
-        top_stack = rows["stacks"]["near" if side == "p" else "far"]
-        bottom_stack = rows["stacks"]["far" if side == "p" else "near"]
-        low, high = -bottom_stack[1], top_stack[1]
-        end_pen.box(kit.METAL3, join_inner, low, join_outer, high)
-        middle = join_inner + JOIN_WIDTH / 2
-        gate_low, gate_high = -gate_band(bottom_stack)[1], gate_band(top_stack)[1]
-        end_pen.box(kit.METAL4, middle - GATE_BUS_WIDTH / 2, gate_low, middle + GATE_BUS_WIDTH / 2, gate_high)
+        high = rows["lanes"]["near" if side == "p" else "far"][1]
+        low = -rows["lanes"]["far" if side == "p" else "near"][1]
+        for metal, via in ((kit.METAL2, None), (kit.METAL3, kit.VIA2), (kit.METAL4, kit.VIA3), (kit.METAL5, kit.VIA4)):
+            end_pen.box(metal, join[0], low, join[1], high)
+            if via:
+                end_pen.cuts(via, join[0], low, join[1], high)
+        end_pen.box(kit.TOPMETAL1, join[0] + GATE_INSET, low + GATE_INSET, join[1] - GATE_INSET,
+                    high - GATE_INSET)
 
-        # gate up to the top plate through a Metal5 island and TopMetal1
-        half_island = ISLAND_SIDE / 2
-        end_pen.box(kit.METAL5, island[0], -half_island, island[1], half_island)
-        end_pen.cuts(kit.VIA4, middle - GATE_BUS_WIDTH / 2, -half_island, middle + GATE_BUS_WIDTH / 2, half_island)
-        end_pen.cuts(kit.TOPVIA1, island[0], -half_island, island[1], half_island)
-        end_pen.box(kit.TOPMETAL1, island[0], -half_island, (mim[0] + mim[1]) / 2, half_island)
-
-        # source to the bottom plate through a tab beside it
+        # source down to the bottom plate, gate over it to the top plate
         end_pen.place(cex, mim[0], -CEX_SIDE / 2)
-        end_pen.box(kit.METAL3, join_outer, -half_island, tab[1], half_island)
-        end_pen.box(kit.METAL4, tab[0], -half_island, tab[1], half_island)
-        end_pen.box(kit.METAL5, tab[0], -half_island, mim[0], half_island)
-        end_pen.cuts(kit.VIA3, tab[0], -half_island, tab[1], half_island)
-        end_pen.cuts(kit.VIA4, tab[0], -half_island, tab[1], half_island)
+        end_pen.box(kit.METAL5, join[1], -half_strap, mim[0], half_strap)
+        end_pen.box(kit.TOPMETAL1, join[0] + GATE_INSET, -half_strap, (mim[0] + mim[1]) / 2, half_strap)
 
-        end_pen.label(kit.METAL4_TEXT, f"gate_{side}", middle, gate_high - GATE_BUS_WIDTH / 2)
-        end_pen.label(kit.METAL3_TEXT, f"source_{side}", join_inner + 0.2, high - 0.2)
+        middle = (join[0] + join[1]) / 2
+        end_pen.label(kit.TOPMETAL1_TEXT, f"gate_{side}", middle, 0)
+        end_pen.label(kit.METAL3_TEXT, f"source_{side}", middle, 0)
 
     # CASCODE JOIN at the right end
-    line_top = rows["cascode_y"] + FINGER_WIDTH + GATE_BAR[1]
+    line_top = rows["cascode_y"] + above(CASCODE_STRAP["bar"])[1]
     half_join = CASCODE_WIDTH / 2
     pen.box(kit.METAL2, cascode_join - half_join, -line_top, cascode_join + half_join, line_top)
     pen.label(kit.METAL2_TEXT, "cascode", cascode_join, 0)

@@ -58,6 +58,7 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+TOPMETAL1_TEXT = (126, 25)
 NWELL = (31, 0)
 
 CONT_SIZE = 0.16
@@ -135,9 +136,13 @@ def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(index).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
 
 
-def cuts(cell, layer, x1, y1, x2, y2):
-    """Fills a rectangle in um with as many cuts as fit, centred; returns their count."""
-    size, space, array_space, margin = CUTS[layer]
+def cuts(cell, layer, x1, y1, x2, y2, margin=None):
+    """Fills a rectangle in um with as many cuts as fit, centred; returns their count.
+
+    margin overrides the layer's own, for a box that is already the inner of the two metals.
+    """
+    size, space, array_space, own_margin = CUTS[layer]
+    margin = own_margin if margin is None else margin
     x1, x2 = sorted((x1, x2))
     y1, y2 = sorted((y1, y2))
 

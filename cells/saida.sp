@@ -9,16 +9,17 @@ Xswitch out_p out_n low_gain vdd vss gain_switch
 Xload out_p out_n vdd vss tuned_load
 
 * COILS
-* Lg resonates the input loop at 6 GHz with Cex in place
-XLgp in_p gate_p coil l=1.3n q=15
-XLgn in_n gate_n coil l=1.3n q=15
-* Ls sets Re(Zin) near 90 ohm across the pins
+* Lg resonates the input loop a little below 6 GHz with Cex in place, which evens the S11
+* of the two band edges
+XLgp in_p gate_p coil l=1.35n q=15
+XLgn in_n gate_n coil l=1.35n q=15
+* Ls sets Re(Zin) near 68 ohm across the pins; more would cost gain at 7.5 GHz
 XLsp source_p vss coil l=0.5n q=10
 XLsn source_n vss coil l=0.5n q=10
-* Lload tunes the output near 6.5 GHz, above the input's peak, with the drawn switch's
-* off capacitance in place
-XLlp out_p vdd coil l=1.15n q=10
-XLln out_n vdd coil l=1.15n q=10
+* Lload tunes the output near 6.5 GHz, above the input's peak, with the drawn pair's and
+* switch's capacitance in place
+XLlp out_p vdd coil l=1.05n q=10
+XLln out_n vdd coil l=1.05n q=10
 
 * WIRE LOADS
 * The device model has no gate resistance and the extraction stops at the poly contacts, so

@@ -4,7 +4,7 @@ BENCHES := sparam noise tran power stability supply
 LAYOUTS := input_pair gain_switch bias_mirror
 PYTHON_EXE ?= python3
 
-.PHONY: test tt bench device signoff layout standin crossings cex-sweep plots clean
+.PHONY: test tt bench device signoff layout layout-plots standin crossings cex-sweep plots clean
 
 test:
 	python3 -m pytest -q tests
@@ -38,6 +38,9 @@ crossings: layout
 
 cex-sweep:
 	python3 sweeps/cex.py
+
+layout-plots: layout
+	$(PYTHON_EXE) doc/layout_plots.py
 
 plots: signoff
 	python3 doc/plots.py build/signoff/saida/spec

@@ -9,8 +9,8 @@ Xswitch out_p out_n low_gain vdd vss gain_switch
 Xload out_p out_n vdd vss tuned_load
 
 * COILS
-* Lg resonates the input loop a little below 6 GHz with Cex in place, which evens the S11
-* of the two band edges
+* Lg resonates the input loop a little below 6 GHz with Cex in place, toward the 4.5 GHz
+* edge where S11 is worst
 XLgp in_p gate_p coil l=1.35n q=15
 XLgn in_n gate_n coil l=1.35n q=15
 * Ls sets Re(Zin) near 68 ohm across the pins; more would cost gain at 7.5 GHz

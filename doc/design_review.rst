@@ -51,12 +51,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Switching the shunt steps the output common mode.
      - minor
      - None to the circuit. The datasheet reports the settling.
-     - tran prints settle_lg_ns and settle_hg_ns, 0.10 to 0.27 ns to within 5 mV.
+     - tran prints settle_lg_ns and settle_hg_ns, at most 0.26 ns to within 5 mV on the extracted core.
    * - CM-1
      - The stability row reads only differential S-parameters, in which a common-mode loop through the shared supply inductance cancels.
      - risk
      - The stability bench forms the common-mode two-port from the four-port impedances, with the bench supply's 0.5 nH in place, in both modes, and mu_min is the lowest of both modes and both kinds.
-     - stability at every corner, and the configuration's own rows stability_cm_hg and stability_cm_lg: common-mode mu 1.05 at 20 GHz, differential mu 1.15 or more.
+     - stability at every corner, and the configuration's own rows stability_cm_hg and stability_cm_lg: common-mode mu 1.07 at 17.6 GHz (ff_cold) on the extracted core, differential mu 1.16 or more.
    * - CM-2
      - Gain divided by the 50 ohm side of the balun reads 3 dB high, and a model on the same port would agree with the error.
      - blocking

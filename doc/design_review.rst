@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked cases by hand and with small Python models, so their figures were estimates. A second set of cases came later from a reading of the plan and the specification. Each finding below names the test or run that now covers it. Figures come from ``make signoff`` on the schematic unless stated.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked cases by hand and with small Python models, so their figures were estimates. A second set of cases came later from a reading of the plan and the specification. Each finding below names the test or run that now covers it. Figures come from ``make signoff`` unless stated, with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance) and the tuned load and cascode bias as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,22 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A blocking cap and Cgd left out of the input loop push S11 at 4.5 GHz to -7.2 dB at tt.
      - blocking
      - No on-chip blocking cap, DC-coupled inputs behind a DC-floating balun. Lg was set on the whole loop, Cgd and the coil loss included, from the sparam bench.
-     - sparam at tt prints rin_hg_6g_ohm (89.4 ohm across the pins) and S11 at both band edges (-10.1 and -16.8 dB). The loop resonates 1.8 nH of Lg plus Ls at 6 GHz, about 390 fF a side, below the plan's 440 to 500 fF, and Rin is 45 ohm a side, below the plan's 56 to 60 ohm. Both budgets were means to the S11 rows, which hold at every corner with 1.6 dB to spare.
+     - sparam at tt prints rin_hg_6g_ohm (68.2 ohm across the pins) and S11 at both band edges (-10.0 and -12.5 dB). Rin is 34 ohm a side, below the plan's 56 to 60 ohm, because the drawn pair's source wiring and the Ls that the band-edge gain allows hold it there. The budget was a means to the S11 rows, which hold at every corner with 1.9 dB to spare.
    * - DR-3
      - Under constant overdrive gm follows mobility, about 0.72 to 1.5 times typical, and Rin with it, so S11 fails at a band edge at ss_hot or near 6 GHz at ff_cold.
      - blocking
      - The constant-overdrive mirror stays. The reference is modelled as a bandgap over rppd, and the corners cross transistors against passives.
-     - sparam at all four corners: Rin at 6 GHz spans only 87.3 to 91.3 ohm across the pins, because the overlap and Cgd carry much of the gate current. The crossings run is pending (crossings).
+     - sparam at all four corners: Rin at 6 GHz spans only 67.4 to 68.8 ohm across the pins, because the overlap and Cgd carry much of the gate current. The crossings run (``make crossings``, sweeps/crossings.csv) adds seven crossings of process, temperature, supply and the passive corners.
    * - DR-4
      - NF - NFmin grows as T/gm and reaches 0.49 to 0.55 dB at ss_hot and 7.5 GHz for gamma of 2/3.
      - risk
      - Cex and Lg chosen from the fitted noise parameters at the input port at tt and ss_hot.
-     - noise at ss_hot: nf_excess_max_db 0.27 dB. device at ss_hot: gamma 0.72, delta 2.38, c 0.40j.
+     - noise at ss_hot: nf_excess_max_db 0.33 dB. device at ss_hot: gamma 0.72, delta 2.38, c 0.40j.
    * - DR-5
      - The plan used the drawn length and ignored the 0.45 fF/um overlap, so a Cex could move Zopt away from Zin*.
      - risk
      - The device bench reports intrinsic and overlap capacitance apart and alpha from simulation. Cex is chosen from a sweep with Lg retuned at each value.
-     - device at tt and ss_hot (datasheet): overdrive 0.175 V (PSP vgt) and alpha 0.95 at tt, above the plan's 0.10 to 0.15 V and 0.6 to 0.8, with every row held. sweeps/cex.csv, five values from 0 to 216 fF at tt and ss_hot.
+     - device at tt and ss_hot (datasheet): overdrive 0.175 V (PSP vgt) and alpha 0.95 at tt, above the plan's 0.10 to 0.15 V and 0.6 to 0.8, with every row held. sweeps/cex.csv, three Cex values and three Ls values on the extracted pair at tt and ss_hot.
    * - DR-6
      - The fit accepts a repeated sweep, a purely resistive set (rank 3) or a four-sweep set with a stale sweep, and reads NF - NFmin 0.16 dB low.
      - blocking
@@ -62,3 +62,53 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - blocking
      - Gain is V(out_p, out_n)/V(in_p, in_n) at the IP's pins in every bench, and the model's description carries the same rule.
      - sparam and tran read the pins (measure/sparam.py, measure/tran.py). The model is pending (model).
+   * - FC-1
+     - Cex of one side tied to vss or to the drain moves no row past its limit (in-band S11 -8.1 dB at ss_hot at worst), so a fault planted there could never be caught.
+     - blocking for the faults check
+     - The circuit fault on the input side is the gate feeds taken from the replica's gate instead of the lifted node, a slip of one node in the bias mirror's schematic and layout together.
+     - The feeds_from_replica fault in signoff/saida.toml, caught on spec:gain_hg_band by the sign-off's faults check. In a patched copy at tt the lowest in-band gain fell to 7.7 dB and S11 to -7.6 dB.
+   * - FC-2
+     - Cex was chosen where Re(Zopt) met Re(Zin) at 89 ohm, while the source is 100 ohm, and layout adds gate capacitance that moves the balance.
+     - risk to the headline
+     - Cex and Ls chosen again on the extracted pair, with Lg retuned at each point. The drawn pair adds 69 fF of wiring between each gate and its own source, so the cap itself went from 9.5 to 6.4 um. More Ls raises Rin but costs band-edge gain, which binds first, so Ls stays 0.5 nH.
+     - sweeps/cex.csv (``make cex-sweep``): Cex of 5.4, 6.4 and 7.4 um, Ls of 0.45, 0.5 and 0.55 nH, at tt and ss_hot, from the extraction. With Lg retuned for a real Zin at 6 GHz and Ls at 0.5 nH, going from 5.4 to 7.4 um raises NF at ss_hot from 3.56 to 3.68 dB and moves the worst in-band S11 only from -9.13 to -9.16 dB, since the drawn wiring already adds as much gate-source capacitance as the cap. Ls from 0.45 to 0.55 nH moves S11 from -8.5 to -9.7 dB and costs 0.9 dB of band-edge gain. We kept 6.4 um, which holds the total added gate-source capacitance (cap and wiring, about 130 fF) near the 135 fF found on the schematic, and Lg at 1.35 nH, which puts the resonance toward the 4.5 GHz edge: S11 is -9.88 dB at ss_hot, 1.88 dB inside the limit.
+   * - FC-3
+     - The kit's rfnmos model (40 ohm of gate resistance per device) would drop the gain at 6 GHz to 11.5 dB and raise NF to 6.6 dB.
+     - blocking if drawn so
+     - The input devices and cascodes are drawn with the plain nmos PCell.
+     - The extracted netlists of all three blocks were searched once for this review: no MOS carries rfmode (so every one takes the default, 0). Every extracted row in signoff/saida.toml.
+   * - FC-4
+     - The input device's gate resistance was in no view.
+     - minor, found larger
+     - The RF blocks (input pair and gain switch) are extracted with wire resistance in the sign-off. Magic's extraction stops at the poly contacts, so the fingers' own poly (0.24 ohm a device) stands as a stated element in cells/saida.sp. The first redrawn pair's wiring was about 4.5 ohm at each gate and 3.5 ohm at each source, and the pair was redrawn again for resistance (doc/failures.rst).
+     - Every row in ``make signoff``. For the final pair, NF at tt is 3.05 dB with wire resistance against 2.87 dB from capacitance only.
+   * - FC-5
+     - The noise fit rejected a valid set whose two sources lie on one noise circle.
+     - moderate
+     - A repeat is judged on the raw noise densities, which a stale sweep copies, not on F.
+     - tests/test_noise_params.py: test_two_sources_on_one_noise_circle is accepted and fitted exactly; test_repeated_noise_data still rejects.
+   * - FC-6
+     - The stability row's minimum sat at the end of its 0.1 to 20 GHz sweep.
+     - minor
+     - The bench sweeps to 100 GHz; the locked row keeps 0.1 to 20 GHz and the bench also prints the lowest mu to 100 GHz and its frequency.
+     - stability at every corner on the extracted core: mu_min 1.07 to 1.09 at 16.4 to 17.6 GHz, inside the sweep, and mu_wide_min 1.027 at 100 GHz, where the ideal coils' fixed series loss leaves the network nearly lossless.
+   * - FC-7
+     - The datasheet named plots that were not committed.
+     - minor
+     - The plots are committed with their generators, doc/plots.py for the curves and doc/layout_plots.py for the layouts, and requirements.txt lists matplotlib, which doc/plots.py imports.
+     - doc/img: noise, sparam and tran from the sign-off run on the extracted core, and one picture of each drawn block, all named in the datasheet. The model's compression plot comes with the model.
+   * - FC-8
+     - A circuit fault planted in a drawn block's schematic alone never reaches the simulated netlist.
+     - blocking for the faults check
+     - Each circuit fault in a drawn block patches its schematic and its layout script together, and its build step redraws the block. The layout fault sits in the input pair's own configuration, which runs LVS.
+     - The sign-off's faults check: feeds_from_replica (spec:gain_hg_band) and switch_polarity (spec:gain_hg_6g) in signoff/saida.toml, centroid_swap (lvs) in signoff/input_pair.toml, each caught. In its own copy each patched block still matched its patched schematic.
+   * - FC-9
+     - Extraction simulates each finger as its own device with pre_layout=0, which moves Cgd onto the tank and put the band-edge gain at its limit.
+     - blocking after extraction
+     - Retuned first on a finger-by-finger stand-in (sweeps/standin.py), then on the extracted core: cascode 204 um, Lload 1.05 nH, Lg 1.35 nH, de-Q 2.5 kohm, shunt halves 7.5 um and a 240 um switch.
+     - sweeps/standin.csv (``make standin``) and every row of ``make signoff`` on the extracted core. The stand-in of the first cut gave 11.6 dB lowest in-band gain at ss_hot and 12.7 dB after the first retune. With today's passives it gives 10.4 dB against 11.3 dB extracted, because Lg is now tuned with the 69 fF of drawn gate-source wiring that the stand-in lacks.
+   * - FC-10
+     - A model split into the input pair's transconductance and the load blocks alone reads about 4 dB low.
+     - blocking for model_gain
+     - A Norton pair on the whole IP, compared with an AC gain from the same bench.
+     - Not built yet: the model and its rows are in signoff/pending.

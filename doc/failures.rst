@@ -35,4 +35,8 @@ The first drawn input pair ran 2 um buses doubled on Metal4 beside vss shields, 
 
 Wiring resistance of the redrawn input pair
 -------------------------------------------
-The sign-off first extracted capacitance only. Magic's resistance extraction of the redrawn pair showed its narrow gate and source buses (0.5 um and 1.5 um, single vias in places, poly contacts on every second gap) at about 4.5 ohm in series with each gate and 3.5 ohm with each source. With them, NF at tt rose from 2.81 to 3.66 dB and the lowest in-band gain at ss_hot fell to 9.5 dB, below the limit. The RF blocks are now extracted with wire resistance in the sign-off, and the stated gate element keeps only the fingers' own poly.
+The sign-off first extracted capacitance only. Magic's resistance extraction of the redrawn pair showed its narrow gate and source buses (0.5 um and 1.5 um, single vias in places, poly contacts on every second gap) at about 4.5 ohm in series with each gate and 3.5 ohm with each source. With them, NF at tt rose from 2.81 to 3.66 dB and the lowest in-band gain at ss_hot fell to 9.5 dB, below the limit. The RF blocks are now extracted with wire resistance in the sign-off, and the stated gate element keeps only the fingers' own poly. The pair was redrawn for resistance: poly contacts on every gap, the gate bars doubled up to Metal5 with via rows at every step, a TopMetal1 gate lane and 6 um Metal2 to Metal4 source lanes a side and row, and 5 um joins. That cut the gate path to about 0.5 ohm and the source path to about 0.3 ohm, at the cost of more wiring capacitance (69 fF from each gate to its own source, so Cex went to 6.4 um). With resistance extracted, NF at tt is now 3.05 dB against 2.87 dB from capacitance only.
+
+Retune on the extracted core
+----------------------------
+With the final pair extracted with resistance, the gain peaked near 5.75 GHz and fell to 10.7 dB at 7.5 GHz at ss_hot, 0.7 dB above the limit, while S11 at 4.5 GHz sat at -9.6 dB. More Ls raised Rin toward the source but cost band-edge gain faster than it bought match. Lload went to 1.05 nH to lift the top of the band, the de-Q resistor to 2.5 kohm, and Lg to 1.35 nH to pull the input resonance toward 4.5 GHz. The lowest in-band gain at ss_hot is now 11.3 dB and S11 -9.9 dB. That is 1.3 dB of gain margin, short of the 1.5 dB the plan asked for after extraction.

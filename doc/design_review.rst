@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Under constant overdrive gm follows mobility, about 0.72 to 1.5 times typical, and Rin with it, so S11 fails at a band edge at ss_hot or near 6 GHz at ff_cold.
      - blocking
      - The constant-overdrive mirror stays. The reference is modelled as a bandgap over rppd, and the corners cross transistors against passives.
-     - sparam at all four corners: Rin at 6 GHz spans only 67.4 to 68.8 ohm across the pins, because the overlap and Cgd carry much of the gate current. The crossings run (``make crossings``, sweeps/crossings.csv) adds seven crossings of process, temperature, supply and the passive corners, and every binding row holds at each. The worst is ss_hot with wcs passives: Rin 69 ohm, S11 -10.0 dB, lowest in-band gain 10.84 dB and NF 4.02 dB.
+     - sparam at all four corners: Rin at 6 GHz spans only 67.4 to 68.8 ohm across the pins, because the overlap and Cgd carry much of the gate current. The crossings run (``make crossings``, sweeps/crossings.csv) adds seven crossings of process, temperature, supply and the passive corners, and every binding row holds at each. The worst is ss_hot with wcs passives: S11 -10.0 dB, lowest in-band gain 10.84 dB and NF 4.02 dB.
    * - DR-4
      - NF - NFmin grows as T/gm and reaches 0.49 to 0.55 dB at ss_hot and 7.5 GHz for gamma of 2/3.
      - risk

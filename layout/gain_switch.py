@@ -100,7 +100,7 @@ def via_column(cell, x, y1, y2):
         raise kit.LayoutError(f"no room for a via between y = {y1:g} and {y2:g} um")
     first = y1 + VIA_END + (span - (count - 1) * VIA_PITCH) / 2
     for index in range(count):
-        kit.via1(cell, x, first + index * VIA_PITCH)
+        kit.cut(cell, kit.VIA1, x, first + index * VIA_PITCH)
 
 
 def draw():
@@ -121,8 +121,8 @@ def draw():
     # gate strap under the fingers, contacted between the drain strips
     box(top, kit.GATPOLY, strips[0] - 0.15, POLY_BAR[0], strips[-1] + 0.15, POLY_BAR[1])
     for x in strips[::2]:
-        kit.contact(top, x, GATE_CONTACT_Y)
-        kit.via1(top, x, GATE_CONTACT_Y)
+        kit.cut(top, kit.CONT, x, GATE_CONTACT_Y)
+        kit.cut(top, kit.VIA1, x, GATE_CONTACT_Y)
         box(top, kit.METAL1, x - ISLAND_WIDTH / 2, ISLAND[0], x + ISLAND_WIDTH / 2, ISLAND[1])
     box(top, kit.METAL2, strips[0] - 0.15, DRIVE_BAR[0], strips[-1] + 0.15, DRIVE_BAR[1])
 
@@ -184,18 +184,18 @@ def draw():
     box(top, kit.GATPOLY, x0 + gate_x - LENGTH / 2, driver_n_y + DRIVER_N_WIDTH, x0 + gate_x + LENGTH / 2, driver_p_y)
     contact_x = x0 + gate_x - LENGTH / 2 - 0.435
     box(top, kit.GATPOLY, contact_x - 0.15, middle_y - 0.15, x0 + gate_x + LENGTH / 2, middle_y + 0.15)
-    kit.contact(top, contact_x, middle_y)
+    kit.cut(top, kit.CONT, contact_x, middle_y)
     box(top, kit.METAL1, contact_x - 1.3, middle_y - 0.13, contact_x + 0.13, middle_y + 0.13)
 
     # joined drains, up on Metal2 and over the half_n bus on Metal3
     drain = x0 + drain_x
     box(top, kit.METAL1, drain - STRIP_WIDTH / 2, driver_n_y + DRIVER_N_WIDTH, drain + STRIP_WIDTH / 2, driver_p_y)
     box(top, kit.METAL1, drain - PAD_WIDTH / 2, middle_y - PAD_WIDTH / 2, drain + PAD_WIDTH / 2, middle_y + PAD_WIDTH / 2)
-    kit.via1(top, drain, middle_y)
+    kit.cut(top, kit.VIA1, drain, middle_y)
     jump_y = bus_n[0] - METAL_GAP - 0.15
     box(top, kit.METAL2, drain - 0.15, middle_y - 0.15, drain + 0.15, jump_y + 0.15)
-    kit.via2(top, drain, jump_y)
-    kit.via2(top, drain, sum(DRIVE_BAR) / 2)
+    kit.cut(top, kit.VIA2, drain, jump_y)
+    kit.cut(top, kit.VIA2, drain, sum(DRIVE_BAR) / 2)
     box(top, kit.METAL3, drain - 0.15, jump_y - 0.15, drain + 0.15, sum(DRIVE_BAR) / 2 + 0.15)
 
     # sources to the taps

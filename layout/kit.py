@@ -61,9 +61,6 @@ TOPMETAL1 = (126, 0)
 TOPMETAL1_TEXT = (126, 25)
 NWELL = (31, 0)
 
-CONT_SIZE = 0.16
-VIA_SIZE = 0.19        # Via1 to Via4
-
 # CUT RULES (size, space, space inside arrays over 3 by 3, margin kept inside the given box)
 # The margin is the larger enclosure of the two layers joined, 0.05 on the metals for the endcap rules.
 CUTS = {
@@ -74,6 +71,7 @@ CUTS = {
     VIA4: (0.19, 0.22, 0.29, 0.05),
     TOPVIA1: (0.42, 0.42, 0.42, 0.42),
 }
+VIA_SIZE = CUTS[VIA1][0]    # Via1 to Via4
 
 
 def new_layout(top_name):
@@ -165,22 +163,10 @@ def cuts(cell, layer, x1, y1, x2, y2, margin=None):
     return columns * rows
 
 
-def contact(cell, x, y):
-    """One Cont square centred on (x, y); the caller draws the poly or active and the Metal1 around it."""
-    half = CONT_SIZE / 2
-    box(cell, CONT, x - half, y - half, x + half, y + half)
-
-
-def via1(cell, x, y):
-    """One Via1 square centred on (x, y); the caller draws the Metal1 and Metal2 around it."""
-    half = VIA_SIZE / 2
-    box(cell, VIA1, x - half, y - half, x + half, y + half)
-
-
-def via2(cell, x, y):
-    """One Via2 square centred on (x, y); the caller draws the Metal2 and Metal3 around it."""
-    half = VIA_SIZE / 2
-    box(cell, VIA2, x - half, y - half, x + half, y + half)
+def cut(cell, layer, x, y):
+    """One cut of LAYER (Cont or a via) centred on (x, y); the caller draws the layers it joins."""
+    half = CUTS[layer][0] / 2
+    box(cell, layer, x - half, y - half, x + half, y + half)
 
 
 def label(cell, layer, text, x, y):

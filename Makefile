@@ -23,8 +23,7 @@ signoff: layout
 	signoff run $(CONFIG)
 
 # Every script redraws its block, so a patched copy never keeps an old GDS
-layout:
-	@for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
+layout: $(addprefix layout_,$(LAYOUTS))
 
 layout_%:
 	$(PYTHON_EXE) layout/$*.py

@@ -1,4 +1,4 @@
-"""Datasheet plots from a signoff run folder (build/signoff/saida/spec)."""
+"""Generates the datasheet plots in doc/img from a whole signoff run folder (build/signoff/saida/spec)."""
 
 import argparse
 import sys
@@ -70,6 +70,40 @@ def tran_plot(spec):
     return "tran.png", figure
 
 
+def read_compression(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = [line.split(",") for line in path.read_text().splitlines()]
+    if not rows or rows[0] != ["source", "level_dbm", "gain_db"]:
+        raise MeasureError(f"{path}: not a compression table")
+    curves = {"model": ([], []), "transistors": ([], [])}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 3 or row[0] not in curves:
+            raise MeasureError(f"{path}:{number}: not a compression row")
+        try:
+            level, gain = float(row[1]), float(row[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a field is not a number") from None
+        curves[row[0]][0].append(level)
+        curves[row[0]][1].append(gain)
+    if not all(levels for levels, _ in curves.values()):
+        raise MeasureError(f"{path}: the model or the transistors have no rows")
+    return curves
+
+
+def compression_plot(spec):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        curves = read_compression(spec / "model" / corner / "compression.csv")
+        line, = axis.plot(*curves["model"], label=f"model {corner}")
+        axis.plot(*curves["transistors"], "o", color=line.get_color(), markersize=4, label=f"transistors {corner}")
+    axis.set(xlabel="available source power (dBm)", ylabel="V(out)/V(in) (dB)", title="high-gain compression at 6 GHz")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    return "compression.png", figure
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="the spec folder of a whole signoff run")
@@ -78,7 +112,7 @@ def main():
         parser.error(f"{arguments.spec}: not the spec folder of a signoff run (no sparam/tt)")
     # every plot is drawn before any file is written, so a bad run folder changes nothing
     try:
-        figures = [plot(arguments.spec) for plot in (sparam_plot, noise_plot, tran_plot)]
+        figures = [plot(arguments.spec) for plot in (sparam_plot, noise_plot, tran_plot, compression_plot)]
     except MeasureError as error:
         sys.exit(f"plots: {error}")
     IMAGES.mkdir(exist_ok=True)

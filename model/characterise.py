@@ -1,0 +1,381 @@
+"""Model bench: block runs at the corner, the model's parameters, and the model against the transistors."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure.spicedata import MeasureError, read_table
+from model import icarus
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 50.0                     # single-ended bench source behind the balun
+CENTRE_HZ = 6e9
+DECKS = ("norton_gm", "norton_zout", "reference", "noise", "supply", "tones", "modestep")
+
+MINIMUM_TONES = 4
+MODE_SETTLED_S = 0.3e-9               # gain averaged over this span before each edge and before the next
+# Fitted periods of a tone, and the settling skipped before them
+TONE_PERIODS = 6
+MODEL_SETTLE_S = 3e-9
+MODEL_PERIODS = 24
+MODEL_LEVELS_DBM = (-40.0, 0.0, 1.0)  # first, last, step
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# SIMULATIONS
+def write_deck(name, directory, header, netlist):
+    template = (ROOT / "benches" / "model" / f"{name}.sp").read_text()
+    deck = template.replace("{header}", str(header)).replace("{netlist}", str(netlist)).replace("{root}", str(ROOT))
+    path = directory / f"{name}.sp"
+    path.write_text(deck)
+    return path
+
+
+def run_deck(path):
+    log = path.with_suffix(".log")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
+    if result.returncode != 0 or failed:
+        detail = failed[0] if failed else f"exit {result.returncode}"
+        raise CharacteriseError(f"{path.name}: ngspice failed ({detail}), see {log}")
+
+
+def table(directory, name, columns):
+    try:
+        return read_table(directory / name, columns)
+    except MeasureError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+# RATIONAL FITS
+def fit_biquad(frequency, data):
+    # (n0 + n1 s)/(1 + d1 s + d2 s^2), solved linearly on s scaled to the centre so the
+    # columns stay of one size; the residual is refitted against the data, not the linear form
+    scale = 2 * math.pi * CENTRE_HZ
+    s = 1j * frequency / CENTRE_HZ
+    matrix = np.column_stack([np.ones_like(s), s, -s * data, -(s**2) * data])
+    stacked = np.vstack([matrix.real, matrix.imag])
+    target = np.concatenate([data.real, data.imag])
+    n0, n1, d1, d2 = np.linalg.lstsq(stacked, target, rcond=None)[0]
+    coefficients = {"n0": n0, "n1": n1 / scale, "d1": d1 / scale, "d2": d2 / scale**2}
+    if not (coefficients["d1"] > 0 and coefficients["d2"] > 0):
+        raise CharacteriseError(f"the fitted denominator is unstable (d1 {d1:.3g}, d2 {d2:.3g} scaled)")
+    fitted = biquad(coefficients, frequency)
+    error_db = float(np.max(np.abs(20 * np.log10(np.abs(fitted / data)))))
+    return coefficients, error_db
+
+
+def biquad(coefficients, frequency):
+    s = 2j * math.pi * np.asarray(frequency)
+    return (coefficients["n0"] + coefficients["n1"] * s) / (1 + coefficients["d1"] * s + coefficients["d2"] * s**2)
+
+
+def at_centre(frequency, values, directory):
+    index = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
+    if abs(frequency[index] - CENTRE_HZ) > 1e-6 * CENTRE_HZ:
+        raise CharacteriseError(f"{directory}: {CENTRE_HZ / 1e9:g} GHz is not on the frequency grid")
+    return values[index]
+
+
+# TONES
+def tone_amplitude(time, values, frequency, start, periods):
+    grid = start + np.arange(periods * 64) / (64 * frequency)
+    if grid[-1] > time[-1]:
+        raise CharacteriseError(f"the record ends at {time[-1] * 1e9:.3g} ns, before {periods} periods from {start * 1e9:.3g} ns")
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
+    coefficients = np.linalg.lstsq(basis, np.interp(grid, time, values), rcond=None)[0]
+    return math.hypot(coefficients[0], coefficients[1])
+
+
+def compression_point(pin_amplitudes, gains_db):
+    # Linear interpolation of the gain drop against input level in dB between the two
+    # levels that bracket 1 dB; the lowest level is the small-signal reference
+    levels_db = 20 * np.log10(pin_amplitudes)
+    drops = gains_db[0] - gains_db
+    above = np.flatnonzero(drops >= 1.0)
+    if above.size == 0:
+        raise CharacteriseError(f"the gain drops only {drops.max():.3g} dB at the highest tone level, so 1 dB is not bracketed")
+    upper = above[0]
+    lower = upper - 1
+    fraction = (1.0 - drops[lower]) / (drops[upper] - drops[lower])
+    return 10 ** ((levels_db[lower] + fraction * (levels_db[upper] - levels_db[lower])) / 20)
+
+
+def source_dbm(amplitude):
+    return 10 * math.log10(amplitude**2 / (8 * SOURCE_OHM) / 1e-3)
+
+
+def source_amplitude(dbm):
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+# MODE EDGES
+def amplitude_track(time, vin, vout, frequency, step):
+    # One-period fits slid along the record, as the gain an envelope detector would see
+    period = 1 / frequency
+    centres = np.arange(time[0] + period / 2, time[-1] - period / 2, step)
+    gains = []
+    for centre in centres:
+        start = centre - period / 2
+        gains.append(tone_amplitude(time, vout, frequency, start, 1) / tone_amplitude(time, vin, frequency, start, 1))
+    return centres, np.array(gains)
+
+
+def edge_timing(centres, gains, edge, end, settle):
+    before = gains[(centres > edge - settle) & (centres < edge)]
+    after = gains[(centres > end - settle) & (centres < end)]
+    if before.size == 0 or after.size == 0:
+        raise CharacteriseError(f"no settled gain around the mode edge at {edge * 1e9:.3g} ns")
+    initial, final = float(np.mean(before)), float(np.mean(after))
+    if abs(final - initial) < 0.1 * max(initial, final):
+        raise CharacteriseError(f"the gain hardly moves at the mode edge at {edge * 1e9:.3g} ns ({initial:.3g} to {final:.3g})")
+
+    moved = (gains - initial) / (final - initial)
+    window = centres > edge
+
+    def crossing(level):
+        indices = np.flatnonzero(window & (moved >= level))
+        if indices.size == 0:
+            raise CharacteriseError(f"the gain never reaches {level:.0%} of its step after {edge * 1e9:.3g} ns")
+        index = indices[0]
+        fraction = (level - moved[index - 1]) / (moved[index] - moved[index - 1])
+        return centres[index - 1] + fraction * (centres[index] - centres[index - 1])
+
+    t10, t90 = crossing(0.1), crossing(0.9)
+    tau = (t90 - t10) / math.log(9)
+    delay = max(t10 - edge - tau * math.log(10 / 9), 0.0)
+    return delay, tau
+
+
+def mode_edges(time, vmode, vdd):
+    high = vmode > vdd / 2
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if len(changes) != 2 or not high[changes[0] + 1] or high[changes[1] + 1]:
+        raise CharacteriseError("modestep.dat: the mode pin does not rise once and then fall once")
+    edges = []
+    for index in changes:
+        fraction = (vdd / 2 - vmode[index]) / (vmode[index + 1] - vmode[index])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return edges
+
+
+def tone_levels(directory):
+    paths = sorted(directory.glob("tone_*.dat"), key=lambda path: int(path.stem.split("_")[1]))
+    if len(paths) < MINIMUM_TONES:
+        raise CharacteriseError(f"{directory}: {len(paths)} tone levels where at least {MINIMUM_TONES} are needed")
+    pin_amplitudes, gains_db = [], []
+    for path in paths:
+        data = table(directory, path.name, ("time", "vin", "vout"))
+        start = data["time"][-1] - TONE_PERIODS / CENTRE_HZ
+        vin = tone_amplitude(data["time"], data["vin"], CENTRE_HZ, start, TONE_PERIODS)
+        vout = tone_amplitude(data["time"], data["vout"], CENTRE_HZ, start, TONE_PERIODS)
+        pin_amplitudes.append(vin)
+        gains_db.append(20 * math.log10(vout / vin))
+    pin_amplitudes, gains_db = np.array(pin_amplitudes), np.array(gains_db)
+    if np.any(np.diff(pin_amplitudes) <= 0):
+        raise CharacteriseError(f"{directory}: the tone levels do not rise in the order of their files")
+    return pin_amplitudes, gains_db
+
+
+def mode_timing(data, vdd):
+    # The slower edge, by when it reaches 90% of its step
+    edges = mode_edges(data["time"], data["vmode"].real, vdd)
+    centres, gains = amplitude_track(data["time"], data["vin"], data["vout"], CENTRE_HZ, 1 / (8 * CENTRE_HZ))
+    timings = [
+        edge_timing(centres, gains, edges[0], edges[1], MODE_SETTLED_S),
+        edge_timing(centres, gains, edges[1], data["time"][-1], MODE_SETTLED_S),
+    ]
+    return max(timings, key=lambda timing: timing[0] + timing[1] * math.log(10))
+
+
+# PARAMETERS
+def derive(directory, vdd, temperature):
+    figures = {}
+    parameters = {"vdd_v": vdd}
+
+    # Norton pair
+    data = table(directory, "norton_gm.dat", ("frequency", "vin", "isc"))
+    frequency = data["frequency"].real
+    gm = data["isc"] / data["vin"]
+    coefficients, figures["gm_fit_error_db"] = fit_biquad(frequency, gm)
+    parameters.update({f"gm_{name}": value for name, value in coefficients.items()})
+    gm_centre = abs(biquad(coefficients, CENTRE_HZ))
+
+    for mode in ("hg", "lg"):
+        data = table(directory, f"norton_zout_{mode}.dat", ("frequency", "zout"))
+        coefficients, figures[f"zout_{mode}_fit_error_db"] = fit_biquad(data["frequency"].real, data["zout"])
+        parameters.update({f"zout_{mode}_{name}": value for name, value in coefficients.items()})
+
+    data = table(directory, "norton_load.dat", ("frequency", "zload"))
+    admittance = 1 / data["zload"]
+    parameters["load_g_s"] = float(np.mean(admittance.real))
+    parameters["load_c_f"] = float(np.mean(admittance.imag / (2 * math.pi * data["frequency"].real)))
+
+    # Noise referred to the pins
+    # The amplifier's share is the total less the source resistor's, whatever the latter's temperature
+    gain = table(directory, "noise_gain.dat", ("frequency", "vin", "vout", "vsource"))
+    noise = table(directory, "noise_out.dat", ("frequency", "onoise", "osource"))
+    pins = at_centre(gain["frequency"].real, np.abs(gain["vout"] / gain["vin"]), directory)
+    pin_ratio = at_centre(gain["frequency"].real, np.abs(gain["vin"] / gain["vsource"]), directory)
+    total = at_centre(noise["frequency"].real, noise["onoise"].real, directory) ** 2
+    source = at_centre(noise["frequency"].real, noise["osource"].real, directory) ** 2
+    if not total > source > 0:
+        raise CharacteriseError(f"output noise {total:.3g} V^2/Hz is not above the source's share {source:.3g} V^2/Hz")
+    parameters["noise_v2_hz"] = (total - source) / pins**2
+    kelvin = temperature + 273.15
+    figures["transistor_nf_6g_db"] = 10 * math.log10(1 + (total - source) / (source * 290 / kelvin))
+
+    # Supply path
+    level = table(directory, "supply_dc.dat", ("out_dc",))
+    parameters["out_dc_v"] = float(level["out_dc"].real[0])
+    supply = table(directory, "supply_ac.dat", ("frequency", "vsupply", "vcm", "vdm"))
+    parameters["supply_cm"] = float((supply["vcm"] / supply["vsupply"])[0].real)
+    parameters["supply_dm"] = float((supply["vdm"] / supply["vsupply"])[0].real)
+
+    # Compression from the tone levels, the lowest as the small-signal gain
+    pin_amplitudes, gains_db = tone_levels(directory)
+    pin_1db = compression_point(pin_amplitudes, gains_db)
+    parameters["comp_i1db_a"] = gm_centre * pin_1db
+    figures["transistor_ip1db_dbm"] = source_dbm(pin_1db / pin_ratio)
+    figures["transistor_tone_gain_db"] = gains_db[0]
+    tones = ([source_dbm(amplitude / pin_ratio) for amplitude in pin_amplitudes], list(gains_db))
+
+    # Mode pin settling
+    data = table(directory, "modestep.dat", ("time", "vin", "vout", "vmode"))
+    parameters["mode_delay_s"], parameters["mode_tau_s"] = mode_timing(data, vdd)
+
+    return parameters, figures, pin_ratio, tones
+
+
+def write_compression(path, levels_dbm, model_gains, tones):
+    lines = ["source,level_dbm,gain_db"]
+    lines += [f"model,{level:.4f},{gain:.6f}" for level, gain in zip(levels_dbm, model_gains)]
+    lines += [f"transistors,{level:.4f},{gain:.6f}" for level, gain in zip(*tones)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_parameters(path, parameters, corner):
+    lines = [f"# SAIDA model parameters at {corner}, written by model/characterise.py from its block runs"]
+    lines += [f"{name} {value:.9g}" for name, value in parameters.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# MODEL RUNS
+def model_gain_db(compiled, parameter_file, low_gain, amplitude):
+    stop = MODEL_SETTLE_S + MODEL_PERIODS / CENTRE_HZ
+    samples = icarus.run(
+        compiled,
+        {
+            "params": str(parameter_file),
+            "stop": stop,
+            "start": MODEL_SETTLE_S,
+            "tone1_hz": CENTRE_HZ,
+            "tone1_v": amplitude,
+            "low_gain": low_gain,
+        },
+    )
+    return icarus.gain_db(samples, CENTRE_HZ, MODEL_SETTLE_S, stop)
+
+
+def model_compression(compiled, parameter_file, pin_ratio):
+    # The same levels in dBm as a curve, read for 1 dB as the transistors' levels are
+    levels_dbm = np.arange(MODEL_LEVELS_DBM[0], MODEL_LEVELS_DBM[1] + 0.5, MODEL_LEVELS_DBM[2])
+    pin_amplitudes = np.array([source_amplitude(level) * pin_ratio for level in levels_dbm])
+    gains_db = np.array([model_gain_db(compiled, parameter_file, 0, amplitude) for amplitude in pin_amplitudes])
+    return levels_dbm, gains_db, compression_point(pin_amplitudes, gains_db)
+
+
+# FIGURES
+def characterise(directory, header, netlist, vdd, temperature, corner):
+    # Two at once, the long tone levels beside the rest, each ngspice on one thread
+    decks = [write_deck(name, directory, header, netlist) for name in DECKS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(run_deck, sorted(decks, key=lambda path: path.stem != "tones")))
+
+    parameters, figures, pin_ratio, tones = derive(directory, vdd, temperature)
+    parameter_file = directory / "model_params.txt"
+    write_parameters(parameter_file, parameters, corner)
+
+    compiled = icarus.compile_model(directory / "icarus")
+    small = source_amplitude(MODEL_LEVELS_DBM[0]) * pin_ratio
+    figures["model_gain_hg_db"] = model_gain_db(compiled, parameter_file, 0, small)
+    figures["model_gain_lg_db"] = model_gain_db(compiled, parameter_file, 1, small)
+    figures["model_step_db"] = figures["model_gain_hg_db"] - figures["model_gain_lg_db"]
+    levels_dbm, model_gains, pin_1db = model_compression(compiled, parameter_file, pin_ratio)
+    figures["ip1db_dbm"] = source_dbm(pin_1db / pin_ratio)
+    write_compression(directory / "compression.csv", levels_dbm, model_gains, tones)
+
+    # Whole circuit, compared like with like: AC gain at 6 GHz
+    for mode in ("hg", "lg"):
+        data = table(directory, f"reference_{mode}.dat", ("frequency", "vin", "vout"))
+        gain = abs(at_centre(data["frequency"].real, data["vout"] / data["vin"], directory))
+        figures[f"reference_gain_{mode}_db"] = 20 * math.log10(gain)
+    figures["gain_error_db"] = abs(figures["model_gain_hg_db"] - figures["reference_gain_hg_db"])
+    figures["gain_error_lg_db"] = abs(figures["model_gain_lg_db"] - figures["reference_gain_lg_db"])
+    figures["model_nf_6g_db"] = 10 * math.log10(
+        1 + parameters["noise_v2_hz"] / (4 * BOLTZMANN * 290 * SOURCE_OHM * pin_ratio**2)
+    )
+    return figures
+
+
+# COMMAND LINE
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise CharacteriseError(f"{name} is not set; the model bench runs under signoff, which sets it")
+    return value
+
+
+def number(name):
+    text = environment(name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise CharacteriseError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise CharacteriseError(f"{name} is not finite: {text!r}")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench: parameters from block runs at the corner, then the model against the transistors.")
+    parser.parse_args(argv)
+    try:
+        directory = Path(environment("SIGNOFF_DIR"))
+        header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
+        for path in (directory, header, netlist):
+            if not path.exists():
+                raise CharacteriseError(f"{path}: no such file or folder")
+        vdd = number("SIGNOFF_VDD")
+        if vdd <= 0:
+            raise CharacteriseError(f"SIGNOFF_VDD {vdd:g} V is not positive")
+        figures = characterise(directory, header, netlist, vdd, number("SIGNOFF_TEMP"), environment("SIGNOFF_CORNER"))
+    except (CharacteriseError, icarus.ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,309 @@
+// Real-number model of the SAIDA LNA, one sample a clock.
+module saida #(
+  parameter real STEP = 1e-12,   // clock period, s
+  parameter real CENTRE = 6e9    // bilinear transform exact here, Hz
+) (
+  input  logic clk,
+  input  real  in_p,
+  input  real  in_n,
+  input  real  vdd,
+  input  logic low_gain,
+  output real  out_p,
+  output real  out_n
+);
+
+  // PARAMETER FILE
+  localparam int COUNT = 22;
+  localparam int VDD_V = 0, GM_N0 = 1, GM_N1 = 2, GM_D1 = 3, GM_D2 = 4;
+  localparam int ZOUT_HG_N0 = 5, ZOUT_HG_N1 = 6, ZOUT_HG_D1 = 7, ZOUT_HG_D2 = 8;
+  localparam int ZOUT_LG_N0 = 9, ZOUT_LG_N1 = 10, ZOUT_LG_D1 = 11, ZOUT_LG_D2 = 12;
+  localparam int LOAD_G_S = 13, LOAD_C_F = 14, COMP_I1DB_A = 15, NOISE_V2_HZ = 16;
+  localparam int MODE_DELAY_S = 17, MODE_TAU_S = 18, OUT_DC_V = 19, SUPPLY_CM = 20, SUPPLY_DM = 21;
+  localparam real LARGEST = 1.7976931348623157e308;
+
+  function automatic string parameter_name(int index);
+    case (index)
+      VDD_V:        return "vdd_v";
+      GM_N0:        return "gm_n0";
+      GM_N1:        return "gm_n1";
+      GM_D1:        return "gm_d1";
+      GM_D2:        return "gm_d2";
+      ZOUT_HG_N0:   return "zout_hg_n0";
+      ZOUT_HG_N1:   return "zout_hg_n1";
+      ZOUT_HG_D1:   return "zout_hg_d1";
+      ZOUT_HG_D2:   return "zout_hg_d2";
+      ZOUT_LG_N0:   return "zout_lg_n0";
+      ZOUT_LG_N1:   return "zout_lg_n1";
+      ZOUT_LG_D1:   return "zout_lg_d1";
+      ZOUT_LG_D2:   return "zout_lg_d2";
+      LOAD_G_S:     return "load_g_s";
+      LOAD_C_F:     return "load_c_f";
+      COMP_I1DB_A:  return "comp_i1db_a";
+      NOISE_V2_HZ:  return "noise_v2_hz";
+      MODE_DELAY_S: return "mode_delay_s";
+      MODE_TAU_S:   return "mode_tau_s";
+      OUT_DC_V:     return "out_dc_v";
+      SUPPLY_CM:    return "supply_cm";
+      SUPPLY_DM:    return "supply_dm";
+      default:      return "";
+    endcase
+  endfunction
+
+  real value [COUNT];
+  bit  seen [COUNT];
+  string path;
+
+  // Cut the line at a comment or a carriage return, which %s would otherwise read as a field
+  function automatic string strip(string line);
+    for (int position = 0; position < line.len(); position++)
+      if (line[position] == "#" || line[position] == "\r" || line[position] == "\n")
+        return line.substr(0, position - 1);
+    return line;
+  endfunction
+
+  task automatic read_parameters();
+    int file, fields, number, index;
+    string line, text, name, extra;
+    real number_value;
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "saida: no parameter file, give +params=FILE");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "saida: %s: cannot open the parameter file", path);
+
+    number = 0;
+    while ($fgets(line, file)) begin
+      number++;
+      text = strip(line);
+      fields = $sscanf(text, "%s %f %s", name, number_value, extra);
+      if (fields > 0) begin
+        if (fields != 2)
+          $fatal(1, "saida: %s:%0d: '%s' is not a name and one number", path, number, text);
+        if (number_value != number_value || number_value > LARGEST || number_value < -LARGEST)
+          $fatal(1, "saida: %s:%0d: %s is not finite", path, number, name);
+
+        index = -1;
+        for (int candidate = 0; candidate < COUNT; candidate++)
+          if (parameter_name(candidate) == name)
+            index = candidate;
+        if (index < 0)
+          $fatal(1, "saida: %s:%0d: unknown name %s", path, number, name);
+        if (seen[index])
+          $fatal(1, "saida: %s:%0d: %s is given twice", path, number, name);
+        seen[index] = 1;
+        value[index] = number_value;
+      end
+    end
+    $fclose(file);
+
+    for (int index = 0; index < COUNT; index++)
+      if (!seen[index])
+        $fatal(1, "saida: %s: %s is missing", path, parameter_name(index));
+  endtask
+
+  task automatic require(int index, bit positive);
+    if (positive && !(value[index] > 0))
+      $fatal(1, "saida: %s: %s = %g must be positive", path, parameter_name(index), value[index]);
+    if (!positive && !(value[index] >= 0))
+      $fatal(1, "saida: %s: %s = %g must be zero or positive", path, parameter_name(index), value[index]);
+  endtask
+
+  // A denominator coefficient at or below zero puts a pole on or right of the axis
+  task automatic check_parameters();
+    foreach (value[index])
+      case (index)
+        VDD_V, COMP_I1DB_A, MODE_TAU_S, GM_D1, GM_D2, ZOUT_HG_D1, ZOUT_HG_D2, ZOUT_LG_D1, ZOUT_LG_D2:
+          require(index, 1);
+        NOISE_V2_HZ, MODE_DELAY_S, LOAD_G_S, LOAD_C_F:
+          require(index, 0);
+        default: ;
+      endcase
+  endtask
+
+  // BILINEAR TRANSFORM
+  // H(s) = (n0 + n1 s + n2 s^2) / (m0 + m1 s + m2 s^2) with s = k (1 - 1/z) / (1 + 1/z)
+  task automatic discrete(input real n0, n1, n2, m0, m1, m2, k, output real b0, b1, b2, a1, a2);
+    real norm;
+    norm = m0 + m1 * k + m2 * k * k;
+    b0 = (n0 + n1 * k + n2 * k * k) / norm;
+    b1 = (2 * n0 - 2 * n2 * k * k) / norm;
+    b2 = (n0 - n1 * k + n2 * k * k) / norm;
+    a1 = (2 * m0 - 2 * m2 * k * k) / norm;
+    a2 = (m0 - m1 * k + m2 * k * k) / norm;
+  endtask
+
+  // Z / (1 + Z Y) with Z = (n0 + n1 s) / (1 + d1 s + d2 s^2) and Y = g + c s
+  task automatic loaded_tank(input string mode, input real n0, n1, d1, d2, g, c, k,
+                             output real b0, b1, b2, a1, a2);
+    real m0, m1, m2;
+    m0 = 1 + n0 * g;
+    m1 = d1 + n0 * c + n1 * g;
+    m2 = d2 + n1 * c;
+    if (!(m0 > 0 && m1 > 0 && m2 > 0))
+      $fatal(1, "saida: %s: the %s tank with the load is unstable (denominator %g, %g s, %g s^2)",
+             path, mode, m0, m1, m2);
+    discrete(n0, n1, 0, m0, m1, m2, k, b0, b1, b2, a1, a2);
+  endtask
+
+  real     gm_b0, gm_b1, gm_b2, gm_a1, gm_a2;
+  real     hg_b0, hg_b1, hg_b2, hg_a1, hg_a2;
+  real     lg_b0, lg_b1, lg_b2, lg_a1, lg_a2;
+  real     cubic;                 // a in i - a i^3, 1/A^2
+  real     limit_current;         // |i| past the cubic's peak, A
+  real     limit_output;          // held output beyond it, A
+  real     noise_sigma;           // V rms a sample
+  real     mode_alpha;            // w step fraction a clock
+  longint  mode_delay_steps;
+  bit      noise_on;
+  bit [63:0] noise_state;
+
+  // Splitmix64 spreads a small seed over the state, which xorshift needs to be nonzero
+  function automatic bit [63:0] spread_seed(bit [63:0] seed);
+    bit [63:0] mixed;
+    mixed = seed + 64'h9e3779b97f4a7c15;
+    mixed = (mixed ^ (mixed >> 30)) * 64'hbf58476d1ce4e5b9;
+    mixed = (mixed ^ (mixed >> 27)) * 64'h94d049bb133111eb;
+    mixed = mixed ^ (mixed >> 31);
+    return mixed == 0 ? 64'h1 : mixed;
+  endfunction
+
+  initial begin
+    real k;
+    longint seed;
+
+    read_parameters();
+    check_parameters();
+
+    k = 2 * 3.141592653589793 * CENTRE / $tan(3.141592653589793 * CENTRE * STEP);
+    discrete(value[GM_N0], value[GM_N1], 0, 1, value[GM_D1], value[GM_D2], k,
+             gm_b0, gm_b1, gm_b2, gm_a1, gm_a2);
+    loaded_tank("high-gain", value[ZOUT_HG_N0], value[ZOUT_HG_N1], value[ZOUT_HG_D1], value[ZOUT_HG_D2],
+                value[LOAD_G_S], value[LOAD_C_F], k, hg_b0, hg_b1, hg_b2, hg_a1, hg_a2);
+    loaded_tank("low-gain", value[ZOUT_LG_N0], value[ZOUT_LG_N1], value[ZOUT_LG_D1], value[ZOUT_LG_D2],
+                value[LOAD_G_S], value[LOAD_C_F], k, lg_b0, lg_b1, lg_b2, lg_a1, lg_a2);
+
+    // (3/4) a X^2 = 1 - 10^(-1/20) at X = comp_i1db_a
+    cubic = 4.0 / 3.0 * (1 - 10.0 ** (-1.0 / 20)) / (value[COMP_I1DB_A] ** 2);
+    limit_current = 1 / $sqrt(3 * cubic);
+    limit_output  = 2.0 / 3.0 * limit_current;
+
+    mode_alpha = 1 - $exp(-STEP / value[MODE_TAU_S]);
+    mode_delay_steps = longint'(value[MODE_DELAY_S] / STEP);
+
+    noise_on = $test$plusargs("noise");
+    noise_sigma = $sqrt(value[NOISE_V2_HZ] / (2 * STEP));
+    if (!$value$plusargs("seed=%d", seed))
+      seed = 1;
+    noise_state = spread_seed(seed);
+  end
+
+  // NOISE SOURCE
+  function automatic bit [63:0] xorshift(bit [63:0] state);
+    state = state ^ (state << 13);
+    state = state ^ (state >> 7);
+    return state ^ (state << 17);
+  endfunction
+
+  function automatic real uniform(bit [63:0] state);
+    return (real'(state >> 11) + 1) / 9007199254740992.0;
+  endfunction
+
+  // SIGNAL PATH
+  real gm_state1, gm_state2, hg_state1, hg_state2, lg_state1, lg_state2;
+  real weight, spare;
+  bit  spare_ready;
+
+  // One clocked block computes the whole sample, because Icarus would rerun a combinational
+  // block for every state that changes at the edge.
+  always @(posedge clk) begin : sample
+    bit [63:0] draw_first, draw_second;
+    real radius, angle;
+    real vin, current, compressed, vd_hg, vd_lg, vd, supply_delta, out_cm, out_diff;
+
+    vin = in_p - in_n;
+
+    // Box-Muller gives two samples a pair of draws, the second is kept for the next clock
+    if (noise_on && spare_ready) begin
+      vin += spare;
+      spare_ready <= 0;
+    end else if (noise_on) begin
+      draw_first  = xorshift(noise_state);
+      draw_second = xorshift(draw_first);
+      noise_state <= draw_second;
+      radius = noise_sigma * $sqrt(-2 * $ln(uniform(draw_first)));
+      angle  = 2 * 3.141592653589793 * uniform(draw_second);
+      vin += radius * $cos(angle);
+      spare <= radius * $sin(angle);
+      spare_ready <= 1;
+    end
+
+    // Transconductor and compression
+    current = gm_b0 * vin + gm_state1;
+    if (current > limit_current)
+      compressed = limit_output;
+    else if (current < -limit_current)
+      compressed = -limit_output;
+    else
+      compressed = current - cubic * current ** 3;
+
+    // Loaded tanks and mode blend
+    vd_hg = hg_b0 * compressed + hg_state1;
+    vd_lg = lg_b0 * compressed + lg_state1;
+    vd = (1 - weight) * vd_hg + weight * vd_lg;
+
+    // Transposed direct form II
+    gm_state1 <= gm_b1 * vin - gm_a1 * current + gm_state2;
+    gm_state2 <= gm_b2 * vin - gm_a2 * current;
+    hg_state1 <= hg_b1 * compressed - hg_a1 * vd_hg + hg_state2;
+    hg_state2 <= hg_b2 * compressed - hg_a2 * vd_hg;
+    lg_state1 <= lg_b1 * compressed - lg_a1 * vd_lg + lg_state2;
+    lg_state2 <= lg_b2 * compressed - lg_a2 * vd_lg;
+
+    // Supply path
+    supply_delta = vdd - value[VDD_V];
+    out_cm = value[OUT_DC_V] + value[SUPPLY_CM] * supply_delta;
+    out_diff = vd + value[SUPPLY_DM] * supply_delta;
+    out_p <= out_cm + out_diff / 2;
+    out_n <= out_cm - out_diff / 2;
+  end
+
+  // MODE PIN
+  // w holds for mode_delay_s (rounded to whole clocks) after every change of low_gain, then
+  // moves toward the new level with time constant mode_tau_s.
+  bit     started;
+  logic   target, settling;
+  longint hold;
+
+  always_ff @(posedge clk) begin
+    if (!started) begin
+      started <= 1;
+      target  <= low_gain;
+      hold    <= 0;
+    end else if (low_gain != target) begin
+      target <= low_gain;
+      hold   <= mode_delay_steps;
+    end else if (hold != 0)
+      hold <= hold - 1;
+  end
+
+  assign settling = started && low_gain == target && hold == 0;
+
+  always @(posedge clk)
+    if (!started)
+      weight <= low_gain ? 1.0 : 0.0;
+    else if (settling)
+      weight <= weight + mode_alpha * ((target ? 1.0 : 0.0) - weight);
+
+  initial begin
+    weight = 0;
+    spare_ready = 0;
+    gm_state1 = 0;
+    gm_state2 = 0;
+    hg_state1 = 0;
+    hg_state2 = 0;
+    lg_state1 = 0;
+    lg_state2 = 0;
+  end
+
+endmodule

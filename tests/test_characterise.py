@@ -1,0 +1,144 @@
+"""Tests of the model bench's own measurements: fits, compression point, mode timing, inputs."""
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, write_columns
+from model import characterise
+from model.characterise import CharacteriseError
+
+FREQUENCY = np.linspace(4.5e9, 7.5e9, 31)
+
+
+# RATIONAL FITS
+def test_biquad_fit_recovers_a_known_transconductance():
+    # A right-half-plane zero and an inverting sign, as the amplifier has; a swapped sign or a
+    # factor of 2 in any coefficient would move the fitted values far outside these bounds
+    known = {"n0": -0.019, "n1": 4.8e-13, "d1": 2.1e-11, "d2": 7.8e-22}
+    data = characterise.biquad(known, FREQUENCY)
+    fitted, error_db = characterise.fit_biquad(FREQUENCY, data)
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6)
+    assert error_db < 1e-6
+
+
+def test_biquad_fit_reports_its_error_on_data_it_cannot_follow():
+    known = {"n0": 6.8, "n1": 2.0e-9, "d1": 2.2e-11, "d2": 1.9e-22}
+    data = characterise.biquad(known, FREQUENCY) * (1 + 0.1 * np.sin(FREQUENCY / 2e8))
+    _, error_db = characterise.fit_biquad(FREQUENCY, data)
+    assert 0.2 < error_db < 1.5
+
+
+def test_biquad_fit_refuses_an_unstable_denominator():
+    unstable = {"n0": 1.0, "n1": 0.0, "d1": -2.1e-11, "d2": 7.8e-22}
+    with pytest.raises(CharacteriseError, match="unstable"):
+        characterise.fit_biquad(FREQUENCY, characterise.biquad(unstable, FREQUENCY))
+
+
+def test_centre_must_lie_on_the_grid():
+    with pytest.raises(CharacteriseError, match="not on the frequency grid"):
+        characterise.at_centre(np.linspace(4.6e9, 7.6e9, 4), np.ones(4), "here")
+
+
+# COMPRESSION POINT
+def cubic_gains(amplitudes, one_db_amplitude):
+    # Fundamental of x - a x^3: gain 1 - (3/4) a A^2, 1 dB down at one_db_amplitude
+    a = (1 - 10 ** (-1 / 20)) * 4 / 3 / one_db_amplitude**2
+    return 20 * np.log10(1 - 0.75 * a * amplitudes**2)
+
+
+def test_compression_point_of_a_known_cubic():
+    amplitudes = np.geomspace(0.005, 0.5, 41)
+    found = characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.2))
+    assert 20 * math.log10(found / 0.2) == pytest.approx(0, abs=0.02)
+
+
+def test_compression_point_moves_6_db_with_twice_the_amplitude():
+    amplitudes = np.geomspace(0.005, 0.55, 61)
+    first = characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.2))
+    second = characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.4))
+    assert 20 * math.log10(second / first) == pytest.approx(6.02, abs=0.05)
+
+
+def test_compression_point_needs_a_bracket():
+    amplitudes = np.geomspace(0.005, 0.1, 5)
+    with pytest.raises(CharacteriseError, match="not bracketed"):
+        characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.3))
+
+
+def test_source_levels_round_trip():
+    assert characterise.source_dbm(characterise.source_amplitude(-40)) == pytest.approx(-40)
+    assert characterise.source_amplitude(-40) == pytest.approx(6.3246e-3, rel=1e-4)
+
+
+# MODE TIMING
+def mode_record(vdd, edges, responses, gains=(6.9, 2.3), stop=5.5e-9):
+    # A 6 GHz tone whose gain moves after each mode edge with its own delay and time constant
+    time = np.arange(0, stop, 2e-12)
+    vmode = np.zeros_like(time)
+    vmode[(time >= edges[0]) & (time < edges[1])] = vdd
+    high, low = gains
+    gain = np.full_like(time, high)
+    for edge, (delay, tau), start, end in zip(edges, responses, (high, low), (low, high)):
+        moving = time > edge + delay
+        gain[moving] = end + (start - end) * np.exp(-(time[moving] - edge - delay) / tau)
+    vin = 3.7e-3 * np.sin(2 * np.pi * 6e9 * time)
+    return {"time": time, "vin": vin, "vout": gain * vin, "vmode": vmode}
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_mode_timing_takes_the_slower_edge(slow_first):
+    slow, fast = (0.40e-9, 0.20e-9), (0.10e-9, 0.05e-9)
+    responses = (slow, fast) if slow_first else (fast, slow)
+    data = mode_record(1.2, (1.55e-9, 3.55e-9), responses)
+    delay, tau = characterise.mode_timing(data, 1.2)
+    assert tau == pytest.approx(slow[1], rel=0.15)
+    assert delay == pytest.approx(slow[0], abs=0.05e-9)
+
+
+def test_mode_timing_needs_one_step_up_and_one_down():
+    data = mode_record(1.2, (1.55e-9, 3.55e-9), ((0.1e-9, 0.05e-9),) * 2)
+    data["vmode"] = np.zeros_like(data["time"])
+    with pytest.raises(CharacteriseError, match="rise once"):
+        characterise.mode_timing(data, 1.2)
+
+
+def test_mode_timing_needs_a_gain_step():
+    data = mode_record(1.2, (1.55e-9, 3.55e-9), ((0.1e-9, 0.05e-9),) * 2, gains=(6.9, 6.8))
+    with pytest.raises(CharacteriseError, match="hardly moves"):
+        characterise.mode_timing(data, 1.2)
+
+
+# INPUTS
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no such file"):
+        characterise.table(tmp_path, "norton_gm.dat", ("frequency", "vin"))
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "norton_gm.dat").write_text("frequency vin vin\n6e9 0.5 garbled\n")
+    with pytest.raises(CharacteriseError, match="not a number"):
+        characterise.table(tmp_path, "norton_gm.dat", ("frequency", "vin"))
+
+
+def test_too_few_tone_levels_fail(tmp_path):
+    time = np.arange(0, 2.5e-9, 2e-12)
+    for index in (1, 2, 3):
+        vin = 0.01 * index * np.sin(2 * np.pi * 6e9 * time)
+        write_columns(tmp_path / f"tone_{index}.dat", {"time": time, "vin": vin, "vout": 7 * vin})
+    with pytest.raises(CharacteriseError, match="3 tone levels"):
+        characterise.tone_levels(tmp_path)
+
+
+def test_bench_without_signoff_environment_fails_and_prints_no_figure():
+    environment = {"PATH": "/usr/bin:/bin", "HOME": "/nonexistent"}
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "model" / "characterise.py")], capture_output=True, text=True, env=environment, cwd=ROOT
+    )
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR is not set" in result.stderr
+    assert result.stdout == ""

@@ -13,9 +13,10 @@ XM1 drain gate 0 0 sg13_lv_nmos w=300u l=0.13u ng=150
 Vdrain drain 0 {drain_vds}
 Hcurrent drain_current 0 Vdrain 1
 
-* SOURCE NETWORK AT 290 K
+* SOURCE NETWORK AT THE CIRCUIT TEMPERATURE
+* ngspice 45 runs a resistor given temp=X at X + 300.15 K, so the source stays at the circuit temperature and the post script refers F to 290 K
 Vsource source 0 dc 0 ac {1-drive}
-Rsource source series_l {source_r} temp=16.85
+Rsource source series_l {source_r}
 Lsource series_l network {source_l}
 Csource network 0 {source_c}
 Cblock network gate_ac 1

@@ -11,9 +11,10 @@ Vmode mode_src 0 0
 Rmode mode_src mode 1k
 Xref iref supply reference
 
-* SOURCE NETWORK AT 290 K
+* SOURCE NETWORK AT THE CIRCUIT TEMPERATURE
+* ngspice 45 runs a resistor given temp=X at X + 300.15 K, so the source stays at the circuit temperature and the post script refers F to 290 K
 Vsource source 0 dc 0 ac 1
-Rsource source series_l {source_r} temp=16.85
+Rsource source series_l {source_r}
 Lsource series_l se {source_l}
 Csource se 0 {source_c}
 Xbalun se probe_p in_n balun

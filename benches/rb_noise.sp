@@ -10,8 +10,10 @@ Vmode mode_src 0 0
 Rmode mode_src mode 1k
 Xref iref supply reference
 
+* SOURCE AT THE CIRCUIT TEMPERATURE
+* The share is taken with the source at the circuit temperature, as every other resistor, not at 290 K
 Vsource source 0 dc 0 ac 1
-Rsource source se 50 temp=16.85
+Rsource source se 50
 Xbalun se in_p in_n balun
 Xdut in_p in_n out_p out_n mode iref vdd 0 saida
 Xmixer out_p out_n mixer_load

@@ -12,6 +12,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.noise_params import fit, load_sweep  # noqa: E402
+from measure.post import circuit_temperature  # noqa: E402
 from measure.spicedata import MeasureError, read_table  # noqa: E402
 
 IMAGES = Path(__file__).resolve().parent / "img"
@@ -41,13 +42,25 @@ def sparam_plot(spec):
     return "sparam.png", figure
 
 
+def deck_temperature(folder):
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such file")
+    lines = [line.split() for line in deck.read_text().splitlines()]
+    values = [fields[1] for fields in lines if len(fields) == 2 and fields[0].lower() == ".temp"]
+    if len(values) != 1:
+        raise MeasureError(f"{deck}: {len(values)} .temp lines where one is needed")
+    return circuit_temperature(values[0])
+
+
 def noise_plot(spec):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
         folder = spec / "noise" / corner
-        sweeps = [load_sweep(path) for path in sorted(folder.glob("noise_*.dat"))]
+        temperature = deck_temperature(folder)
+        sweeps = [load_sweep(path, temperature) for path in sorted(folder.glob("noise_*.dat"))]
         parameters = fit(sweeps)
-        nominal = load_sweep(folder / "noise_1.dat")
+        nominal = load_sweep(folder / "noise_1.dat", temperature)
         ghz = parameters.frequency / 1e9
         line, = axis.plot(ghz, 10 * np.log10(nominal.factor), label=f"NF {corner}")
         axis.plot(ghz, 10 * np.log10(parameters.fmin), "--", color=line.get_color(), label=f"NFmin {corner}")

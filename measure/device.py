@@ -22,10 +22,13 @@ except ModuleNotFoundError as error:
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
-CELSIUS = 273.15
+CELSIUS = post.CELSIUS
 BAND = (4.5e9, 7.5e9)
 MINIMUM_SWEEPS = 5
 OP_COLUMNS = ("gm", "gd0", "cgs_intrinsic", "cgs_overlap", "cgd_overlap", "id", "overdrive", "temp")
+
+# The deck's own temperature probe must agree with the one the sweeps are referred from
+SAME_TEMPERATURE = 1e-3
 
 # Same allowance as the noise fit on 4 Rn Gopt >= Fmin - 1, so a device right at the bound
 # is not refused here after the fit has passed it.
@@ -106,9 +109,14 @@ def read_admittance(path):
 
 
 # FIGURES
-def measure(directory, report=6e9):
+def measure(directory, temperature, report=6e9):
     directory = Path(directory)
     point = read_operating_point(directory / "device_op.dat")
+    if abs(point["temp"] + CELSIUS - temperature) > SAME_TEMPERATURE:
+        raise MeasureError(
+            f"{directory / 'device_op.dat'}: the deck ran at {point['temp']:g} C, "
+            f"but the sweeps are to be read at {temperature - CELSIUS:g} C"
+        )
     y_path = directory / "device_y.dat"
     y_frequency, y11, y21 = read_admittance(y_path)
 
@@ -119,7 +127,7 @@ def measure(directory, report=6e9):
         )
     if fit is None:
         raise MeasureError("measure/noise_params.py is missing, and it fits the device noise sweeps")
-    parameters = fit([load_sweep(path) for path in paths])
+    parameters = fit([load_sweep(path, temperature) for path in paths])
     noise_path = directory / "device_noise_*.dat"
 
     # Fitted parameters on the band and report points
@@ -202,9 +210,12 @@ def measure(directory, report=6e9):
 def main(argv=None):
     parser = post.bench_parser("Noise coefficients of the input device from its fitted noise parameters.")
     parser.add_argument("--report", type=float, default=6e9, help="frequency on the grid for the spot figures, Hz")
-    return post.run_post(
-        parser, lambda directory, arguments: measure(directory, arguments.report), digits=6, argv=argv
-    )
+    post.add_temperature_option(parser)
+
+    def compute(directory, arguments):
+        return measure(directory, post.circuit_temperature(arguments.temp), arguments.report)
+
+    return post.run_post(parser, compute, digits=6, argv=argv)
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ from measure import post
 from measure.spicedata import MeasureError, frequency_axis, read_table
 
 SWEEP_COLUMNS = ("frequency", "ys", "sn_total", "sn_source")
+T0 = 290.0
 MINIMUM_POINTS = 3
 MINIMUM_SWEEPS = 5
 
@@ -74,8 +75,19 @@ def _distinct(values, scale):
 
 
 # LOADING
-def load_sweep(path):
+def reference_factor(total, source, temperature):
+    # The decks write noise amplitudes in V/sqrt(Hz) with the source resistor at the circuit
+    # temperature, in kelvin here. Its density is scaled to T0 and the rest left as it is.
+    total_density = total**2
+    source_density = source**2
+    source_reference = source_density * T0 / temperature
+    return (total_density - source_density + source_reference) / source_reference
+
+
+def load_sweep(path, temperature):
     path = Path(path)
+    if not (math.isfinite(temperature) and temperature > 0):
+        raise MeasureError(f"{path}: source temperature {temperature:g} K is not above absolute zero")
     table = read_table(path, SWEEP_COLUMNS)
     frequency = frequency_axis(table, path)
 
@@ -99,7 +111,7 @@ def load_sweep(path):
     if bad.size:
         raise MeasureError(f"{path}: source resistor noise sn_source is not positive at {frequency[bad[0]]:g} Hz")
 
-    factor = (total / source) ** 2
+    factor = reference_factor(total, source, temperature)
     bad = np.flatnonzero(factor < 1 - PHYSICAL_TOLERANCE)
     if bad.size:
         raise MeasureError(
@@ -292,11 +304,13 @@ def main(argv=None):
     parser.add_argument("--nominal", required=True, help="sweep of the design's own source, also listed among the inputs")
     parser.add_argument("--band", nargs=2, type=float, default=[4.5e9, 7.5e9], metavar=("LOW", "HIGH"))
     parser.add_argument("--report", type=float, default=6e9, help="frequency on the grid for the spot figures")
+    post.add_temperature_option(parser)
     parser.add_argument("sweeps", nargs="+", help="sweep tables, one for each source network")
     arguments = parser.parse_args(argv)
 
     def compute():
-        sweeps = [load_sweep(path) for path in arguments.sweeps]
+        temperature = post.circuit_temperature(arguments.temp)
+        sweeps = [load_sweep(path, temperature) for path in arguments.sweeps]
         return figures(sweeps, arguments.nominal, tuple(arguments.band), arguments.report)
 
     return post.report(compute, digits=6)

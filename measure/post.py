@@ -10,6 +10,8 @@ import numpy as np
 
 from measure.spicedata import MeasureError
 
+CELSIUS = 273.15
+
 # Relative distance at which a requested frequency still counts as a grid point, and at
 # which two grids count as the same. wrdata keeps nine significant digits, so anything
 # tighter would reject its own sweep.
@@ -58,6 +60,31 @@ def bench_directory(argument):
     if not Path(directory).is_dir():
         raise MeasureError(f"{directory}: no such folder")
     return Path(directory)
+
+
+def add_temperature_option(parser):
+    parser.add_argument("--temp", help="circuit temperature in C, SIGNOFF_TEMP when left out")
+
+
+def circuit_temperature(argument):
+    # Kelvin from a Celsius value, as SIGNOFF_TEMP and .temp give it
+    if argument is None:
+        argument = os.environ.get("SIGNOFF_TEMP")
+        where = "SIGNOFF_TEMP"
+    else:
+        where = "--temp"
+    if argument is None or not argument.strip():
+        raise MeasureError("no circuit temperature: give --temp in C or set SIGNOFF_TEMP")
+    try:
+        celsius = float(argument)
+    except ValueError:
+        raise MeasureError(f"{where} = {argument!r} is not a temperature in C") from None
+    if not math.isfinite(celsius):
+        raise MeasureError(f"{where} = {argument!r} is not a temperature in C")
+    kelvin = celsius + CELSIUS
+    if kelvin <= 0:
+        raise MeasureError(f"{where} = {argument} C is at or below absolute zero")
+    return kelvin
 
 
 def format_figures(figures, digits):

@@ -210,11 +210,17 @@ def bench(directory, sweeps=5):
     return SimpleNamespace(frequency=FREQUENCY, fmin=fmin, rn=rn, yopt=yopt, residual=np.zeros_like(FREQUENCY))
 
 
+@pytest.fixture(autouse=True)
+def circuit_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", str(OPERATING_POINT["temp"]))
+
+
 @pytest.fixture
 def stand_in(monkeypatch):
-    calls = {}
+    calls = {"temperatures": []}
 
-    def load_sweep(path):
+    def load_sweep(path, temperature):
+        calls["temperatures"].append(temperature)
         return Path(path)
 
     def fit(sweeps):
@@ -408,7 +414,7 @@ def test_cli_without_the_noise_fit(tmp_path, monkeypatch, capsys):
 def test_cli_as_a_script_refuses_bad_input(tmp_path):
     bench(tmp_path)
     (tmp_path / "device_op.dat").write_text("gm gd0\n0.06 nan\n")
-    result = run_script("device", tmp_path)
+    result = run_script("device", tmp_path, environment={"SIGNOFF_TEMP": 27})
     assert result.returncode != 0
     assert result.stdout == ""
     assert "device_op.dat:2: a value is not finite" in result.stderr
@@ -417,3 +423,69 @@ def test_cli_as_a_script_refuses_bad_input(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# SOURCE TEMPERATURE
+def test_cli_hands_the_fit_kelvin(tmp_path, stand_in, monkeypatch, capsys):
+    stand_in["result"] = bench(tmp_path)
+    code, _, err = run_main([str(tmp_path)], capsys)
+    assert code == 0, err
+    assert stand_in["temperatures"] == pytest.approx([300.15] * 5)
+
+    stand_in["temperatures"].clear()
+    monkeypatch.setenv("SIGNOFF_TEMP", "garbled")
+    code, _, err = run_main([str(tmp_path), "--temp", "27"], capsys)
+    assert code == 0, err
+    assert stand_in["temperatures"] == pytest.approx([300.15] * 5)
+
+
+@pytest.mark.parametrize(
+    "value, options, match",
+    [
+        (None, [], "no circuit temperature: give --temp in C or set SIGNOFF_TEMP"),
+        ("", [], "no circuit temperature"),
+        ("27 C", [], "SIGNOFF_TEMP = '27 C' is not a temperature in C"),
+        ("27", ["--temp", "nan"], "--temp = 'nan' is not a temperature in C"),
+        ("-273.15", [], "SIGNOFF_TEMP = -273.15 C is at or below absolute zero"),
+        ("85", [], "device_op.dat: the deck ran at 27 C, but the sweeps are to be read at 85 C"),
+        ("27", ["--temp", "300.15"], "the deck ran at 27 C, but the sweeps are to be read at 300.15 C"),
+    ],
+)
+def test_cli_refuses_temperature(tmp_path, stand_in, monkeypatch, capsys, value, options, match):
+    stand_in["result"] = bench(tmp_path)
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_TEMP")
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", value)
+    fails([str(tmp_path), *options], capsys, match)
+    assert not stand_in["temperatures"]
+
+
+# Sweeps as the deck writes them at 85 C, source included, through the real fit. The figures
+# only come back if the sweeps are referred to T0 from 358.15 K.
+NOISE_SOURCES = [0.01, 0.02, 0.005, 0.01 + 0.008j, 0.01 - 0.008j, 0.02 - 0.015j]
+
+
+def test_cli_refers_the_sweeps_to_t0(tmp_path, monkeypatch, capsys):
+    temperature = 358.15
+    fmin, rn, yopt, y11, y21, _ = synthetic(FREQUENCY, GAMMA, DELTA, C, temperature)
+    write_columns(tmp_path / "device_op.dat", dict(OPERATING_POINT, temp=85.0))
+    write_columns(tmp_path / "device_y.dat", {"frequency": FREQUENCY, "y11": y11, "y21": y21})
+    source = np.full(FREQUENCY.shape, 1e-9)
+    for index, ys in enumerate(NOISE_SOURCES):
+        factor = factor_from_parameters(fmin, rn, yopt, np.full(FREQUENCY.shape, ys))
+        total = np.sqrt(source**2 + (factor - 1) * source**2 * T0 / temperature)
+        write_columns(
+            tmp_path / f"device_noise_{index}.dat",
+            {"frequency": FREQUENCY, "ys": np.full(FREQUENCY.shape, complex(ys)), "sn_total": total, "sn_source": source},
+        )
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    code, out, err = run_main([str(tmp_path)], capsys)
+    assert code == 0, err
+    values = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    assert values["gamma"] == pytest.approx(GAMMA, rel=1e-5)
+    assert values["delta"] == pytest.approx(DELTA, rel=1e-5)
+    assert values["c_re"] == pytest.approx(C.real, rel=1e-5)
+    assert values["c_im"] == pytest.approx(C.imag, rel=1e-5)
+    spot = int(np.argmin(np.abs(FREQUENCY - 6e9)))
+    assert values["nfmin_device_db"] == pytest.approx(10 * math.log10(fmin[spot]), rel=1e-5)

@@ -7,10 +7,11 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, run_script
-from measure.noise_params import NoiseParameters, figures, fit, load_sweep, main, noise_factor
+from measure.noise_params import T0, NoiseParameters, figures, fit, load_sweep, main, noise_factor
 from measure.spicedata import MeasureError
 
 CASES = ROOT / "tests" / "cases" / "noise_params"
+CELSIUS = 273.15
 
 FREQUENCY = np.linspace(4e9, 8e9, 9)
 SOURCES = [
@@ -43,12 +44,15 @@ def model(fmin, rn, yopt, ys):
     return fmin + rn / ys.real * np.abs(ys - yopt) ** 2
 
 
-def write_sweep(path, ys, factor, frequency=FREQUENCY, extra=False, source_density=1e-9):
+def write_sweep(path, ys, factor, frequency=FREQUENCY, extra=False, source_density=1e-9, temperature=T0):
+    # As the decks write it, amplitudes in V/sqrt(Hz) with the source at the circuit temperature.
+    # The factor is the one against a source at T0.
     frequency = np.asarray(frequency, dtype=float)
     ys = np.broadcast_to(np.asarray(ys, dtype=complex), frequency.shape)
     factor = np.broadcast_to(np.asarray(factor, dtype=float), frequency.shape)
     source = np.full(frequency.shape, source_density)
-    total = source * np.sqrt(factor)
+    amplifier = (factor - 1) * source**2 * T0 / temperature
+    total = np.sqrt(source**2 + amplifier)
 
     header = "frequency ys ys sn_total sn_source" + (" onoise_r1" if extra else "")
     lines = [header]
@@ -61,16 +65,16 @@ def write_sweep(path, ys, factor, frequency=FREQUENCY, extra=False, source_densi
     return path
 
 
-def write_set(folder, sources=SOURCES, fmin=FMIN, rn=RN, yopt=YOPT, frequency=FREQUENCY):
+def write_set(folder, sources=SOURCES, fmin=FMIN, rn=RN, yopt=YOPT, frequency=FREQUENCY, temperature=T0):
     paths = []
     for index, ys in enumerate(sources):
         factor = model(fmin, rn, yopt, np.full(len(frequency), ys))
-        paths.append(write_sweep(folder / f"source_{index}.txt", ys, factor, frequency))
+        paths.append(write_sweep(folder / f"source_{index}.txt", ys, factor, frequency, temperature=temperature))
     return paths
 
 
-def load_all(paths):
-    return [load_sweep(path) for path in paths]
+def load_all(paths, temperature=T0):
+    return [load_sweep(path, temperature) for path in paths]
 
 
 def fit_paths(paths, **options):
@@ -115,21 +119,33 @@ def attenuator_hand(frequency):
     return fmin, rn, gopt, bopt
 
 
-@pytest.fixture(scope="module")
-def attenuator_sweeps(tmp_path_factory):
+def run_attenuator(folder, celsius=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    folder = tmp_path_factory.mktemp("attenuator")
     shutil.copy(CASES / "attenuator.inc", folder)
     paths = []
     for name in ATTENUATOR_DECKS:
-        shutil.copy(CASES / f"{name}.cir", folder)
+        deck = (CASES / f"{name}.cir").read_text()
+        if celsius is not None:
+            assert deck.count(".temp 16.85\n") == 1
+            deck = deck.replace(".temp 16.85\n", f".temp {celsius}\n")
+        (folder / f"{name}.cir").write_text(deck)
         run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
         output = folder / f"{name}.txt"
         assert run.returncode == 0, run.stdout + run.stderr
         assert output.is_file(), run.stdout + run.stderr
         paths.append(output)
     return paths
+
+
+@pytest.fixture(scope="module")
+def attenuator_sweeps(tmp_path_factory):
+    return run_attenuator(tmp_path_factory.mktemp("attenuator"))
+
+
+@pytest.fixture(scope="module")
+def hot_attenuator_sweeps(tmp_path_factory):
+    return run_attenuator(tmp_path_factory.mktemp("hot_attenuator"), celsius=85)
 
 
 def test_attenuator_matches_hand_values(attenuator_sweeps):
@@ -159,7 +175,7 @@ def test_attenuator_matches_hand_values(attenuator_sweeps):
 
 def test_attenuator_through_command_line(attenuator_sweeps):
     nominal = attenuator_sweeps[0]
-    run = run_script("noise_params", "--nominal", nominal, *attenuator_sweeps)
+    run = run_script("noise_params", "--nominal", nominal, "--temp", "16.85", *attenuator_sweeps)
     assert run.returncode == 0, run.stderr
     values = {}
     for line in run.stdout.splitlines():
@@ -175,6 +191,108 @@ def test_attenuator_through_command_line(attenuator_sweeps):
     assert values["zopt_6g_re_ohm"] == pytest.approx(111.80, rel=1e-4)
     assert values["zopt_6g_im_ohm"] == pytest.approx(-113.10, rel=1e-4)
     assert values["fit_residual_max"] < 1e-6
+
+
+# The whole attenuator at 85 C, its source too. Against a source at T0 every excess noise
+# grows by 358.15/290 = 1.235, so Fmin - 1 and Rn scale by that and Yopt stays.
+def test_hot_attenuator_is_referred_to_t0(hot_attenuator_sweeps):
+    params = fit(load_all(hot_attenuator_sweeps, 85 + CELSIUS))
+    fmin, rn, gopt, bopt = attenuator_hand(params.frequency)
+    assert np.allclose(params.fmin, 1 + 1.235 * (fmin - 1), rtol=1e-3, atol=0)
+    assert np.allclose(params.rn, 1.235 * rn, rtol=1e-3, atol=0)
+    assert np.allclose(params.yopt.real, gopt, rtol=1e-3, atol=0)
+    assert np.allclose(params.yopt.imag, bopt, rtol=1e-3, atol=0)
+    assert params.fmin[3] == pytest.approx(1 + 1.235 * 1.6180, rel=1e-4)
+
+    nominal = hot_attenuator_sweeps[0]
+    run = run_script("noise_params", "--nominal", nominal, *hot_attenuator_sweeps, environment={"SIGNOFF_TEMP": 85})
+    assert run.returncode == 0, run.stderr
+    values = {name: float(value) for name, value in (line.split(" = ") for line in run.stdout.splitlines())}
+    nominal_factor = 2 + (100**2 + (2 * np.pi * 6e9 * L_SERIES) ** 2) / (R2 * 50)
+    assert values["nf_6g_db"] == pytest.approx(10 * math.log10(1 + 1.235 * (nominal_factor - 1)), abs=1e-4)
+    assert values["rn_6g_ohm"] == pytest.approx(1.235 * 126.46, rel=1e-4)
+
+
+# SOURCE TEMPERATURE
+# With amplitudes 1e-9 and 2e-9 V/sqrt(Hz) the excess density is three times the source's at
+# the circuit temperature, so F = 1 + 3 T/T0. At 85 C that is 4.705, where a missing square
+# gives 2.235, Celsius in place of kelvin 1.879, the inverse scaling 3.429, no scaling 4.0 and
+# a doubled source density 2.853.
+@pytest.mark.parametrize("celsius, factor", [(85, 4.705), (-40, 1 + 3 * 233.15 / 290), (16.85, 4.0)])
+def test_worked_factor(tmp_path, celsius, factor):
+    path = tmp_path / "worked.txt"
+    path.write_text(
+        "frequency ys ys sn_total sn_source\n"
+        + "".join(f"{frequency:.9e} 2.0e-02 1.0e-02 2.0e-09 1.0e-09\n" for frequency in FREQUENCY)
+    )
+    sweep = load_sweep(path, celsius + CELSIUS)
+    assert sweep.factor == pytest.approx(np.full(len(FREQUENCY), factor), rel=1e-12)
+
+
+@pytest.mark.parametrize("celsius", [-40, 27, 85])
+def test_source_alone_gives_one(tmp_path, celsius):
+    path = write_sweep(tmp_path / "alone.txt", 0.02, 1.0, temperature=celsius + CELSIUS)
+    sweep = load_sweep(path, celsius + CELSIUS)
+    assert np.array_equal(sweep.total, sweep.source)
+    assert np.all(sweep.factor == 1.0)
+
+
+@pytest.mark.parametrize("celsius", [-40, 27, 85])
+def test_fit_refers_to_t0(tmp_path, celsius):
+    paths = write_set(tmp_path, temperature=celsius + CELSIUS)
+    params = fit(load_all(paths, celsius + CELSIUS))
+    assert np.allclose(params.fmin, FMIN, rtol=1e-9)
+    assert np.allclose(params.rn, RN, rtol=1e-9)
+    assert np.allclose(params.yopt, YOPT, rtol=1e-9)
+
+    # Read at T0 instead, Fmin - 1 and Rn come out scaled by T0/T
+    params = fit(load_all(paths, T0))
+    assert np.allclose(params.fmin, 1 + (FMIN - 1) * T0 / (celsius + CELSIUS), rtol=1e-9)
+    assert np.allclose(params.rn, RN * T0 / (celsius + CELSIUS), rtol=1e-9)
+
+
+@pytest.mark.parametrize("temperature", [0.0, -10.0, math.nan])
+def test_load_refuses_temperature(tmp_path, temperature):
+    path = write_sweep(tmp_path / "cold.txt", 0.02, 2.0)
+    with pytest.raises(MeasureError, match="cold.txt: source temperature .* K is not above absolute zero"):
+        load_sweep(path, temperature)
+
+
+def test_command_line_reads_signoff_temp(tmp_path, monkeypatch, capsys):
+    paths = [str(path) for path in write_set(tmp_path, temperature=85 + CELSIUS)]
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert main(["--nominal", paths[0], *paths]) == 0
+    hot = capsys.readouterr().out
+    values = {name: float(value) for name, value in (line.split(" = ") for line in hot.splitlines())}
+    assert values["nfmin_6g_db"] == pytest.approx(10 * math.log10(FMIN), abs=1e-5)
+    assert values["rn_6g_ohm"] == pytest.approx(RN, rel=1e-5)
+
+    # --temp wins over SIGNOFF_TEMP, even a garbled one
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    assert main(["--nominal", paths[0], "--temp", "85", *paths]) == 0
+    assert capsys.readouterr().out == hot
+
+
+@pytest.mark.parametrize(
+    "environment, options, message",
+    [
+        ({}, [], "no circuit temperature: give --temp in C or set SIGNOFF_TEMP"),
+        ({"SIGNOFF_TEMP": ""}, [], "no circuit temperature"),
+        ({"SIGNOFF_TEMP": " "}, [], "no circuit temperature"),
+        ({"SIGNOFF_TEMP": "27C"}, [], "SIGNOFF_TEMP = '27C' is not a temperature in C"),
+        ({"SIGNOFF_TEMP": "nan"}, [], "SIGNOFF_TEMP = 'nan' is not a temperature in C"),
+        ({"SIGNOFF_TEMP": "inf"}, [], "SIGNOFF_TEMP = 'inf' is not a temperature in C"),
+        ({"SIGNOFF_TEMP": "27"}, ["--temp", "warm"], "--temp = 'warm' is not a temperature in C"),
+        ({}, ["--temp", "-273.15"], "--temp = -273.15 C is at or below absolute zero"),
+        ({"SIGNOFF_TEMP": "-300"}, [], "SIGNOFF_TEMP = -300 C is at or below absolute zero"),
+    ],
+)
+def test_command_line_refuses_temperature(tmp_path, environment, options, message):
+    paths = [str(path) for path in write_set(tmp_path)]
+    run = run_script("noise_params", "--nominal", paths[0], *options, *paths, environment=environment)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert message in run.stderr
 
 
 # WORST OVER THE BAND
@@ -198,7 +316,7 @@ def test_worst_over_band(tmp_path, capsys, order, edge):
     assert np.argmax((nominal_factor / fmin)[band]) + 1 == edge
     assert np.max(nominal_factor) > nominal_factor[edge]
 
-    status = main(["--nominal", str(nominal), *map(str, paths)])
+    status = main(["--nominal", str(nominal), "--temp", "16.85", *map(str, paths)])
     printed = capsys.readouterr()
     assert status == 0, printed.err
     values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.out.splitlines()}
@@ -251,13 +369,13 @@ def replace_field(lines, row, column, text):
 
 def test_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="absent.txt: no such file"):
-        load_sweep(tmp_path / "absent.txt")
+        load_sweep(tmp_path / "absent.txt", T0)
 
 
 def test_short_sweep(tmp_path):
     path = write_sweep(tmp_path / "short.txt", 0.02, 2.0, frequency=[5e9, 6e9])
     with pytest.raises(MeasureError, match="short.txt: short sweep, 2 frequency points"):
-        load_sweep(path)
+        load_sweep(path, T0)
 
 
 @pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
@@ -265,14 +383,14 @@ def test_non_finite_value(tmp_path, text):
     path = tmp_path / "garbled.txt"
     path.write_text(replace_field(good_lines(tmp_path), 3, 3, text))
     with pytest.raises(MeasureError, match="garbled.txt:4: a value is not finite"):
-        load_sweep(path)
+        load_sweep(path, T0)
 
 
 @pytest.mark.parametrize("frequency", [[4e9, 5e9, 5e9, 6e9], [4e9, 6e9, 5e9, 7e9]])
 def test_frequency_not_increasing(tmp_path, frequency):
     path = write_sweep(tmp_path / "order.txt", 0.02, 2.0, frequency=frequency)
     with pytest.raises(MeasureError, match="order.txt: frequency is repeated or not increasing"):
-        load_sweep(path)
+        load_sweep(path, T0)
 
 
 def test_row_with_missing_field(tmp_path):
@@ -281,7 +399,7 @@ def test_row_with_missing_field(tmp_path):
     path = tmp_path / "ragged.txt"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="ragged.txt:3: 4 fields where the header has 5"):
-        load_sweep(path)
+        load_sweep(path, T0)
 
 
 def test_missing_column(tmp_path):
@@ -289,7 +407,7 @@ def test_missing_column(tmp_path):
     path = tmp_path / "narrow.txt"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="narrow.txt: missing column sn_source"):
-        load_sweep(path)
+        load_sweep(path, T0)
 
 
 def test_real_admittance_column(tmp_path):
@@ -298,7 +416,7 @@ def test_real_admittance_column(tmp_path):
     path = tmp_path / "real.txt"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="real.txt: ys is a single column"):
-        load_sweep(path)
+        load_sweep(path, T0)
 
 
 @pytest.mark.parametrize("conductance", ["0", "-1.0e-02"])
@@ -306,20 +424,20 @@ def test_conductance_not_positive(tmp_path, conductance):
     path = tmp_path / "conductance.txt"
     path.write_text(replace_field(good_lines(tmp_path), 2, 1, conductance))
     with pytest.raises(MeasureError, match="conductance.txt: source conductance Gs = .* at 4.5e\\+09 Hz is not positive"):
-        load_sweep(path)
+        load_sweep(path, T0)
 
 
 def test_source_noise_zero(tmp_path):
     path = tmp_path / "silent.txt"
     path.write_text(replace_field(good_lines(tmp_path), 2, 4, "0"))
     with pytest.raises(MeasureError, match="silent.txt: source resistor noise sn_source is not positive"):
-        load_sweep(path)
+        load_sweep(path, T0)
 
 
 def test_total_noise_below_source(tmp_path):
     path = write_sweep(tmp_path / "below.txt", 0.02, 0.9)
     with pytest.raises(MeasureError, match="below.txt: total noise below the source resistor's own"):
-        load_sweep(path)
+        load_sweep(path, T0)
 
 
 # REJECTED SETS
@@ -488,7 +606,9 @@ def test_noise_factor_needs_positive_conductance(tmp_path):
 # COMMAND LINE
 def test_command_line_good_set(tmp_path):
     paths = [str(path) for path in write_set(tmp_path)]
-    run = run_script("noise_params", "--nominal", paths[0], "--band", "4.5e9", "7.5e9", "--report", "6e9", *paths)
+    run = run_script(
+        "noise_params", "--nominal", paths[0], "--band", "4.5e9", "7.5e9", "--report", "6e9", "--temp", "16.85", *paths
+    )
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == NAMES
@@ -498,7 +618,7 @@ def test_command_line_good_set(tmp_path):
 
 def test_command_line_bad_set(tmp_path):
     paths = [str(path) for path in write_set(tmp_path, sources=CIRCLE)]
-    run = run_script("noise_params", "--nominal", paths[0], *paths)
+    run = run_script("noise_params", "--nominal", paths[0], "--temp", "16.85", *paths)
     assert run.returncode != 0
     assert run.stdout == ""
     assert "design matrix has rank 3" in run.stderr
@@ -520,7 +640,7 @@ def test_command_line_rejects_options(tmp_path, capsys, options, message):
     options = [option.format(folder=tmp_path) for option in options]
     if "--nominal" not in options:
         options = ["--nominal", paths[0], *options]
-    status = main([*options, *paths])
+    status = main([*options, "--temp", "16.85", *paths])
     printed = capsys.readouterr()
     assert status != 0
     assert printed.out == ""

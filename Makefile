@@ -4,7 +4,7 @@ BENCHES := sparam noise tran power stability supply
 LAYOUTS := input_pair gain_switch bias_mirror
 PYTHON_EXE ?= python3
 
-.PHONY: test tt bench device signoff layout layout-plots standin crossings cex-sweep plots clean
+.PHONY: test tt bench device signoff layout layout-plots standin crossings cex-sweep model-linearity model-modestep plots clean
 
 test:
 	python3 -m pytest -q tests
@@ -37,6 +37,14 @@ crossings: layout
 
 cex-sweep:
 	python3 sweeps/cex.py
+
+# Outside CI, from the model bench's files copied per corner into build/records/model; a failed point is
+# recorded in the table and fails the target
+model-linearity:
+	python3 sweeps/model_records.py linearity
+
+model-modestep:
+	python3 sweeps/model_records.py modestep
 
 layout-plots: layout
 	$(PYTHON_EXE) doc/layout_plots.py

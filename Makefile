@@ -3,8 +3,10 @@ CORNER ?= tt
 BENCHES := sparam noise tran power stability supply
 LAYOUTS := input_pair gain_switch bias_mirror
 PYTHON_EXE ?= python3
+RECORD_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_RUNS := build/signoff/saida.sim.model/spec/model
 
-.PHONY: test tt bench device signoff layout layout-plots standin crossings cex-sweep model-linearity model-modestep plots clean
+.PHONY: test tt bench device signoff layout layout-plots standin crossings cex-sweep model model-params model-linearity model-modestep plots clean
 
 test:
 	python3 -m pytest -q tests
@@ -18,6 +20,9 @@ bench:
 
 device:
 	signoff sim $(CONFIG) device --corner $(CORNER)
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 signoff: layout
 	signoff run $(CONFIG)
@@ -38,12 +43,20 @@ crossings: layout
 cex-sweep:
 	python3 sweeps/cex.py
 
-# Outside CI, from the model bench's files copied per corner into build/records/model; a failed point is
-# recorded in the table and fails the target
-model-linearity:
+# The model bench at each corner, one at a time because every run empties the sim folder first
+model-params: layout
+	@for corner in $(RECORD_CORNERS); do \
+	  mkdir -p build/records/model/$$corner || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner > build/records/model/$$corner/sim.log 2>&1 || exit 1; \
+	  cp $(MODEL_RUNS)/$$corner/model_params.txt $(MODEL_RUNS)/$$corner/noise_gain.dat build/records/model/$$corner/ || exit 1; \
+	  echo "$$corner: build/records/model/$$corner"; \
+	done
+
+# Outside CI; a failed point is recorded in the table and fails the target
+model-linearity: model-params
 	python3 sweeps/model_records.py linearity
 
-model-modestep:
+model-modestep: model-params
 	python3 sweeps/model_records.py modestep
 
 layout-plots: layout

@@ -23,12 +23,13 @@ CENTRE_HZ = 6e9
 DECKS = ("norton_gm", "norton_zout", "reference", "noise", "supply", "tones", "modestep")
 
 MINIMUM_TONES = 4
+MEASURABLE_DROP_DB = 0.05             # least compression a tone level must show to count in a cubic fit
 MODE_SETTLED_S = 0.3e-9               # gain averaged over this span before each edge and before the next
 # Fitted periods of a tone, and the settling skipped before them
 TONE_PERIODS = 6
 MODEL_SETTLE_S = 3e-9
 MODEL_PERIODS = 24
-MODEL_LEVELS_DBM = (-40.0, 0.0, 1.0)  # first, last, step
+MODEL_LEVELS_DBM = (-40.0, 10.0, 1.0)  # first, last, step
 
 
 class CharacteriseError(Exception):
@@ -104,17 +105,27 @@ def tone_amplitude(time, values, frequency, start, periods):
 
 
 def compression_point(pin_amplitudes, gains_db):
-    # Linear interpolation of the gain drop against input level in dB between the two
-    # levels that bracket 1 dB; the lowest level is the small-signal reference
+    # Between the two levels that bracket 1 dB, linear in dB. Where the highest level stays
+    # short of 1 dB, the compressed fraction 1 - 10^(-drop/20) = k A^2 of a cubic is fitted
+    # to the levels that show a drop and carried on to 1 dB; the second value says which.
     levels_db = 20 * np.log10(pin_amplitudes)
     drops = gains_db[0] - gains_db
     above = np.flatnonzero(drops >= 1.0)
-    if above.size == 0:
-        raise CharacteriseError(f"the gain drops only {drops.max():.3g} dB at the highest tone level, so 1 dB is not bracketed")
-    upper = above[0]
-    lower = upper - 1
-    fraction = (1.0 - drops[lower]) / (drops[upper] - drops[lower])
-    return 10 ** ((levels_db[lower] + fraction * (levels_db[upper] - levels_db[lower])) / 20)
+    if above.size:
+        upper = above[0]
+        lower = upper - 1
+        fraction = (1.0 - drops[lower]) / (drops[upper] - drops[lower])
+        return 10 ** ((levels_db[lower] + fraction * (levels_db[upper] - levels_db[lower])) / 20), False
+
+    shown = drops >= MEASURABLE_DROP_DB
+    if np.count_nonzero(shown) < 2:
+        raise CharacteriseError(
+            f"the gain drops only {drops.max():.3g} dB at the highest tone level, too little to carry on to 1 dB"
+        )
+    compressed = 1 - 10 ** (-drops[shown] / 20)
+    squares = pin_amplitudes[shown] ** 2
+    slope = np.sum(compressed * squares) / np.sum(squares**2)
+    return math.sqrt((1 - 10 ** (-1 / 20)) / slope), True
 
 
 def source_dbm(amplitude):
@@ -250,7 +261,8 @@ def derive(directory, vdd, temperature):
 
     # Compression from the tone levels, the lowest as the small-signal gain
     pin_amplitudes, gains_db = tone_levels(directory)
-    pin_1db = compression_point(pin_amplitudes, gains_db)
+    pin_1db, extrapolated = compression_point(pin_amplitudes, gains_db)
+    figures["transistor_ip1db_extrapolated"] = int(extrapolated)
     parameters["comp_i1db_a"] = gm_centre * pin_1db
     figures["transistor_ip1db_dbm"] = source_dbm(pin_1db / pin_ratio)
     figures["transistor_tone_gain_db"] = gains_db[0]
@@ -298,7 +310,8 @@ def model_compression(compiled, parameter_file, pin_ratio):
     levels_dbm = np.arange(MODEL_LEVELS_DBM[0], MODEL_LEVELS_DBM[1] + 0.5, MODEL_LEVELS_DBM[2])
     pin_amplitudes = np.array([source_amplitude(level) * pin_ratio for level in levels_dbm])
     gains_db = np.array([model_gain_db(compiled, parameter_file, 0, amplitude) for amplitude in pin_amplitudes])
-    return levels_dbm, gains_db, compression_point(pin_amplitudes, gains_db)
+    pin_1db, _ = compression_point(pin_amplitudes, gains_db)
+    return levels_dbm, gains_db, pin_1db
 
 
 # FIGURES

@@ -53,20 +53,29 @@ def cubic_gains(amplitudes, one_db_amplitude):
 
 def test_compression_point_of_a_known_cubic():
     amplitudes = np.geomspace(0.005, 0.5, 41)
-    found = characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.2))
+    found, extrapolated = characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.2))
     assert 20 * math.log10(found / 0.2) == pytest.approx(0, abs=0.02)
+    assert not extrapolated
 
 
 def test_compression_point_moves_6_db_with_twice_the_amplitude():
     amplitudes = np.geomspace(0.005, 0.55, 61)
-    first = characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.2))
-    second = characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.4))
+    first, _ = characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.2))
+    second, _ = characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.4))
     assert 20 * math.log10(second / first) == pytest.approx(6.02, abs=0.05)
 
 
-def test_compression_point_needs_a_bracket():
-    amplitudes = np.geomspace(0.005, 0.1, 5)
-    with pytest.raises(CharacteriseError, match="not bracketed"):
+def test_compression_point_carried_on_from_levels_short_of_1_db():
+    # The top level shows about 0.24 dB; a fit linear in amplitude would land well above 0.3 V
+    amplitudes = np.array([0.004, 0.05, 0.1, 0.15])
+    found, extrapolated = characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.3))
+    assert extrapolated
+    assert found == pytest.approx(0.3, rel=1e-3)
+
+
+def test_compression_point_needs_a_measurable_drop():
+    amplitudes = np.geomspace(0.005, 0.02, 5)
+    with pytest.raises(CharacteriseError, match="too little"):
         characterise.compression_point(amplitudes, cubic_gains(amplitudes, 0.3))
 
 

@@ -26,12 +26,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Under constant overdrive gm follows mobility, about 0.72 to 1.5 times typical, and Rin with it, so S11 fails at a band edge at ss_hot or near 6 GHz at ff_cold.
      - blocking
      - The constant-overdrive mirror stays. The reference is modelled as a bandgap over rppd, and the corners cross transistors against passives.
-     - sparam at all four corners: Rin at 6 GHz spans only 67.4 to 68.8 ohm across the pins, because the overlap and Cgd carry much of the gate current. The crossings run (``make crossings``, sweeps/crossings.csv) adds seven crossings of process, temperature, supply and the passive corners, and every binding row holds at each. The worst is ss_hot with wcs passives: S11 -10.0 dB, lowest in-band gain 10.84 dB and NF 4.02 dB.
+     - sparam at all four corners: Rin at 6 GHz spans only 67.4 to 68.8 ohm across the pins, because the overlap and Cgd carry much of the gate current. The crossings run (``make crossings``, sweeps/crossings.csv) adds seven crossings of process, temperature, supply and the passive corners, and every binding row holds at each. The worst is ss_hot with wcs passives: S11 -10.0 dB, lowest in-band gain 10.84 dB and NF 4.25 dB.
    * - DR-4
      - NF - NFmin grows as T/gm and reaches 0.49 to 0.55 dB at ss_hot and 7.5 GHz for gamma of 2/3.
      - risk
      - Cex and Lg chosen from the fitted noise parameters at the input port at tt and ss_hot.
-     - noise at ss_hot: nf_excess_max_db 0.33 dB. device at ss_hot: gamma 0.72, delta 2.38, c 0.40j.
+     - noise at ss_hot: nf_excess_max_db 0.34 dB; the crossings' largest is 0.41 dB (ff, 1.08 V, 85 C, wcs passives). device at ss_hot: gamma 0.79, delta 2.60, c 0.40j.
    * - DR-5
      - The plan used the drawn length and ignored the 0.45 fF/um overlap, so a Cex could move Zopt away from Zin*.
      - risk
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - R_B of 5 kohm costs about 0.2 dB of NF.
      - minor
      - R_B is 10.3 kohm of rppd.
-     - rb_noise prints rb_share_7g5_pct, 0.71% of the output noise at tt and 0.82% at ss_hot (``signoff sim signoff/saida.toml rb_noise --schematic``). The deck names the feed resistors as the schematic does, so it runs on the schematic only. The drawn feeds extract with the schematic's w and l.
+     - rb_noise prints rb_share_7g5_pct, 0.80% of the output noise at tt and 0.84% at ss_hot, with the source at the circuit temperature (``signoff sim signoff/saida.toml rb_noise --schematic``). The deck names the feed resistors as the schematic does, so it runs on the schematic only. The drawn feeds extract with the schematic's w and l.
    * - DR-8
      - Switching the shunt steps the output common mode.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Gain divided by the 50 ohm side of the balun reads 3 dB high, and a model on the same port would agree with the error.
      - blocking
      - Gain is V(out_p, out_n)/V(in_p, in_n) at the IP's pins in every bench, and the model's description carries the same rule.
-     - sparam and tran read the pins (measure/sparam.py, measure/tran.py). The model is pending (model).
+     - sparam and tran read the pins (measure/sparam.py, measure/tran.py), and so do the model bench's Norton pair and its AC comparison (model/characterise.py).
    * - FC-1
      - Cex of one side tied to vss or to the drain moves no row past its limit (in-band S11 -8.1 dB at ss_hot at worst), so a fault planted there could never be caught.
      - blocking for the faults check
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Cex was chosen where Re(Zopt) met Re(Zin) at 89 ohm, while the source is 100 ohm, and layout adds gate capacitance that moves the balance.
      - risk to the headline
      - Cex and Ls chosen again on the extracted pair, with Lg retuned at each point. The drawn pair adds 69 fF of wiring between each gate and its own source, so the cap itself went from 9.5 to 6.4 um. More Ls raises Rin but costs band-edge gain, which binds first, so Ls stays 0.5 nH.
-     - sweeps/cex.csv (``make cex-sweep``): Cex of 5.4, 6.4 and 7.4 um, Ls of 0.45, 0.5 and 0.55 nH, at tt and ss_hot, from the extraction. With Lg retuned for a real Zin at 6 GHz and Ls at 0.5 nH, going from 5.4 to 7.4 um raises NF at ss_hot from 3.56 to 3.68 dB and moves the worst in-band S11 only from -9.13 to -9.16 dB, since the drawn wiring already adds as much gate-source capacitance as the cap. Ls from 0.45 to 0.55 nH moves S11 from -8.5 to -9.7 dB and costs 0.9 dB of band-edge gain. We kept 6.4 um, which holds the total added gate-source capacitance (cap and wiring, about 130 fF) near the 135 fF found on the schematic, and Lg at 1.35 nH, which puts the resonance toward the 4.5 GHz edge: S11 is -9.88 dB at ss_hot, 1.88 dB inside the limit.
+     - sweeps/cex.csv (``make cex-sweep``): Cex of 5.4, 6.4 and 7.4 um, Ls of 0.45, 0.5 and 0.55 nH, at tt and ss_hot, from the extraction. With Lg retuned for a real Zin at 6 GHz and Ls at 0.5 nH, going from 5.4 to 7.4 um raises NF at ss_hot from 3.78 to 3.91 dB and moves the worst in-band S11 only from -9.13 to -9.16 dB, since the drawn wiring already adds as much gate-source capacitance as the cap. Ls from 0.45 to 0.55 nH moves S11 from -8.5 to -9.8 dB and costs 0.9 dB of band-edge gain. We kept 6.4 um, which holds the total added gate-source capacitance (cap and wiring, about 130 fF) near the 135 fF found on the schematic, and Lg at 1.35 nH, which puts the resonance toward the 4.5 GHz edge: S11 is -9.88 dB at ss_hot, 1.88 dB inside the limit.
    * - FC-3
      - The kit's rfnmos model (40 ohm of gate resistance per device) would drop the gain at 6 GHz to 11.5 dB and raise NF to 6.6 dB.
      - blocking if drawn so
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The input device's gate resistance was in no view.
      - minor, found larger
      - The RF blocks (input pair and gain switch) are extracted with wire resistance in the sign-off. Magic's extraction stops at the poly contacts, so the fingers' own poly (0.24 ohm a device) stands as a stated element in cells/saida.sp. The first redrawn pair's wiring was about 4.5 ohm at each gate and 3.5 ohm at each source, and the pair was redrawn again for resistance (doc/failures.rst).
-     - Every row in ``make signoff``. For the final pair, NF at tt is 3.05 dB with wire resistance against 2.87 dB from capacitance only.
+     - Every row in ``make signoff``, where NF at tt is 3.25 dB with wire resistance. On the 317 K source that the noise benches used until then (doc/failures.rst) the final pair read 3.05 dB with wire resistance against 2.87 dB from capacitance only.
    * - FC-5
      - The noise fit rejected a valid set whose two sources lie on one noise circle.
      - moderate
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The datasheet named plots that were not committed.
      - minor
      - The plots are committed with their generators, doc/plots.py for the curves and doc/layout_plots.py for the layouts, and requirements.txt lists matplotlib, which doc/plots.py imports.
-     - doc/img: noise, sparam and tran from the sign-off run on the extracted core, and one picture of each drawn block, all named in the datasheet. The model's compression plot comes with the model.
+     - doc/img: noise, sparam, tran and the model's compression against the transistors' tone levels from the sign-off run on the extracted core, and one picture of each drawn block, all named in the datasheet.
    * - FC-8
      - A circuit fault planted in a drawn block's schematic alone never reaches the simulated netlist.
      - blocking for the faults check
@@ -110,5 +110,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - FC-10
      - A model split into the input pair's transconductance and the load blocks alone reads about 4 dB low.
      - blocking for model_gain
-     - A Norton pair on the whole IP, compared with an AC gain from the same bench.
-     - Not built yet: the model and its rows are in signoff/pending.
+     - A Norton pair on the whole IP (the outputs shorted for Gm, a current into the outputs in each mode with the input terminated for Z), each fitted over the band with one zero and two poles, and compared with a whole-circuit AC gain at 6 GHz from the same bench, which the parameters never read.
+     - The model bench in ``make signoff``: gain_error_db 0.04, 0.02, 0.08 and 0.10 dB at tt, ss_hot, ss_cold and ff_cold (limit 0.5), and the model's own high-gain gain, 16.4 dB or more, held to 13 dB by the row model_gain_hg, which the switch_polarity_model fault fails.

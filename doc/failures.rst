@@ -43,8 +43,8 @@ With the final pair extracted with resistance, the gain peaked near 5.75 GHz and
 
 Noise source at 317 K
 ---------------------
-The noise benches gave the source resistor ``temp=16.85`` for a 290 K source. The model bench's own noise run, which reads the source's share beside a hand formula, showed the share 9.3% above 4kTR at 290 K. In a 50 ohm test deck on this machine's ngspice a resistor with instance ``temp=X`` makes thermal noise at X + 300.15 K whatever the circuit temperature, so the source sat at 317 K and every NF and NFmin read about 0.2 dB low. Without ``temp`` a resistor makes noise at the circuit temperature, which ngspice gets right. The decks now leave the source at the circuit temperature and the post scripts refer F to 290 K from SIGNOFF_TEMP, with tests that catch a missing square, kelvin against Celsius and the conversion run backwards. NF at ss_hot went from 3.74 to 3.97 dB and NF - NFmin from 0.33 to 0.34 dB, inside both limits.
+The noise benches gave the source resistor ``temp=16.85`` for a 290 K source. The model bench's own noise run, which reads the source's share beside a hand formula, showed the share 9.3% above 4kTR at 290 K. In a 50 ohm test deck on this machine's ngspice a resistor with instance ``temp=X`` makes thermal noise at X + 300.15 K whatever the circuit temperature, so the source sat at 317 K and every NF and NFmin read about 0.2 dB low. Without ``temp`` a resistor makes noise at the circuit temperature, which ngspice gets right. The decks now leave the source at the circuit temperature and the post scripts refer F to 290 K from SIGNOFF_TEMP, with tests that catch a missing square, kelvin against Celsius and the conversion run backwards. NF at ss_hot went from 3.74 to 3.97 dB and NF - NFmin from 0.33 to 0.34 dB, inside both limits. The NF figures in the entries above were taken on the 317 K source.
 
 Model transconductance without a zero
 -------------------------------------
-The first fit of the short-circuit transconductance used a pole pair alone. It missed the data by up to 3.9 dB across the band and put the model's high-gain gain at 6 GHz 0.82 dB above the transistors at tt, past the 0.5 dB limit. The feedforward through the input device's Cgd gives the transconductance a right-half-plane zero, so the fit now carries one zero in its numerator. It then follows the transistors within 0.49 dB from 4.5 to 7.5 GHz, and the model's gain at 6 GHz is within 0.05 dB at every corner.
+The first fit of the short-circuit transconductance used a pole pair alone. It missed the data by up to 3.9 dB across the band and put the model's high-gain gain at 6 GHz 0.82 dB above the transistors at tt, past the 0.5 dB limit. The feedforward through the input device's Cgd gives the transconductance a right-half-plane zero, so the fit now carries one zero in its numerator. It then follows the transistors within 0.53 dB from 4.5 to 7.5 GHz, and the model's gain at 6 GHz is within 0.10 dB at every corner.

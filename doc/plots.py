@@ -110,9 +110,10 @@ def compression_plot(spec):
         curves = read_compression(spec / "model" / corner / "compression.csv")
         line, = axis.plot(*curves["model"], label=f"model {corner}")
         axis.plot(*curves["transistors"], "o", color=line.get_color(), markersize=4, label=f"transistors {corner}")
-    axis.set(xlabel="available source power (dBm)", ylabel="V(out)/V(in) (dB)", title="high-gain compression at 6 GHz")
+    axis.set(xlabel="available source power (dBm)", ylabel="V(out)/V(in) (dB)", title="high-gain compression at 6 GHz",
+             xlim=(-41, 1), ylim=(12, 18))
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=6, ncol=2)
+    axis.legend(fontsize=6, ncol=2, loc="lower left")
     figure.tight_layout()
     return "compression.png", figure
 

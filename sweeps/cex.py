@@ -56,9 +56,9 @@ def figures(copy, bench, corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sides", type=side, nargs="+", default=[6, 8, 9.5],
+    parser.add_argument("--sides", type=side, nargs="+", default=[5.4, 6.4, 7.4],
                         help="square cap_cmim sides in um")
-    parser.add_argument("--ls", type=inductance, nargs="+", default=[0.4, 0.5, 0.6], help="Ls values in nH")
+    parser.add_argument("--ls", type=inductance, nargs="+", default=[0.45, 0.5, 0.55], help="Ls values in nH")
     parser.add_argument("--corners", nargs="+", choices=CORNERS, default=["tt", "ss_hot"])
     parser.add_argument("--output", type=Path, default=ROOT / "sweeps" / "cex.csv")
     arguments = parser.parse_args()

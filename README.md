@@ -21,27 +21,28 @@ The circuit is hand-written ngspice SPICE on the kit's sg13_lv MOS, rppd and cap
 
 ## Results
 
-Every figure below comes from `make signoff` (`signoff run signoff/saida.toml`) at the four corners of the specification, with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance) and the tuned load and cascode bias as schematics with estimated wire loads. The sign-off words these rows "met on the schematic" because those two small blocks are not drawn. Gain is pin to pin, V(out_p, out_n)/V(in_p, in_n) after the balun.
+Every figure below comes from `make signoff` (`signoff run signoff/saida.toml`) at the four corners of the specification. "Extracted" means the whole LNA with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance) and the tuned load and cascode bias as schematics with estimated wire loads; the sign-off words these rows "met on the schematic" because those two small blocks are not drawn. "Model" means the real-number model (`model/saida.sv`) in Icarus, with its parameters taken by the model bench from block runs on the extracted core at the same corner. Gain is pin to pin, V(out_p, out_n)/V(in_p, in_n) after the balun, and NF is referred to a 290 K source.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| main function on transistors, high-gain gain in transient | 13 dB or more | 16.3 dB | ss_hot | extracted core |
-| high-gain NF, 4.5 to 7.5 GHz | 4.5 dB or less | 3.74 dB | ss_hot | extracted core |
-| NF - NFmin, 4.5 to 7.5 GHz | 0.5 dB or less | 0.33 dB | ss_hot | extracted core |
-| S11 high gain, band / 6 GHz | -8 / -10 dB or less | -9.9 / -13.8 dB | ss_hot | extracted core |
-| S11 low gain, band / 6 GHz | -8 / -10 dB or less | -10.2 / -14.5 dB | ss_hot | extracted core |
-| high-gain gain, 6 GHz / band | 13 / 10 dB or more | 16.4 / 11.3 dB | ss_hot | extracted core |
-| gain step at 6 GHz | 8 to 12 dB | 9.1 to 9.9 dB | ss_cold, ss_hot | extracted core |
-| supply to differential output, 10 MHz to 2 GHz, 20 mismatch samples | -25 dB or less | -57.1 dB | ff_cold | extracted core |
-| high-gain power at 1.2 V, 27 C (reference included) | 24 mW or less | 15.8 mW | tt | extracted core |
-| stability, lowest mu of differential and common mode | 1 or more | 1.07 | ff_cold | extracted core |
-| stretch: NF at typical | 3.5 dB or less | 3.05 dB | tt | extracted core |
-| model against transistors | 0.5 dB or less | not built | | |
-| stretch: input P1dB from the model | -20 dBm or more | not built | | |
+| main function on transistors, high-gain gain in transient | 13 dB or more | 16.3 dB | ss_hot | extracted |
+| high-gain NF, 4.5 to 7.5 GHz | 4.5 dB or less | 3.97 dB | ss_hot | extracted |
+| NF - NFmin, 4.5 to 7.5 GHz | 0.5 dB or less | 0.34 dB | ss_hot | extracted |
+| S11 high gain, band / 6 GHz | -8 / -10 dB or less | -9.9 / -13.8 dB | ss_hot | extracted |
+| S11 low gain, band / 6 GHz | -8 / -10 dB or less | -10.2 / -14.5 dB | ss_hot | extracted |
+| high-gain gain, 6 GHz / band | 13 / 10 dB or more | 16.4 / 11.3 dB | ss_hot | extracted |
+| gain step at 6 GHz | 8 to 12 dB | 9.1 to 9.9 dB | ss_cold, ss_hot | extracted |
+| supply to differential output, 10 MHz to 2 GHz, 20 mismatch samples | -25 dB or less | -56.8 dB | ff_cold | extracted |
+| high-gain power at 1.2 V, 27 C (reference included) | 24 mW or less | 15.8 mW | tt | extracted |
+| stability, lowest mu of differential and common mode | 1 or more | 1.07 | ff_cold | extracted |
+| model against transistors, high-gain gain at 6 GHz | 0.5 dB or less | 0.10 dB | ff_cold | model and extracted |
+| own row: the model's high-gain gain at 6 GHz | 13 dB or more | 16.4 dB | ss_hot | model |
+| stretch: NF at typical | 3.5 dB or less | 3.25 dB | tt | extracted |
+| stretch: input P1dB at 6 GHz | -20 dBm or more | -7.9 dBm | ff_cold | model |
 
-Each drawn block also passes the kit's DRC and an LVS match, with one row of its own, in its own configuration (`signoff/input_pair.toml`, `signoff/gain_switch.toml`, `signoff/bias_mirror.toml`). The three planted faults (R_B feeds from the replica, switch gate without its inverter, swapped centroid gate straps) are caught by the sign-off's faults check. The crossings that CI leaves out were run once (`make crossings`, `sweeps/crossings.csv`).
+Each drawn block also passes the kit's DRC and an LVS match, with one row of its own, in its own configuration (`signoff/input_pair.toml`, `signoff/gain_switch.toml`, `signoff/bias_mirror.toml`). The four planted faults (R_B feeds from the replica, the switch gate without its inverter, checked once on the whole LNA's gain and once on the model's, and swapped centroid gate straps) are caught by the sign-off's faults check. The crossings that CI leaves out were run once (`make crossings`, `sweeps/crossings.csv`), and the model's long records are in `sweeps/model_linearity.csv` and `sweeps/model_modestep.csv`.
 
-The datasheet (`doc/datasheet.rst`) has the figures per corner, the device figures, the layouts and the plots.
+The datasheet (`doc/datasheet.rst`) has the figures per corner, the device figures, the model, the layouts and the plots.
 
 ## Use
 
@@ -49,14 +50,15 @@ Two commands cover the work, from the project's root:
 
 ```
 make tt      # the whole LNA at the typical corner, every bench, printing its figures
-make test    # the tests of the measurement code (python3 -m pytest -q tests)
+make test    # the tests of the measurement code and the model (python3 -m pytest -q tests)
 ```
 
-`make layout` draws the three blocks into build/layout, `make signoff` draws them and runs the whole sign-off, `make device CORNER=ss_hot` the input-device bench at any corner, `make bench BENCH=noise CORNER=ff_cold` any bench at any corner, `make cex-sweep` the Cex and Ls sweep on the drawn pair (`sweeps/cex.csv`), `make standin` the finger-by-finger stand-in of the input pair (`sweeps/standin.csv`), `make crossings` the crossings run (`sweeps/crossings.csv`), `make plots` the datasheet plots and `make layout-plots` the layout pictures. Benches and configurations take the drawn blocks from build/layout, so run `make layout` before `make tt` or `make bench`.
+`make layout` draws the three blocks into build/layout, `make signoff` draws them and runs the whole sign-off, `make device CORNER=ss_hot` the input-device bench at any corner, `make model CORNER=tt` the model bench (block runs, the model's parameters, the model in Icarus and its comparison with the transistors), `make model-linearity` and `make model-modestep` the model's long records at the four corners (`sweeps/model_linearity.csv`, `sweeps/model_modestep.csv`; both first run the model bench at each corner), `make bench BENCH=noise CORNER=ff_cold` any bench at any corner, `make cex-sweep` the Cex and Ls sweep on the drawn pair (`sweeps/cex.csv`), `make standin` the finger-by-finger stand-in of the input pair (`sweeps/standin.csv`), `make crossings` the crossings run (`sweeps/crossings.csv`), `make plots` the datasheet plots and `make layout-plots` the layout pictures. Benches and configurations take the drawn blocks from build/layout, so run `make layout` before `make tt` or `make bench`.
 
 The project needs:
-- `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the items in `signoff/pending` are still open.
+- `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off. Every configuration ends SIGNOFF PASS today; `signoff/pending` holds only the stated exception below.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`.
+- Icarus Verilog 13 (`iverilog`, `vvp`) for the model; version 12 cannot read the model's parameter file line by line and is refused.
 - a python with the klayout module for the layout scripts, named by `$PYTHON_EXE`.
 - python3 with numpy, pytest and matplotlib (`requirements.txt`; matplotlib for the plots only).
 
@@ -68,20 +70,18 @@ The project needs:
 |---|---|
 | cells/ | one block a file: input_pair, bias_mirror, cascode_bias, gain_switch, tuned_load, coil and the top, saida |
 | layout/ | one KLayout script a drawn block (input_pair, gain_switch, bias_mirror) and the kit's PCell loader |
-| benches/ | ngspice decks: sparam, noise, tran, power, supply, stability, device, rb_noise, the drawn blocks' own benches, and the bench parts (balun, mixer load, reference) |
+| benches/ | ngspice decks: sparam, noise, tran, power, supply, stability, device, rb_noise, the drawn blocks' own benches, the bench parts (balun, mixer load, reference), and in benches/model/ the model bench's block runs |
+| model/ | the real-number SystemVerilog model and its testbench, the Icarus runner, and the model bench (characterise.py) |
 | measure/ | post scripts that turn the decks' tables into figures, including the noise-parameter extraction |
 | tests/ | pytest tests of every measurement and script, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole LNA and each drawn block), the copy of the locked limits and the pending list |
-| sweeps/ | the Cex sweep, stand-in and crossings scripts with their configurations and generated tables |
+| sweeps/ | the Cex sweep, stand-in, crossings and model record scripts with their configurations and generated tables |
 | doc/ | datasheet, design review, failures, plots and their generator |
 
-## Not built yet
+## Not built
 
-`signoff/pending` lists every open item, and CI prints it. In short:
-- the real-number SystemVerilog model and its command bench, and with it the rows on model agreement and input P1dB.
-
-The specification also asks for a script of our own that measures LU.b and the wide-metal spacing rules. It is not built: both rules are in the kit's DRC deck, which the sign-off runs on every drawn block, and the project writes no check that the sign-off makes. It stays listed in `signoff/pending`.
+The specification asks for a script of our own that measures LU.b and the wide-metal spacing rules. It is not built: both rules are in the kit's DRC deck, which the sign-off runs on every drawn block, and the project writes no check that the sign-off makes. It stays listed in `signoff/pending`, which CI prints.
 
 The sign-off does not check electromigration. The input pair's full-current paths (2 um out buses, 6 um source lanes) were sized by hand and not compared with the kit's current-density table.
 
-The IP has no clocked or synthesised logic, so the specification's logic checks (self-checking bench, Icarus reset test, OpenROAD flow, logic fault) have nothing to judge and are not built.
+The IP has no clocked or synthesised logic, so the specification's logic checks (self-checking bench, Icarus reset test, OpenROAD flow, logic fault) have nothing to judge and are not built. The model's mode pin is the only logic, and the model's own tests (`tests/test_model.py`) run it in Icarus.

@@ -23,6 +23,8 @@ Every figure carries one of three tags and names its run.
      - the real-number model (model/saida.sv) in Icarus, with parameters that the model bench takes from block runs on the extracted core at the same corner
      - the model bench in ``make signoff``, ``make model-linearity``, ``make model-modestep``
 
+Three sign-off runs of the same sources (two in the working tree, one in a fresh clone) differed by up to 0.01 dB on the RF rows and 0.2 dB on the worst supply-rejection sample. The drawn GDS of two of them compared equal by geometry, while their extracted netlists named and split the resistance pieces differently. The figures and plots below are from the first working-tree run.
+
 Gain is V(out_p, out_n)/V(in_p, in_n) at the IP's pins in every bench and in the model. The source is 50 ohm single-ended behind an ideal balun, and dBm is the power available from it. NF is referred to a 290 K source.
 
 Pins

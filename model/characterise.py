@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from measure import post, tran
+from measure.noise_params import T0, reference_factor
 from measure.spicedata import MeasureError, read_table
 from model import icarus
 
@@ -95,13 +97,11 @@ def at_centre(frequency, values, directory):
 
 # TONES
 def tone_amplitude(time, values, frequency, start, periods):
-    grid = start + np.arange(periods * 64) / (64 * frequency)
+    grid = tran.uniform_grid(start, frequency, periods)
     if grid[-1] > time[-1]:
         raise CharacteriseError(f"the record ends at {time[-1] * 1e9:.3g} ns, before {periods} periods from {start * 1e9:.3g} ns")
-    phase = 2 * math.pi * frequency * grid
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
-    coefficients = np.linalg.lstsq(basis, np.interp(grid, time, values), rcond=None)[0]
-    return math.hypot(coefficients[0], coefficients[1])
+    amplitude, _ = tran.tone_fit(grid, np.interp(grid, time, values), frequency)
+    return amplitude
 
 
 def compression_point(pin_amplitudes, gains_db):
@@ -216,7 +216,7 @@ def mode_timing(data, vdd):
 
 
 # PARAMETERS
-def derive(directory, vdd, temperature):
+def derive(directory, vdd, kelvin):
     figures = {}
     parameters = {"vdd_v": vdd}
 
@@ -244,13 +244,12 @@ def derive(directory, vdd, temperature):
     noise = table(directory, "noise_out.dat", ("frequency", "onoise", "osource"))
     pins = at_centre(gain["frequency"].real, np.abs(gain["vout"] / gain["vin"]), directory)
     pin_ratio = at_centre(gain["frequency"].real, np.abs(gain["vin"] / gain["vsource"]), directory)
-    total = at_centre(noise["frequency"].real, noise["onoise"].real, directory) ** 2
-    source = at_centre(noise["frequency"].real, noise["osource"].real, directory) ** 2
+    total = at_centre(noise["frequency"].real, noise["onoise"].real, directory)
+    source = at_centre(noise["frequency"].real, noise["osource"].real, directory)
     if not total > source > 0:
-        raise CharacteriseError(f"output noise {total:.3g} V^2/Hz is not above the source's share {source:.3g} V^2/Hz")
-    parameters["noise_v2_hz"] = (total - source) / pins**2
-    kelvin = temperature + 273.15
-    figures["transistor_nf_6g_db"] = 10 * math.log10(1 + (total - source) / (source * 290 / kelvin))
+        raise CharacteriseError(f"output noise {total:.3g} V/rtHz is not above the source's share {source:.3g} V/rtHz")
+    parameters["noise_v2_hz"] = (total**2 - source**2) / pins**2
+    figures["transistor_nf_6g_db"] = 10 * math.log10(reference_factor(total, source, kelvin))
 
     # Supply path
     level = table(directory, "supply_dc.dat", ("out_dc",))
@@ -315,13 +314,13 @@ def model_compression(compiled, parameter_file, pin_ratio):
 
 
 # FIGURES
-def characterise(directory, header, netlist, vdd, temperature, corner):
+def characterise(directory, header, netlist, vdd, kelvin, corner):
     # Two at once, the long tone levels beside the rest, each ngspice on one thread
     decks = [write_deck(name, directory, header, netlist) for name in DECKS]
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(run_deck, sorted(decks, key=lambda path: path.stem != "tones")))
 
-    parameters, figures, pin_ratio, tones = derive(directory, vdd, temperature)
+    parameters, figures, pin_ratio, tones = derive(directory, vdd, kelvin)
     parameter_file = directory / "model_params.txt"
     write_parameters(parameter_file, parameters, corner)
 
@@ -342,7 +341,7 @@ def characterise(directory, header, netlist, vdd, temperature, corner):
     figures["gain_error_db"] = abs(figures["model_gain_hg_db"] - figures["reference_gain_hg_db"])
     figures["gain_error_lg_db"] = abs(figures["model_gain_lg_db"] - figures["reference_gain_lg_db"])
     figures["model_nf_6g_db"] = 10 * math.log10(
-        1 + parameters["noise_v2_hz"] / (4 * BOLTZMANN * 290 * SOURCE_OHM * pin_ratio**2)
+        1 + parameters["noise_v2_hz"] / (4 * BOLTZMANN * T0 * SOURCE_OHM * pin_ratio**2)
     )
     return figures
 
@@ -355,17 +354,6 @@ def environment(name):
     return value
 
 
-def number(name):
-    text = environment(name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise CharacteriseError(f"{name} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise CharacteriseError(f"{name} is not finite: {text!r}")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model bench: parameters from block runs at the corner, then the model against the transistors.")
     parser.parse_args(argv)
@@ -375,11 +363,10 @@ def main(argv=None):
         for path in (directory, header, netlist):
             if not path.exists():
                 raise CharacteriseError(f"{path}: no such file or folder")
-        vdd = number("SIGNOFF_VDD")
-        if vdd <= 0:
-            raise CharacteriseError(f"SIGNOFF_VDD {vdd:g} V is not positive")
-        figures = characterise(directory, header, netlist, vdd, number("SIGNOFF_TEMP"), environment("SIGNOFF_CORNER"))
-    except (CharacteriseError, icarus.ModelError) as error:
+        vdd = tran.supply_voltage(None)
+        kelvin = post.circuit_temperature(None)
+        figures = characterise(directory, header, netlist, vdd, kelvin, environment("SIGNOFF_CORNER"))
+    except (CharacteriseError, MeasureError, icarus.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

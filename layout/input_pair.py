@@ -16,11 +16,12 @@ LENGTH = 0.13
 DUMMY_FINGERS = 2
 
 # WIDTHS (um)
-# A side's whole 7 mA flows only in the out bus next to its port, which widens in steps to
-# FULL_WIDTH (3.5 mA per um). The sign-off does not check electromigration, and these widths
-# were not compared with the kit's current-density table.
-FULL_WIDTH = 2.0
-STUB_WIDTH = 0.8        # out stubs, and the out bus at its far end
+# A side's whole drain current (up to 7.5 mA over the corners) flows in the out bus next to its
+# port. The bus is TopMetal1 (15 mA/um) for current density, not for capacitance.
+FULL_WIDTH = 2.0        # TopMetal1 out bus, above the kit's 1.64 um
+STUB_WIDTH = 0.8        # out stubs
+LANDING = (1.5, 1.4)    # each stub's Metal3 to Metal5 landing under the bus, for two TopVia1 cuts
+TIE_WIDTH = 1.0         # ptap strip on the centre line
 SOURCE_LANE = 6.0       # Metal2 to Metal4 source lane of each side in each row
 LANE_GAP = 1.5          # near source lane to far source lane
 NEAR_GATE = 2.0         # TopMetal1 near gate lane over the input row
@@ -59,6 +60,7 @@ SOURCE_PLATE = (1.24, 1.98)  # Metal2 over the input source bar
 LANE_START = 2.3             # the near source lane, well clear of the far units' gate bars
 
 SWAP = {"p": "n", "n": "p"}
+PATHS = []                   # current-density records, written beside the GDS
 JOIN_SIDE = {"p": -1, "n": +1}   # each side's gate and source join the halves at its own end
 
 
@@ -112,6 +114,18 @@ class Pen:
 
     def place(self, child, x=0.0, y=0.0):
         self.cell.insert(db.DCellInstArray(child.cell_index(), self.trans * db.DTrans(x, y)))
+
+    def path_line(self, name, current, share, layers, x1, y1, x2, y2):
+        """A cut line across a current path, crossing each of LAYERS, for the current-density bench."""
+        start, end = self.trans * db.DPoint(x1, y1), self.trans * db.DPoint(x2, y2)
+        PATHS.append({"name": name, "current": current, "share": share, "layers": layers,
+                      "line": [round(value, 4) for value in (start.x, start.y, end.x, end.y)]})
+
+    def path_cuts(self, name, current, share, layer, x1, y1, x2, y2):
+        """A box whose cuts of LAYER all carry one path's current in parallel."""
+        area = self.frame(x1, y1, x2, y2)
+        PATHS.append({"name": name, "current": current, "share": share, "cuts": layer,
+                      "box": [round(value, 4) for value in (area.left, area.bottom, area.right, area.top)]})
 
 
 def device_geometry(cell, fingers):
@@ -253,20 +267,51 @@ def draw_half(pen, sides, devices, rows, edges):
         crossing_strips(cascode_pen, cascode_geometry, CASCODE_STRAP)
         left, right = facing_strips(cascode_pen, cascode_geometry, out_bottom - cascode_y)
         bar = (out_bottom - cascode_y, rows["out_bar"][1] - cascode_y)
-        cascode_pen.box(kit.METAL1, left, bar[0], right, bar[1])
-        cascode_pen.box(kit.METAL2, left, bar[0], right, bar[1])
-        cascode_pen.cuts(kit.VIA1, left, bar[0], right, bar[1])
+        # The out bar is tripled on Metal3 so that its Metal1 share of the unit's current stays
+        # under the kit's 1 mA/um beside the stub, which sits off the unit's centre.
+        for metal, via in ((kit.METAL1, None), (kit.METAL2, kit.VIA1), (kit.METAL3, kit.VIA2)):
+            cascode_pen.box(metal, left, bar[0], right, bar[1])
+            if via:
+                cascode_pen.cuts(via, left, bar[0], right, bar[1])
 
-        # out stub, down to its lane
+        # out stub, down to its landing under the bus
         offset = min(OUT_STUB_OFFSET, (right - left - STUB_WIDTH) / 2)
         centre = kit.snap(x + input_width / 2 + (-offset if side == "p" else offset))
-        lane_y = (rows["out_lane"], rows["out_lane"] + STUB_WIDTH) if lane == "near" else \
-            (-rows["out_lane"] - STUB_WIDTH, -rows["out_lane"])
-        pen.box(kit.METAL2, centre - half_stub, lane_y[0], centre + half_stub, rows["out_bar"][1])
-        pen.box(kit.METAL3, centre - half_stub, lane_y[0], centre + half_stub, lane_y[1])
-        pen.cuts(kit.VIA2, centre - half_stub, lane_y[0], centre + half_stub, lane_y[1])
-        pen.cuts(kit.VIA3, centre - half_stub, lane_y[0], centre + half_stub, lane_y[1])
+        landing = (rows["out_lane"], rows["out_lane"] + LANDING[1]) if lane == "near" else \
+            (-rows["out_lane"] - LANDING[1], -rows["out_lane"])
+        stub = (centre - half_stub, centre + half_stub)
+        pad = (centre - LANDING[0] / 2, centre + LANDING[0] / 2)
+        pen.box(kit.METAL2, stub[0], landing[0], stub[1], rows["out_bar"][1])
+        for metal in (kit.METAL3, kit.METAL4, kit.METAL5):
+            pen.box(metal, pad[0], landing[0], pad[1], landing[1])
+        pen.cuts(kit.VIA2, stub[0], landing[0], stub[1], landing[1])
+        for via in (kit.VIA3, kit.VIA4):
+            pen.cuts(via, pad[0], landing[0], pad[1], landing[1])
+        pen.cuts(kit.TOPVIA1, pad[0], landing[0], pad[1], landing[1], margin=0.1)
         stubs["out"][side].append((centre, lane))
+
+        # current-density records of the unit's out path
+        unit_share = 1 / UNITS_PER_SIDE
+        current = f"drain_{side}"
+        name = f"out_{side} unit at x = {x + input_width / 2:.2f}"
+        middle_y = (rows["out_lane"] + FULL_WIDTH + rows["out_bar"][0]) / 2
+        pen.path_line(f"{name}: stub", current, unit_share, ["Metal2"],
+                      stub[0] - 0.3, middle_y, stub[1] + 0.3, middle_y)
+        for layer in ("Via2", "Via3", "Via4", "TopVia1"):
+            pen.path_cuts(f"{name}: {layer} landing", current, unit_share, layer, pad[0], landing[0], pad[1], landing[1])
+        # The bar beside the stub, on its longer side, carries the current of every finger that
+        # drains beyond the cut line; a finger drains into the odd strip of its two.
+        strips, fingers = cascode_geometry[0], len(cascode_geometry[1])
+        stub_local = centre - x - inset
+        if side == "p":
+            gap = [strip for strip in strips[1::2] if strip > stub_local + half_stub][:2]
+        else:
+            gap = [strip for strip in strips[1::2] if strip < stub_local - half_stub][-2:]
+        across = sum(gap) / 2
+        beyond = [finger for finger in range(fingers) if (strips[finger | 1] - across) * (across - stub_local) > 0]
+        pen.path_line(f"{name}: out bar beside the stub", current, unit_share * len(beyond) / fingers,
+                      ["Metal1", "Metal2", "Metal3"], x + inset + across, rows["out_bar"][0] - 0.2,
+                      x + inset + across, rows["out_bar"][1] + 0.2)
 
         # input: drain strips down to the drain bar, source strips up over the gate strap
         input_pen = pen.moved(db.DTrans(x, input_y))
@@ -278,6 +323,31 @@ def draw_half(pen, sides, devices, rows, edges):
         drain_left = min(left, inset + cascode_geometry[0][0] - 0.08)
         drain_right = max(right, inset + cascode_geometry[0][-2 + len(cascode_geometry[0]) % 2] + 0.08)
         input_pen.box(kit.METAL1, drain_left, bar_bottom, drain_right, rows["drain_bar"][1] - input_y)
+
+        # The input fingers outside the cascode's span reach it along the drain bar, so the bar
+        # carries their current beside the cascode's end strips.
+        input_strips, input_fingers = input_geometry[0], len(input_geometry[1])
+        finger_share = unit_share / input_fingers
+        for end, cascode_end in ((-1, inset + cascode_geometry[0][0]), (+1, inset + cascode_geometry[0][-1])):
+            outside = [strip for strip in input_strips[1::2] if (strip - cascode_end) * end > 0]
+            across = (cascode_end + min(outside, key=lambda strip: abs(strip - cascode_end))) / 2
+            drained = [finger for finger in range(input_fingers) if (input_strips[finger | 1] - across) * end > 0]
+            pen.path_line(f"{name}: drain bar beside the cascode", current, finger_share * len(drained), ["Metal1"],
+                          x + across, rows["drain_bar"][0] - 0.2, x + across, rows["drain_bar"][1] + 0.2)
+
+        # An inner strip carries two fingers' current where it leaves the active, through the
+        # contacts along it
+        for kind, device_x, device_y, geometry, fingers in (
+                ("input", x, input_y, input_geometry, input_fingers),
+                ("cascode", x + inset, cascode_y, cascode_geometry, len(cascode_geometry[1]))):
+            strip_share = 2 * unit_share / fingers
+            middle = len(geometry[0]) // 2
+            for index, height, role in ((middle | 1, -0.1, "drain"), (middle & ~1, FINGER_WIDTH + 0.1, "source")):
+                strip = device_x + geometry[0][index]
+                pen.path_line(f"{name}: {kind} {role} strip", current, strip_share, ["Metal1"],
+                              strip - 0.2, device_y + height, strip + 0.2, device_y + height)
+                pen.path_cuts(f"{name}: {kind} {role} strip contacts", current, strip_share, "Cont",
+                              strip - 0.1, device_y, strip + 0.1, device_y + FINGER_WIDTH)
 
         # Drain taps sit beside the cascode, p on its left and n on its right. The near side
         # drops onto its lane; the far side jumps on Metal5 through the gap between cascodes
@@ -311,6 +381,7 @@ def draw_half(pen, sides, devices, rows, edges):
         source = (x + source[0], x + source[1])
         pen.box(kit.METAL2, source[0], plate[0], source[1], plate[1])
         pen.cuts(kit.VIA1, source[0], plate[0], source[1], plate[1])
+        pen.path_cuts(f"{name}: source plate Via1", current, unit_share, "Via1", source[0], plate[0], source[1], plate[1])
         record = {"side": side, "lane": lane, "span": (x, x + input_width), "gate_tongue": None, "source_tongues": []}
 
         # source: the plate reaches up to the near lane, or Metal2 tongues reach the far one
@@ -384,6 +455,17 @@ def draw_lanes(pen, units, rows, near_side, edges):
             for x1, x2 in spans_without(cut_span, holes):
                 pen.cuts(via, x1, low, x2, high)
 
+        # The lane carries its units' current into the join; where a tongue crosses, one of
+        # its three metals is left out, and the record there holds the whole lane's current
+        share = len([unit for unit in units if unit["lane"] == lane]) / UNITS_PER_SIDE
+        name = f"source_{side} {lane} lane"
+        outside = -edges["join"][0] + 0.5 if direction < 0 else edges["join"][0] - 0.5
+        checks = [(outside, ["Metal2", "Metal3", "Metal4"])]
+        checks += [((a + b) / 2, ["Metal3", "Metal4"]) for a, b in source_tongues]
+        checks += [((a + b) / 2, ["Metal2", "Metal3"]) for a, b in gate_tongues]
+        for x, layers in [(x, layers) for x, layers in checks if span[0] < x < span[1]]:
+            pen.path_line(f"{name} at x = {x:.2f}", f"drain_{side}", share, layers, x, low - 0.3, x, high + 0.3)
+
         # The near gate lane lies over the input row, clear of the far units' gate bars, with
         # teeth up over the near units' bars; the far one lies over its own source lane.
         if lane == "far":
@@ -446,20 +528,25 @@ def main():
                                        (unit, cascode, dummy, dummy), rows, edges)
         draw_lanes(half_pen, units, rows, near, edges)
 
-    # OUT BUSES on Metal4, p above the centre line and n below, each widening towards its port
+    # OUT BUSES on TopMetal1, p above the centre line and n below, the port at the side's own end
+    # Each bus reaches the kit's 0.42 um TopVia1 enclosure past its end landings.
+    reach = LANDING[0] / 2 + 0.42
     for side, sign in (("p", +1), ("n", -1)):
         xs = sorted(x for half in (+1, -1) for x, _ in stubs[half]["out"][side])
         port = JOIN_SIDE[side]
-        ordered = xs if port < 0 else xs[::-1]
-        end = ordered[0] + port * STUB_WIDTH / 2
-        spans = []
-        for index, x in enumerate(ordered):
-            start = end if index == 0 else ordered[index - 1]
-            share = (len(ordered) - index) / len(ordered)
-            spans.append((start, x, max(STUB_WIDTH, kit.snap(FULL_WIDTH * share))))
-        spans.append((ordered[-1], ordered[-1] - port * STUB_WIDTH / 2, STUB_WIDTH))
-        bus(pen, kit.METAL4, rows["out_lane"], sign, spans)
-        pen.label(kit.METAL4_TEXT, f"out_{side}", end - port * 0.2, sign * (rows["out_lane"] + STUB_WIDTH / 2))
+        end = (xs[0] if port < 0 else xs[-1]) + port * reach
+        far_end = (xs[-1] if port < 0 else xs[0]) - port * reach
+        bus(pen, kit.TOPMETAL1, rows["out_lane"], sign, [(end, far_end, FULL_WIDTH)])
+        pen.label(kit.TOPMETAL1_TEXT, f"out_{side}", end - port * 0.4, sign * (rows["out_lane"] + FULL_WIDTH / 2))
+        across = end - port * 0.2
+        pen.path_line(f"out_{side} bus at its port", f"drain_{side}", 1.0, ["TopMetal1"],
+                      across, sign * (rows["out_lane"] - 0.3), across, sign * (rows["out_lane"] + FULL_WIDTH + 0.3))
+
+    # TIE STRIP on the centre line, under the buses and out to the ring, so that every N+ of the
+    # rows lies well within the 20 um of LU.b
+    strip = kit.device(layout, "ptap1", w=f"{TIE_WIDTH}u", l=f"{2 * dummy_edge:.3f}u")
+    pen.moved(db.DTrans(db.DTrans.R90, dummy_edge, 0)).place(strip, -TIE_WIDTH / 2, 0)
+    pen.box(kit.METAL1, -ring_inner_x, -TIE_WIDTH / 2 + 0.14, ring_inner_x, TIE_WIDTH / 2 - 0.14)
 
     # DRAIN LANES on Metal3 over the cascode lines, p above the centre line and n below
     for side, sign in (("p", +1), ("n", -1)):
@@ -481,6 +568,9 @@ def main():
                 end_pen.cuts(via, join[0], low, join[1], high)
         end_pen.box(kit.TOPMETAL1, join[0] + GATE_INSET, low + GATE_INSET, join[1] - GATE_INSET,
                     high - GATE_INSET)
+        for y in (rows["cascode_y"], -rows["cascode_y"]):
+            end_pen.path_line(f"source_{side} join at y = {y:.2f}", f"drain_{side}", 0.5,
+                              ["Metal2", "Metal3", "Metal4", "Metal5"], join[0] - 0.3, y, join[1] + 0.3, y)
 
         # source down to the bottom plate, gate over it to the top plate
         end_pen.place(cex, mim[0], -CEX_SIDE / 2)
@@ -519,5 +609,6 @@ if __name__ == "__main__":
     except LayoutError as error:
         sys.exit(f"input_pair: {error}; no GDS written")
     target = kit.write(layout, top, "input_pair")
+    kit.write_paths(PATHS, "input_pair")
     outline = top.dbbox()
     print(f"{target}: {outline.width():.2f} x {outline.height():.2f} um")

@@ -1,6 +1,7 @@
 """Kit PCells in KLayout without the application, and the few layers the drawn core uses."""
 
 import atexit
+import json
 import os
 import shutil
 import sys
@@ -179,4 +180,13 @@ def write(layout, top, name):
     target = Path("build") / "layout" / f"{name}.gds"
     target.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
+    return target
+
+
+def write_paths(paths, name):
+    """Writes the current-density records as build/layout/NAME.paths.json beside the GDS."""
+    if not paths:
+        raise LayoutError(f"{name}: no current path was recorded")
+    target = Path("build") / "layout" / f"{name}.paths.json"
+    target.write_text(json.dumps({"cell": name, "paths": paths}, indent=1) + "\n")
     return target

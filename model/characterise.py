@@ -39,8 +39,8 @@ class CharacteriseError(Exception):
 
 
 # SIMULATIONS
-def write_deck(name, directory, header, netlist):
-    template = (ROOT / "benches" / "model" / f"{name}.sp").read_text()
+def write_deck(name, directory, header, netlist, folder="model"):
+    template = (ROOT / "benches" / folder / f"{name}.sp").read_text()
     deck = template.replace("{header}", str(header)).replace("{netlist}", str(netlist)).replace("{root}", str(ROOT))
     path = directory / f"{name}.sp"
     path.write_text(deck)

@@ -151,7 +151,30 @@ def draw():
     kit.label(top, kit.METAL1_TEXT, "vss", (tie_metal[0] + tie_metal[2]) / 2, (tie_metal[1] + tie_metal[3]) / 2)
     kit.label(top, kit.METAL1_TEXT, "replica", (gate[0] + gate[2]) / 2, (gate[1] + gate[3]) / 2)
 
-    return kit.write(layout, top, "bias_mirror")
+    # REFERENCE PATH
+    # The whole reference current flows from the iref bus through the lift and the gate row into
+    # the replica's drains; the feeds and the capacitor carry none at rest.
+    paths = []
+    for name, head in (("lift, upper head", lift_in), ("lift, lower head", lift_out)):
+        kit.path_cuts(paths, f"{name} contacts", "iref", 1.0, "Cont", *head)
+    kit.path_line(paths, "lift strap above its upper head", "iref", 1.0, ["Metal1"],
+                  lift_in[0] - 0.3, lift_in[3] + 0.1, lift_in[2] + 0.3, lift_in[3] + 0.1)
+    row_x = (lift_out[2] + drains[0][0]) / 2
+    kit.path_line(paths, "gate row between the lift and the first drain", "iref", 1.0, ["Metal1"],
+                  row_x, gate[1] - 0.2, row_x, gate[3] + 0.2)
+    inner = len(drains) // 2
+    share = 2 / REPLICA_FINGERS
+    for role, strip, height in (("drain", drains[inner], active_top + 0.05),
+                                ("source", strips[0::2][inner], replica_y - 0.05)):
+        middle = (strip[0] + strip[2]) / 2
+        kit.path_line(paths, f"replica {role} strip", "iref", share, ["Metal1"],
+                      middle - 0.2, height, middle + 0.2, height)
+        kit.path_cuts(paths, f"replica {role} strip contacts", "iref", share, "Cont",
+                      middle - 0.1, replica_y, middle + 0.1, active_top)
+
+    target = kit.write(layout, top, "bias_mirror")
+    kit.write_paths(paths, "bias_mirror")
+    return target
 
 
 if __name__ == "__main__":

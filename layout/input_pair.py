@@ -116,16 +116,12 @@ class Pen:
         self.cell.insert(db.DCellInstArray(child.cell_index(), self.trans * db.DTrans(x, y)))
 
     def path_line(self, name, current, share, layers, x1, y1, x2, y2):
-        """A cut line across a current path, crossing each of LAYERS, for the current-density bench."""
         start, end = self.trans * db.DPoint(x1, y1), self.trans * db.DPoint(x2, y2)
-        PATHS.append({"name": name, "current": current, "share": share, "layers": layers,
-                      "line": [round(value, 4) for value in (start.x, start.y, end.x, end.y)]})
+        kit.path_line(PATHS, name, current, share, layers, start.x, start.y, end.x, end.y)
 
     def path_cuts(self, name, current, share, layer, x1, y1, x2, y2):
-        """A box whose cuts of LAYER all carry one path's current in parallel."""
         area = self.frame(x1, y1, x2, y2)
-        PATHS.append({"name": name, "current": current, "share": share, "cuts": layer,
-                      "box": [round(value, 4) for value in (area.left, area.bottom, area.right, area.top)]})
+        kit.path_cuts(PATHS, name, current, share, layer, area.left, area.bottom, area.right, area.top)
 
 
 def device_geometry(cell, fingers):

@@ -183,6 +183,19 @@ def write(layout, top, name):
     return target
 
 
+# CURRENT-DENSITY RECORDS
+def path_line(paths, name, current, share, layers, x1, y1, x2, y2):
+    """A cut line across a path that carries SHARE of the branch CURRENT, crossing each of LAYERS."""
+    paths.append({"name": name, "current": current, "share": share, "layers": list(layers),
+                  "line": [round(value, 4) for value in (x1, y1, x2, y2)]})
+
+
+def path_cuts(paths, name, current, share, layer, x1, y1, x2, y2):
+    """A box whose cuts of LAYER all carry one path's current in parallel."""
+    paths.append({"name": name, "current": current, "share": share, "cuts": layer,
+                  "box": [round(value, 4) for value in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))]})
+
+
 def write_paths(paths, name):
     """Writes the current-density records as build/layout/NAME.paths.json beside the GDS."""
     if not paths:

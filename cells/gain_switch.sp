@@ -13,7 +13,8 @@ XRn out_n half_n vss rppd w=7.5u l=1u
 XMs half_p drive half_n vdd sg13_lv_pmos w=240u l=0.13u ng=120
 
 * GATE DRIVER
-* one inverter: low_gain high pulls the switch gate low and turns it on
-XMdp drive low_gain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMdn drive low_gain vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* one inverter: low_gain high pulls the switch gate low and turns it on; two
+* fingers each, so that the drain lies on the block's centre line
+XMdp drive low_gain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XMdn drive low_gain vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 .ends gain_switch

@@ -14,6 +14,7 @@ BAD_SIZES = {
                     ("CAP_SIDE", "80.0", "CAP_SIDE = 80.0")],
     "gain_switch": [("SWITCH_FINGERS", "0", "SWITCH_FINGERS = 0 is not a whole number"),
                     ("SWITCH_FINGERS", "7", "is not a multiple of 10 nm"),
+                    ("SWITCH_FINGERS", "15", "SWITCH_FINGERS = 15 does not split into two mirrored units"),
                     ("SHUNT_WIDTH", "0.4", "SHUNT_WIDTH = 0.4 um is under the kit's 0.5 um")],
 }
 

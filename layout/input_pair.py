@@ -186,6 +186,12 @@ def facing_strips(pen, geometry, bottom):
     return odd[0] - 0.08, odd[-1] + 0.08
 
 
+def dummy_metal_top():
+    """The dummies' Metal1 ends 0.05 um over their gate contacts, to keep the wide-line space
+    of 0.22 um from the drain bar above a cascode dummy."""
+    return above(CASCODE_STRAP["contacts"][0])[1] + 0.05
+
+
 def draw_dummy(pen, device, geometry):
     """A dummy whose gate, strips and bulk are all vss; returns the left edge of its Metal1."""
     strips, gates, _ = geometry
@@ -194,7 +200,7 @@ def draw_dummy(pen, device, geometry):
     pen.box(kit.GATPOLY, gates[0] - LENGTH / 2, poly[0], gates[-1] + LENGTH / 2, poly[1])
     for x in [x for x in strips if gates[0] < x < gates[-1]]:
         pen.box(kit.CONT, x - 0.08, contact[0], x + 0.08, contact[1])
-    pen.box(kit.METAL1, strips[0] - 0.08, 0, strips[-1] + 0.08, above(CASCODE_STRAP["island"])[1])
+    pen.box(kit.METAL1, strips[0] - 0.08, 0, strips[-1] + 0.08, dummy_metal_top())
     return strips[0] - 0.08
 
 
@@ -420,7 +426,7 @@ def draw_half(pen, sides, devices, rows, edges):
             x = inner + UNIT_SPACE
             trans = db.DTrans(x, y) if sign > 0 else db.DTrans(db.DTrans.M90, -x, y)
             start = x + draw_dummy(pen.moved(trans), device, dummy_geometry)
-            pen.box(kit.METAL1, sign * start, y, sign * edges["ring"], y + above(CASCODE_STRAP["island"])[1])
+            pen.box(kit.METAL1, sign * start, y, sign * edges["ring"], y + dummy_metal_top())
     return stubs, units
 
 

@@ -2,7 +2,7 @@
 .subckt input_pair gate_p gate_n source_p source_n out_p out_n cascode vss
 
 * INPUT DEVICES
-* 300 um in 2 um fingers carries about 8 mA at 0.18 V overdrive with fT near 34 GHz
+* 300 um in 2 um fingers gives 66 mS at the circuit's 6.5 mA and 0.16 V overdrive, fT near 29 GHz
 XM1p drain_p gate_p source_p vss sg13_lv_nmos w=300u l=0.13u ng=150
 XM1n drain_n gate_n source_n vss sg13_lv_nmos w=300u l=0.13u ng=150
 

@@ -25,7 +25,17 @@ T0 = 290.0
 CELSIUS = post.CELSIUS
 BAND = (4.5e9, 7.5e9)
 MINIMUM_SWEEPS = 5
-OP_COLUMNS = ("gm", "gd0", "cgs_intrinsic", "cgs_overlap", "cgd_overlap", "id", "overdrive", "temp")
+OP_COLUMNS = ("gm", "gd0", "cgs_intrinsic", "cgs_overlap", "cgd_overlap", "id", "overdrive", "temp", "vgs", "vds", "vsb")
+BIAS_COLUMNS = ("vgs", "vds", "vsb")
+CIRCUIT_COLUMNS = ("time", *BIAS_COLUMNS, "id")
+MINIMUM_SAMPLES = 10
+
+# The deck hands the circuit's bias on with six significant digits
+SAME_BIAS_V = 1e-5
+
+# Drift allowed over the second half of the circuit's transient
+SETTLED_V = 1e-5
+SETTLED_CURRENT = 1e-4
 
 # The deck's own temperature probe must agree with the one the sweeps are referred from
 SAME_TEMPERATURE = 1e-3
@@ -99,6 +109,43 @@ def read_operating_point(path):
     return point
 
 
+def read_circuit_point(path):
+    # The last sample of a transient that has stopped moving, so an operating point that
+    # failed and fell back to a ramp cannot pass for one
+    table = read_table(path, CIRCUIT_COLUMNS)
+    for name in CIRCUIT_COLUMNS:
+        if np.iscomplexobj(table[name]):
+            raise MeasureError(f"{path}: {name} is written as two columns, a transient signal must be real")
+    time = frequency_axis(table, path, name="time")
+    if len(time) < MINIMUM_SAMPLES:
+        raise MeasureError(f"{path}: {len(time)} samples where at least {MINIMUM_SAMPLES} are needed")
+
+    late = time >= (time[0] + time[-1]) / 2
+    for name in BIAS_COLUMNS:
+        drift = np.ptp(table[name][late])
+        if drift > SETTLED_V:
+            raise MeasureError(f"{path}: {name} moves {drift * 1e3:.3g} mV over the second half, so the circuit has not settled")
+    current = table["id"][-1]
+    if not current > 0:
+        raise MeasureError(f"{path}: id = {current:g} A is not a drain current flowing into Ls")
+    drift = np.ptp(table["id"][late])
+    if drift > SETTLED_CURRENT * current:
+        raise MeasureError(
+            f"{path}: id moves {100 * drift / current:.3g} % over the second half, so the circuit has not settled"
+        )
+    return {name: float(table[name][-1]) for name in (*BIAS_COLUMNS, "id")}
+
+
+def bias_error(point, circuit, path):
+    for name in BIAS_COLUMNS:
+        if abs(point[name] - circuit[name]) > SAME_BIAS_V:
+            raise MeasureError(
+                f"{path}: the device ran at {name} = {point[name]:.6g} V, "
+                f"not at the circuit's {circuit[name]:.6g} V"
+            )
+    return 100 * abs(point["id"] - circuit["id"]) / circuit["id"]
+
+
 def read_admittance(path):
     table = read_table(path, ("frequency", "y11", "y21"))
     frequency = frequency_axis(table, path)
@@ -117,6 +164,8 @@ def measure(directory, temperature, report=6e9):
             f"{directory / 'device_op.dat'}: the deck ran at {point['temp']:g} C, "
             f"but the sweeps are to be read at {temperature - CELSIUS:g} C"
         )
+    circuit = read_circuit_point(directory / "circuit_op.dat")
+    current_error = bias_error(point, circuit, directory / "device_op.dat")
     y_path = directory / "device_y.dat"
     y_frequency, y11, y21 = read_admittance(y_path)
 
@@ -194,6 +243,11 @@ def measure(directory, temperature, report=6e9):
         "ft_ghz": point["gm"] / (2 * math.pi * total_cgs) / 1e9,
         "gm_ms": point["gm"] * 1e3,
         "id_ma": point["id"] * 1e3,
+        "circuit_id_ma": circuit["id"] * 1e3,
+        "device_current_error_pct": current_error,
+        "circuit_vgs_v": circuit["vgs"],
+        "circuit_vds_v": circuit["vds"],
+        "circuit_vsb_v": circuit["vsb"],
         "overdrive_v": point["overdrive"],
         "cgs_intrinsic_ff": point["cgs_intrinsic"] * 1e15,
         "cgs_overlap_ff": point["cgs_overlap"] * 1e15,

@@ -33,6 +33,15 @@ MODEL_SETTLE_S = 3e-9
 MODEL_PERIODS = 24
 MODEL_LEVELS_DBM = (-40.0, 10.0, 1.0)  # first, last, step
 
+# Supply path: fitted from 10 MHz to 2 GHz and compared at the top
+SUPPLY_SPAN_HZ = (10e6, 2e9)
+SUPPLY_TONE_V = 0.01
+SUPPLY_SETTLE_S = 5e-9
+SUPPLY_PERIODS = 10
+# Pole pairs tried for the supply fit, as a frequency and a quality factor
+SUPPLY_POLE_HZ = np.geomspace(0.2e9, 100e9, 90)
+SUPPLY_POLE_Q = np.geomspace(0.05, 10, 60)
+
 
 class CharacteriseError(Exception):
     pass
@@ -86,6 +95,47 @@ def fit_biquad(frequency, data):
 def biquad(coefficients, frequency):
     s = 2j * math.pi * np.asarray(frequency)
     return (coefficients["n0"] + coefficients["n1"] * s) / (1 + coefficients["d1"] * s + coefficients["d2"] * s**2)
+
+
+def fit_supply(frequency, data):
+    # (n0 + n1 s + n2 s^2)/(1 + d1 s + d2 s^2). The supply path has a notch and a bump below the
+    # band, where a free linear fit puts its poles in the right half plane, so the poles are
+    # searched over a grid of stable pairs and the numerator is solved for each, with every
+    # point weighted by 1/|data| so that the fit's error is relative.
+    if np.any(data == 0):
+        raise CharacteriseError("the supply transfer is zero at some frequency, so a relative fit cannot weigh it")
+    scale = 2 * math.pi * 1e9
+    s = 1j * np.asarray(frequency) / 1e9
+    weight = 1 / np.abs(data)
+    best = None
+    for pole in SUPPLY_POLE_HZ / 1e9:
+        for quality in SUPPLY_POLE_Q:
+            denominator = 1 + s / (pole * quality) + s**2 / pole**2
+            matrix = np.column_stack([np.ones_like(s), s, s**2]) / denominator[:, None] * weight[:, None]
+            target = data * weight
+            numerator = np.linalg.lstsq(
+                np.vstack([matrix.real, matrix.imag]), np.concatenate([target.real, target.imag]), rcond=None
+            )[0]
+            fitted = (numerator[0] + numerator[1] * s + numerator[2] * s**2) / denominator
+            cost = float(np.sum(np.abs(fitted / data - 1) ** 2))
+            if best is None or cost < best[0]:
+                best = (cost, pole, quality, numerator)
+    _, pole, quality, numerator = best
+    coefficients = {
+        "n0": numerator[0],
+        "n1": numerator[1] / scale,
+        "n2": numerator[2] / scale**2,
+        "d1": 1 / (pole * quality * scale),
+        "d2": 1 / (pole * scale) ** 2,
+    }
+    error_db = float(np.max(np.abs(20 * np.log10(np.abs(supply_transfer(coefficients, frequency) / data)))))
+    return coefficients, error_db
+
+
+def supply_transfer(coefficients, frequency):
+    s = 2j * math.pi * np.asarray(frequency)
+    numerator = coefficients["n0"] + coefficients["n1"] * s + coefficients["n2"] * s**2
+    return numerator / (1 + coefficients["d1"] * s + coefficients["d2"] * s**2)
 
 
 def at_centre(frequency, values, directory):
@@ -216,6 +266,31 @@ def mode_timing(data, vdd):
 
 
 # PARAMETERS
+def supply_path(directory):
+    # Common mode at 10 MHz, the differential path fitted over the whole run
+    path = Path(directory) / "supply_ac.dat"
+    supply = table(directory, "supply_ac.dat", ("frequency", "vsupply", "vcm", "vdm"))
+    for name in ("vsupply", "vcm", "vdm"):
+        if not np.iscomplexobj(supply[name]):
+            raise CharacteriseError(f"{path}: {name} is a single column, an AC result needs its real and imaginary parts")
+    frequency = supply["frequency"].real
+    if np.any(np.diff(frequency) <= 0):
+        raise CharacteriseError(f"{path}: frequency is repeated or not increasing")
+    try:
+        low, high = (post.grid_index(frequency, edge, path) for edge in SUPPLY_SPAN_HZ)
+    except MeasureError as error:
+        raise CharacteriseError(str(error)) from None
+    if np.any(supply["vsupply"][low : high + 1] == 0):
+        raise CharacteriseError(f"{path}: vsupply is zero, so the supply drives nothing")
+
+    parameters = {"supply_cm": float((supply["vcm"] / supply["vsupply"])[low].real)}
+    differential = (supply["vdm"] / supply["vsupply"])[low : high + 1]
+    coefficients, fit_error_db = fit_supply(frequency[low : high + 1], differential)
+    parameters.update({f"supply_dm_{name}": float(value) for name, value in coefficients.items()})
+    figures = {"supply_fit_error_db": fit_error_db, "transistor_supply_2g_db": 20 * math.log10(abs(differential[-1]))}
+    return parameters, figures
+
+
 def derive(directory, vdd, kelvin):
     figures = {}
     parameters = {"vdd_v": vdd}
@@ -254,9 +329,9 @@ def derive(directory, vdd, kelvin):
     # Supply path
     level = table(directory, "supply_dc.dat", ("out_dc",))
     parameters["out_dc_v"] = float(level["out_dc"].real[0])
-    supply = table(directory, "supply_ac.dat", ("frequency", "vsupply", "vcm", "vdm"))
-    parameters["supply_cm"] = float((supply["vcm"] / supply["vsupply"])[0].real)
-    parameters["supply_dm"] = float((supply["vdm"] / supply["vsupply"])[0].real)
+    supply_parameters, supply_figures = supply_path(directory)
+    parameters.update(supply_parameters)
+    figures.update(supply_figures)
 
     # Compression from the tone levels, the lowest as the small-signal gain
     pin_amplitudes, gains_db = tone_levels(directory)
@@ -313,6 +388,24 @@ def model_compression(compiled, parameter_file, pin_ratio):
     return levels_dbm, gains_db, pin_1db
 
 
+def model_supply_db(compiled, parameter_file, vdd, frequency):
+    # Supply tone alone, about the supply the parameters were taken at
+    stop = SUPPLY_SETTLE_S + SUPPLY_PERIODS / frequency
+    samples = icarus.run(
+        compiled,
+        {
+            "params": str(parameter_file),
+            "stop": stop,
+            "start": SUPPLY_SETTLE_S,
+            "vdd": vdd,
+            "vdd_tone_v": SUPPLY_TONE_V,
+            "vdd_tone_hz": frequency,
+        },
+    )
+    output = icarus.tone(samples["time"], samples["vout"], frequency, SUPPLY_SETTLE_S, stop)
+    return 20 * math.log10(abs(output) / SUPPLY_TONE_V)
+
+
 # FIGURES
 def characterise(directory, header, netlist, vdd, kelvin, corner):
     # Two at once, the long tone levels beside the rest, each ngspice on one thread
@@ -329,6 +422,8 @@ def characterise(directory, header, netlist, vdd, kelvin, corner):
     figures["model_gain_hg_db"] = model_gain_db(compiled, parameter_file, 0, small)
     figures["model_gain_lg_db"] = model_gain_db(compiled, parameter_file, 1, small)
     figures["model_step_db"] = figures["model_gain_hg_db"] - figures["model_gain_lg_db"]
+    figures["model_supply_2g_db"] = model_supply_db(compiled, parameter_file, vdd, SUPPLY_SPAN_HZ[1])
+    figures["supply_error_db"] = abs(figures["model_supply_2g_db"] - figures["transistor_supply_2g_db"])
     levels_dbm, model_gains, pin_1db = model_compression(compiled, parameter_file, pin_ratio)
     figures["ip1db_dbm"] = source_dbm(pin_1db / pin_ratio)
     write_compression(directory / "compression.csv", levels_dbm, model_gains, tones)

@@ -13,12 +13,13 @@ module saida #(
 );
 
   // PARAMETER FILE
-  localparam int COUNT = 22;
+  localparam int COUNT = 26;
   localparam int VDD_V = 0, GM_N0 = 1, GM_N1 = 2, GM_D1 = 3, GM_D2 = 4;
   localparam int ZOUT_HG_N0 = 5, ZOUT_HG_N1 = 6, ZOUT_HG_D1 = 7, ZOUT_HG_D2 = 8;
   localparam int ZOUT_LG_N0 = 9, ZOUT_LG_N1 = 10, ZOUT_LG_D1 = 11, ZOUT_LG_D2 = 12;
   localparam int LOAD_G_S = 13, LOAD_C_F = 14, COMP_I1DB_A = 15, NOISE_V2_HZ = 16;
-  localparam int MODE_DELAY_S = 17, MODE_TAU_S = 18, OUT_DC_V = 19, SUPPLY_CM = 20, SUPPLY_DM = 21;
+  localparam int MODE_DELAY_S = 17, MODE_TAU_S = 18, OUT_DC_V = 19, SUPPLY_CM = 20;
+  localparam int SUPPLY_DM_N0 = 21, SUPPLY_DM_N1 = 22, SUPPLY_DM_N2 = 23, SUPPLY_DM_D1 = 24, SUPPLY_DM_D2 = 25;
   localparam real LARGEST = 1.7976931348623157e308;
 
   function automatic string parameter_name(int index);
@@ -44,7 +45,11 @@ module saida #(
       MODE_TAU_S:   return "mode_tau_s";
       OUT_DC_V:     return "out_dc_v";
       SUPPLY_CM:    return "supply_cm";
-      SUPPLY_DM:    return "supply_dm";
+      SUPPLY_DM_N0: return "supply_dm_n0";
+      SUPPLY_DM_N1: return "supply_dm_n1";
+      SUPPLY_DM_N2: return "supply_dm_n2";
+      SUPPLY_DM_D1: return "supply_dm_d1";
+      SUPPLY_DM_D2: return "supply_dm_d2";
       default:      return "";
     endcase
   endfunction
@@ -113,7 +118,8 @@ module saida #(
   task automatic check_parameters();
     foreach (value[index])
       case (index)
-        VDD_V, COMP_I1DB_A, MODE_TAU_S, GM_D1, GM_D2, ZOUT_HG_D1, ZOUT_HG_D2, ZOUT_LG_D1, ZOUT_LG_D2:
+        VDD_V, COMP_I1DB_A, MODE_TAU_S, GM_D1, GM_D2, ZOUT_HG_D1, ZOUT_HG_D2, ZOUT_LG_D1, ZOUT_LG_D2,
+        SUPPLY_DM_D1, SUPPLY_DM_D2:
           require(index, 1);
         NOISE_V2_HZ, MODE_DELAY_S, LOAD_G_S, LOAD_C_F:
           require(index, 0);
@@ -149,6 +155,7 @@ module saida #(
   real     gm_b0, gm_b1, gm_b2, gm_a1, gm_a2;
   real     hg_b0, hg_b1, hg_b2, hg_a1, hg_a2;
   real     lg_b0, lg_b1, lg_b2, lg_a1, lg_a2;
+  real     dm_b0, dm_b1, dm_b2, dm_a1, dm_a2;
   real     cubic;                 // a in i - a i^3, 1/A^2
   real     limit_current;         // |i| past the cubic's peak, A
   real     limit_output;          // held output beyond it, A
@@ -182,6 +189,8 @@ module saida #(
                 value[LOAD_G_S], value[LOAD_C_F], k, hg_b0, hg_b1, hg_b2, hg_a1, hg_a2);
     loaded_tank("low-gain", value[ZOUT_LG_N0], value[ZOUT_LG_N1], value[ZOUT_LG_D1], value[ZOUT_LG_D2],
                 value[LOAD_G_S], value[LOAD_C_F], k, lg_b0, lg_b1, lg_b2, lg_a1, lg_a2);
+    discrete(value[SUPPLY_DM_N0], value[SUPPLY_DM_N1], value[SUPPLY_DM_N2], 1, value[SUPPLY_DM_D1],
+             value[SUPPLY_DM_D2], k, dm_b0, dm_b1, dm_b2, dm_a1, dm_a2);
 
     // (3/4) a X^2 = 1 - 10^(-1/20) at X = comp_i1db_a
     cubic = 4.0 / 3.0 * (1 - 10.0 ** (-1.0 / 20)) / (value[COMP_I1DB_A] ** 2);
@@ -210,7 +219,7 @@ module saida #(
   endfunction
 
   // SIGNAL PATH
-  real gm_state1, gm_state2, hg_state1, hg_state2, lg_state1, lg_state2;
+  real gm_state1, gm_state2, hg_state1, hg_state2, lg_state1, lg_state2, dm_state1, dm_state2;
   real weight, spare;
   bit  spare_ready;
 
@@ -219,7 +228,7 @@ module saida #(
   always @(posedge clk) begin : sample
     bit [63:0] draw_first, draw_second;
     real radius, angle;
-    real vin, current, compressed, vd_hg, vd_lg, vd, supply_delta, out_cm, out_diff;
+    real vin, current, compressed, vd_hg, vd_lg, vd, supply_delta, supply_diff, out_cm, out_diff;
 
     vin = in_p - in_n;
 
@@ -260,10 +269,13 @@ module saida #(
     lg_state1 <= lg_b1 * compressed - lg_a1 * vd_lg + lg_state2;
     lg_state2 <= lg_b2 * compressed - lg_a2 * vd_lg;
 
-    // Supply path
+    // Supply path, the differential part through its own biquad
     supply_delta = vdd - value[VDD_V];
+    supply_diff = dm_b0 * supply_delta + dm_state1;
+    dm_state1 <= dm_b1 * supply_delta - dm_a1 * supply_diff + dm_state2;
+    dm_state2 <= dm_b2 * supply_delta - dm_a2 * supply_diff;
     out_cm = value[OUT_DC_V] + value[SUPPLY_CM] * supply_delta;
-    out_diff = vd + value[SUPPLY_DM] * supply_delta;
+    out_diff = vd + supply_diff;
     out_p <= out_cm + out_diff / 2;
     out_n <= out_cm - out_diff / 2;
   end
@@ -304,6 +316,8 @@ module saida #(
     hg_state2 = 0;
     lg_state1 = 0;
     lg_state2 = 0;
+    dm_state1 = 0;
+    dm_state2 = 0;
   end
 
 endmodule

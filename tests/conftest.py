@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 def run_script(name, *arguments, environment=None):
     # Settings of the shell running the tests must not reach a script that is meant to lack them
-    env = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")}
+    env = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")}
     env.update({key: str(value) for key, value in (environment or {}).items()})
     return subprocess.run(
         [sys.executable, str(ROOT / "measure" / f"{name}.py"), *map(str, arguments)],

@@ -165,3 +165,96 @@ def test_good_simulation_passes(tmp_path):
     deck.write_text("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nset num_threads=1\nop\nprint v(b)\n.endc\n.end\n")
     characterise.run_deck(deck)
     assert "v(b) = 5.0" in (tmp_path / "divider.log").read_text()
+
+
+# SUPPLY PATH
+# The model bench's supply run, 20 points a decade from 10 MHz with 2 GHz added at the top
+SUPPLY_GRID = np.r_[1e7 * 10 ** (np.arange(46) / 20), 2e9]
+
+
+def pole_pair(pole_hz, quality):
+    omega = 2 * math.pi * pole_hz
+    return {"d1": 1 / (omega * quality), "d2": 1 / omega**2}
+
+
+# Numerators whose three terms are of one size at 2 GHz, in two sign patterns, so that a swapped
+# sign or a factor of 2 in any term lands far outside the bounds
+SUPPLY_NUMERATORS = [
+    {"n0": -3.2e-5, "n1": 4.0e-15, "n2": -8.0e-24},
+    {"n0": 5.0e-5, "n1": -6.0e-15, "n2": 3.0e-24},
+]
+
+
+@pytest.mark.parametrize("numerator", SUPPLY_NUMERATORS)
+def test_supply_fit_recovers_a_biquad_with_poles_on_its_grid(numerator):
+    known = {**numerator, **pole_pair(characterise.SUPPLY_POLE_HZ[50], characterise.SUPPLY_POLE_Q[30])}
+    data = characterise.supply_transfer(known, SUPPLY_GRID)
+    fitted, error_db = characterise.fit_supply(SUPPLY_GRID, data)
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6)
+    assert error_db < 1e-6
+
+
+@pytest.mark.parametrize("numerator", SUPPLY_NUMERATORS)
+def test_supply_fit_follows_a_biquad_off_its_grid(numerator):
+    known = {**numerator, **pole_pair(7.3e9, 0.83)}
+    data = characterise.supply_transfer(known, SUPPLY_GRID)
+    fitted, error_db = characterise.fit_supply(SUPPLY_GRID, data)
+    assert error_db < 0.2
+    found = characterise.supply_transfer(fitted, 2e9)
+    assert abs(found / data[-1] - 1) < 0.02
+
+
+def test_supply_fit_refuses_a_zero():
+    data = characterise.supply_transfer({**SUPPLY_NUMERATORS[0], **pole_pair(5e9, 0.7)}, SUPPLY_GRID)
+    data[10] = 0
+    with pytest.raises(CharacteriseError, match="zero at some frequency"):
+        characterise.fit_supply(SUPPLY_GRID, data)
+
+
+def write_supply(directory, frequency=SUPPLY_GRID, known=None, vsupply=0.5 - 0.2j):
+    known = known or {**SUPPLY_NUMERATORS[0], **pole_pair(characterise.SUPPLY_POLE_HZ[50], characterise.SUPPLY_POLE_Q[30])}
+    drive = np.full(len(frequency), vsupply, dtype=complex)
+    columns = {
+        "frequency": frequency,
+        "vsupply": drive,
+        "vcm": drive * (0.61 + 0.05j),
+        "vdm": drive * characterise.supply_transfer(known, frequency),
+    }
+    write_columns(directory / "supply_ac.dat", columns)
+    return known
+
+
+def test_supply_path_from_its_table(tmp_path):
+    known = write_supply(tmp_path)
+    parameters, figures = characterise.supply_path(tmp_path)
+    assert parameters["supply_cm"] == pytest.approx(0.61, rel=1e-9)
+    for name, value in known.items():
+        assert parameters[f"supply_dm_{name}"] == pytest.approx(value, rel=1e-6)
+    expected = 20 * math.log10(abs(characterise.supply_transfer(known, 2e9)))
+    assert figures["transistor_supply_2g_db"] == pytest.approx(expected, abs=1e-6)
+    assert figures["supply_fit_error_db"] < 1e-6
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda path: write_supply(path, SUPPLY_GRID[:-1]), "2 GHz is not on the frequency grid"),
+        (lambda path: write_supply(path, SUPPLY_GRID[1:]), "0.01 GHz is not on the frequency grid"),
+        (lambda path: write_supply(path, vsupply=0), "vsupply is zero"),
+        (lambda path: write_columns(path / "supply_ac.dat", {"frequency": SUPPLY_GRID, "vsupply": np.ones(47) + 0j}),
+         "missing column vcm, vdm"),
+        (lambda path: write_columns(
+            path / "supply_ac.dat",
+            {"frequency": SUPPLY_GRID, "vsupply": np.ones(47), "vcm": np.ones(47) + 0j, "vdm": np.ones(47) + 0j}),
+         "vsupply is a single column"),
+        (lambda path: (path / "supply_ac.dat").write_text("frequency vsupply vsupply vcm vcm vdm vdm\n1e7 1 0 x 0 1 0\n"),
+         "not a number"),
+        (lambda path: None, "supply_ac.dat: no such file"),
+    ],
+    ids=["no_top", "no_bottom", "no_drive", "missing_column", "real_column", "garbled", "missing_file"],
+)
+def test_supply_path_refuses_a_bad_table(tmp_path, change, message):
+    change(tmp_path)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.supply_path(tmp_path)

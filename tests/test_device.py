@@ -28,6 +28,11 @@ NAMES = [
     "ft_ghz",
     "gm_ms",
     "id_ma",
+    "circuit_id_ma",
+    "device_current_error_pct",
+    "circuit_vgs_v",
+    "circuit_vds_v",
+    "circuit_vsb_v",
     "overdrive_v",
     "cgs_intrinsic_ff",
     "cgs_overlap_ff",
@@ -197,13 +202,30 @@ OPERATING_POINT = {
     "id": 5.5e-3,
     "overdrive": 0.18,
     "temp": 27.0,
+    "vgs": 0.613284,
+    "vds": 0.489846,
+    "vsb": 0.0122947,
 }
 GAMMA, DELTA, C = 1.4, 2.8, -0.25 + 0.5j
+
+# The whole circuit's transient, settled, with its drain current in Ls
+CIRCUIT_TIME = np.linspace(0, 2e-9, 101)
+CIRCUIT_ID = 5.39e-3
+
+
+def write_circuit(directory, current=CIRCUIT_ID, **changes):
+    columns = {"time": CIRCUIT_TIME}
+    for name in ("vgs", "vds", "vsb"):
+        columns[name] = np.full(CIRCUIT_TIME.shape, OPERATING_POINT[name] + 4e-7)
+    columns["id"] = np.full(CIRCUIT_TIME.shape, current)
+    columns.update(changes)
+    write_columns(directory / "circuit_op.dat", columns)
 
 
 def bench(directory, sweeps=5):
     fmin, rn, yopt, y11, y21, _ = synthetic(FREQUENCY, GAMMA, DELTA, C, 300.15)
     write_columns(directory / "device_op.dat", OPERATING_POINT)
+    write_circuit(directory)
     write_columns(directory / "device_y.dat", {"frequency": FREQUENCY, "y11": y11, "y21": y21})
     for k in range(sweeps):
         (directory / f"device_noise_{k}.dat").write_text("stand-in sweep\n")
@@ -257,6 +279,12 @@ def test_cli_prints_the_figures(tmp_path, stand_in, capsys):
     assert values["ft_ghz"] == pytest.approx(44.4153, rel=2e-6)
     assert values["gm_ms"] == pytest.approx(60.0)
     assert values["id_ma"] == pytest.approx(5.5)
+    assert values["circuit_id_ma"] == pytest.approx(5.39)
+    # 0.11 mA over the circuit's 5.39 mA; over the device's current it would read 2.0
+    assert values["device_current_error_pct"] == pytest.approx(2.040816, rel=1e-5)
+    assert values["circuit_vgs_v"] == pytest.approx(0.6132844, abs=1e-6)
+    assert values["circuit_vds_v"] == pytest.approx(0.4898464, abs=1e-6)
+    assert values["circuit_vsb_v"] == pytest.approx(0.0122951, abs=1e-6)
     assert values["overdrive_v"] == pytest.approx(0.18)
     assert values["cgs_intrinsic_ff"] == pytest.approx(160.0)
     assert values["cgs_overlap_ff"] == pytest.approx(30.0)
@@ -470,6 +498,7 @@ def test_cli_refers_the_sweeps_to_t0(tmp_path, monkeypatch, capsys):
     temperature = 358.15
     fmin, rn, yopt, y11, y21, _ = synthetic(FREQUENCY, GAMMA, DELTA, C, temperature)
     write_columns(tmp_path / "device_op.dat", dict(OPERATING_POINT, temp=85.0))
+    write_circuit(tmp_path)
     write_columns(tmp_path / "device_y.dat", {"frequency": FREQUENCY, "y11": y11, "y21": y21})
     source = np.full(FREQUENCY.shape, 1e-9)
     for index, ys in enumerate(NOISE_SOURCES):
@@ -489,3 +518,63 @@ def test_cli_refers_the_sweeps_to_t0(tmp_path, monkeypatch, capsys):
     assert values["c_im"] == pytest.approx(C.imag, rel=1e-5)
     spot = int(np.argmin(np.abs(FREQUENCY - 6e9)))
     assert values["nfmin_device_db"] == pytest.approx(10 * math.log10(fmin[spot]), rel=1e-5)
+
+
+# BIAS FROM THE WHOLE CIRCUIT
+# Device above and below the circuit's current, by unequal amounts
+@pytest.mark.parametrize("current, expected", [(5.39e-3, 2.040816), (5.61e-3, 1.960784), (5.5e-3, 0.0)])
+def test_cli_current_error_against_the_circuit(tmp_path, stand_in, capsys, current, expected):
+    stand_in["result"] = bench(tmp_path)
+    write_circuit(tmp_path, current)
+    code, out, err = run_main([str(tmp_path)], capsys)
+    assert code == 0, err
+    values = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    assert values["device_current_error_pct"] == pytest.approx(expected, rel=1e-5, abs=1e-9)
+    assert values["circuit_id_ma"] == pytest.approx(current * 1e3)
+
+
+def ramp(final, change):
+    return final - change * (1 - CIRCUIT_TIME / CIRCUIT_TIME[-1])
+
+
+@pytest.mark.parametrize(
+    "changes, match",
+    [
+        ({"id": ramp(CIRCUIT_ID, 0.01 * CIRCUIT_ID)}, "id moves 0.5 % over the second half"),
+        ({"vgs": ramp(OPERATING_POINT["vgs"], 1e-3)}, "vgs moves 0.5 mV over the second half"),
+        ({"vsb": ramp(OPERATING_POINT["vsb"], -1e-3)}, "vsb moves 0.5 mV over the second half"),
+        ({"id": np.full(CIRCUIT_TIME.shape, -CIRCUIT_ID)}, "is not a drain current flowing into Ls"),
+        ({"vds": np.full(CIRCUIT_TIME.shape, 0.55)}, "the device ran at vds = 0.489846 V, not at the circuit's 0.55 V"),
+        ({"vgs": np.full(CIRCUIT_TIME.shape, 0.6)}, "the device ran at vgs = 0.613284 V, not at the circuit's 0.6 V"),
+    ],
+    ids=["current_drifts", "vgs_drifts", "vsb_drifts", "negative_current", "other_vds", "other_vgs"],
+)
+def test_cli_refuses_the_circuit_point(tmp_path, stand_in, capsys, changes, match):
+    stand_in["result"] = bench(tmp_path)
+    write_circuit(tmp_path, **changes)
+    fails([str(tmp_path)], capsys, match)
+
+
+def test_cli_circuit_point_missing_or_garbled(tmp_path, stand_in, capsys):
+    stand_in["result"] = bench(tmp_path)
+    (tmp_path / "circuit_op.dat").unlink()
+    fails([str(tmp_path)], capsys, "circuit_op.dat: no such file")
+
+    write_columns(tmp_path / "circuit_op.dat", {"time": CIRCUIT_TIME, "vgs": CIRCUIT_TIME, "vds": CIRCUIT_TIME})
+    fails([str(tmp_path)], capsys, "circuit_op.dat: missing column vsb, id")
+
+    write_circuit(tmp_path)
+    path = tmp_path / "circuit_op.dat"
+    path.write_text(path.read_text().replace("e-03", "e-0x", 1))
+    fails([str(tmp_path)], capsys, "circuit_op.dat:2: a field is not a number")
+
+    write_columns(path, {"time": CIRCUIT_TIME[:5], **{name: np.ones(5) * 1e-3 for name in ("vgs", "vds", "vsb", "id")}})
+    fails([str(tmp_path)], capsys, "5 samples where at least 10 are needed")
+
+
+def test_cli_operating_point_without_its_bias(tmp_path, stand_in, capsys):
+    stand_in["result"] = bench(tmp_path)
+    point = dict(OPERATING_POINT)
+    del point["vsb"]
+    write_columns(tmp_path / "device_op.dat", point)
+    fails([str(tmp_path)], capsys, "device_op.dat: missing column vsb")

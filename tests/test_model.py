@@ -233,11 +233,17 @@ def test_mode_edge_holds_then_settles(compiled, edge):
 
 # SUPPLY
 
+def flat_supply(differential):
+    # A numerator that is the denominator times the gain, so the path is flat at every frequency
+    values = read_values(BASE)
+    return {f"supply_dm_n{order}": differential * (values[f"supply_dm_d{order}"] if order else 1) for order in (0, 1, 2)}
+
+
 # Catches supply_cm and supply_dm swapped (both orders of their sizes run) and the differential
 # term split across the two outputs without the factor 1/2.
 @pytest.mark.parametrize("common, differential", [(0.6, 0.02), (0.02, 0.6)])
 def test_supply_tone_reaches_the_output(compiled, tmp_path, common, differential):
-    path = variant(tmp_path, {"supply_cm": common, "supply_dm": differential})
+    path = variant(tmp_path, {"supply_cm": common, **flat_supply(differential)})
     samples = icarus.run(compiled, {"params": path, "stop": 5e-9, "vdd_tone_v": 0.05, "vdd_tone_hz": 1e9})
     vout = icarus.tone(samples["time"], samples["vout"], 1e9, 1e-9, 5e-9)
     vcm = icarus.tone(samples["time"], samples["vcm"], 1e9, 1e-9, 5e-9)
@@ -252,7 +258,33 @@ def test_dc_common_mode_follows_the_supply(compiled, vdd):
     samples = icarus.run(compiled, {"params": BASE, "stop": 1e-9, "vdd": vdd})
     step = vdd - values["vdd_v"]
     assert samples["vcm"][-1] == pytest.approx(values["out_dc_v"] + values["supply_cm"] * step, abs=1e-9)
-    assert samples["vout"][-1] == pytest.approx(values["supply_dm"] * step, abs=1e-9)
+    assert samples["vout"][-1] == pytest.approx(values["supply_dm_n0"] * step, abs=1e-9)
+
+
+# Poles at 3 GHz and numerators whose three terms are of one size at 2 GHz, in two sign patterns,
+# so that a swapped or doubled coefficient, a flipped sign or a flat path each miss by far more
+# than the 1 % allowed; the phase against the supply tone is checked as well as the size.
+SUPPLY_CASES = {
+    "falling_zero": {"supply_dm_n0": 1e-3, "supply_dm_n1": -2e-13, "supply_dm_n2": 5e-23},
+    "rising_zero": {"supply_dm_n0": -4e-4, "supply_dm_n1": 3e-13, "supply_dm_n2": 2e-23},
+}
+SUPPLY_POLES = {"supply_dm_d1": 7.58e-11, "supply_dm_d2": 2.81e-21}
+
+
+@pytest.mark.parametrize("case", sorted(SUPPLY_CASES))
+def test_supply_path_follows_its_transfer_function(compiled, tmp_path, case):
+    changes = {**SUPPLY_CASES[case], **SUPPLY_POLES}
+    path = variant(tmp_path, changes)
+    samples = icarus.run(compiled, {"params": path, "stop": 6e-9, "vdd": 1.2, "vdd_tone_v": 0.01, "vdd_tone_hz": 2e9})
+    vout = icarus.tone(samples["time"], samples["vout"], 2e9, 2e-9, 6e-9)
+
+    s = 2j * math.pi * 2e9
+    transfer = (changes["supply_dm_n0"] + changes["supply_dm_n1"] * s + changes["supply_dm_n2"] * s**2) / (
+        1 + changes["supply_dm_d1"] * s + changes["supply_dm_d2"] * s**2
+    )
+    # 0.01 sin(w t) is Re(-0.01j exp(j w t))
+    expected = transfer * -0.01j
+    assert abs(vout - expected) < 0.01 * abs(expected)
 
 
 # BAD INPUTS
@@ -271,9 +303,11 @@ def test_dc_common_mode_follows_the_supply(compiled, vdd):
         ({"comp_i1db_a": 0}, (), (), "comp_i1db_a = 0 must be positive"),
         ({"load_c_f": -1e-15}, (), (), "load_c_f = -1e-15 must be zero or positive"),
         ({"zout_hg_n1": -5e-9}, (), (), "high-gain tank with the load is unstable"),
+        ({"supply_dm_d2": 0}, (), (), "supply_dm_d2 = 0 must be positive"),
+        ({}, ("supply_dm_n2",), (), "supply_dm_n2 is missing"),
     ],
     ids=["unit", "word", "infinite", "missing", "repeated", "unknown", "gm_pole", "tank_pole", "no_limit",
-         "negative_load", "loaded_pole"],
+         "negative_load", "loaded_pole", "supply_pole", "supply_missing"],
 )
 def test_bad_parameter_file_stops(compiled, tmp_path, changes, drop, extra, message):
     path = variant(tmp_path, changes, drop, extra)

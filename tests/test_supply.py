@@ -17,7 +17,8 @@ GRID = np.r_[5e6, np.linspace(10e6, 2e9, 200), 2.5e9]
 INSIDE = (GRID >= 10e6) & (GRID <= 2e9)
 VDD = 0.3 - 0.4j
 
-NAMES = ["psr_max_db", "psr_hg_max_db", "psr_lg_max_db"]
+NAMES = ["psr_max_db", "psr_hg_max_db", "psr_lg_max_db", "psr_hg_2g_db", "psr_lg_2g_db"]
+NOMINAL_NAMES = [name.replace("psr_", "psr_nominal_") for name in NAMES]
 
 
 def write_mode(path, transfer, frequency=GRID, vdd=VDD):
@@ -42,8 +43,8 @@ def test_flat_transfer(tmp_path):
     # |vout/vdd| of 0.01 is -40 dB and 0.02j is -33.9794 dB. Both are 0 dB outside the range.
     figures = supply.measure(write_pair(tmp_path, np.where(INSIDE, 0.01, 1.0), np.where(INSIDE, 0.02j, 1.0)))
     assert list(figures) == NAMES
-    assert figures == pytest.approx({"psr_max_db": -33.9794, "psr_hg_max_db": -40.0, "psr_lg_max_db": -33.9794},
-                                    abs=1e-4)
+    assert figures == pytest.approx({"psr_max_db": -33.9794, "psr_hg_max_db": -40.0, "psr_lg_max_db": -33.9794,
+                                     "psr_hg_2g_db": -40.0, "psr_lg_2g_db": -33.9794}, abs=1e-4)
 
 
 def test_ratio_not_output_alone(tmp_path):
@@ -71,6 +72,21 @@ def test_worst_over_both_modes(tmp_path, hg_db, lg_db):
     assert figures["psr_hg_max_db"] == pytest.approx(hg_db, abs=1e-6)
     assert figures["psr_lg_max_db"] == pytest.approx(lg_db, abs=1e-6)
     assert figures["psr_max_db"] == pytest.approx(-28.0, abs=1e-6)
+
+
+# The value at the top of the range is read there, not taken from the worst point
+@pytest.mark.parametrize("hg_top, lg_top", [(-45.0, -50.0), (-50.0, -45.0)])
+def test_value_at_the_top_of_the_range(tmp_path, hg_top, lg_top):
+    hg = db_to_ratio(np.where(GRID >= 2e9, hg_top, -30.0))
+    lg = db_to_ratio(np.where(GRID >= 2e9, lg_top, -35.0))
+    figures = supply.measure(write_pair(tmp_path, hg, lg))
+    assert figures["psr_hg_2g_db"] == pytest.approx(hg_top, abs=1e-6)
+    assert figures["psr_lg_2g_db"] == pytest.approx(lg_top, abs=1e-6)
+    assert figures["psr_max_db"] == pytest.approx(-30.0, abs=1e-6)
+
+    figures = supply.measure(tmp_path, (10e6, 1e9))
+    assert figures["psr_hg_1g_db"] == pytest.approx(-30.0, abs=1e-6)
+    assert figures["psr_lg_1g_db"] == pytest.approx(-35.0, abs=1e-6)
 
 
 # REJECTED INPUT
@@ -197,5 +213,26 @@ def test_ngspice_tables():
     # where the high pass passes 2/sqrt(5) = 0.894427, so 20 log10(0.02 * 0.894427) = -34.9485 dB
     # and 20 log10(0.05 * 0.894427) = -26.9897 dB.
     figures = supply.measure(CASES / "ngspice")
-    assert figures == pytest.approx({"psr_max_db": -26.9897, "psr_hg_max_db": -34.9485, "psr_lg_max_db": -26.9897},
-                                    abs=1e-4)
+    assert figures == pytest.approx({"psr_max_db": -26.9897, "psr_hg_max_db": -34.9485, "psr_lg_max_db": -26.9897,
+                                     "psr_hg_2g_db": -34.9485, "psr_lg_2g_db": -26.9897}, abs=1e-4)
+
+
+# WITHOUT MISMATCH
+def test_cli_nominal_names_its_figures(tmp_path):
+    run = run_script("supply", write_pair(tmp_path), "--nominal", environment={"SIGNOFF_SEED": ""})
+    assert run.returncode == 0, run.stderr
+    figures = parse_figures(run.stdout)
+    assert list(figures) == NOMINAL_NAMES
+    assert figures["psr_nominal_max_db"] == pytest.approx(-33.9794, abs=1e-4)
+    assert figures["psr_nominal_hg_2g_db"] == pytest.approx(-40.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("environment, message", [
+    ({"SIGNOFF_SEED": "10001"}, "SIGNOFF_SEED = 10001: this run draws a mismatch sample"),
+    ({}, "SIGNOFF_SEED is not set"),
+], ids=["sample", "outside_signoff"])
+def test_cli_nominal_refuses_a_mismatch_run(tmp_path, environment, message):
+    run = run_script("supply", write_pair(tmp_path), "--nominal", environment=environment)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert message in run.stderr

@@ -24,7 +24,7 @@ set wr_vecnames
 op
 let out_dc = (v(out_p) + v(out_n))/2
 wrdata supply_dc.dat out_dc
-ac dec 5 1e7 2e9
+ac dec 20 1e7 2e9
 let vsupply = v(supply)
 let vcm = (v(out_p) + v(out_n))/2
 let vdm = v(out_p) - v(out_n)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import icarus
+from model import characterise, icarus
 from model.icarus import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -357,3 +357,13 @@ def test_failed_compile_is_reported(tmp_path, monkeypatch):
     monkeypatch.setattr(icarus, "SOURCES", (broken, icarus.MODEL / "saida_tb.sv"))
     with pytest.raises(ModelError, match="iverilog failed"):
         icarus.compile_model(tmp_path / "build")
+
+
+# The model bench's own reading of the model's supply gain, on the same known path
+@pytest.mark.parametrize("case", sorted(SUPPLY_CASES))
+def test_model_bench_reads_the_supply_gain(compiled, tmp_path, case):
+    changes = {**SUPPLY_CASES[case], **SUPPLY_POLES}
+    path = variant(tmp_path, changes)
+    coefficients = {name.removeprefix("supply_dm_"): value for name, value in changes.items()}
+    expected = 20 * math.log10(abs(characterise.supply_transfer(coefficients, 2e9)))
+    assert characterise.model_supply_db(compiled, path, 1.2, 2e9) == pytest.approx(expected, abs=0.05)

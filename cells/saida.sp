@@ -11,15 +11,15 @@ Xload out_p out_n vdd vss tuned_load
 * COILS
 * Lg resonates the input loop a little below 6 GHz with Cex in place, toward the 4.5 GHz
 * edge where S11 is worst
-XLgp in_p gate_p coil l=1.28n q=15
-XLgn in_n gate_n coil l=1.28n q=15
+XLgp in_p gate_p coil l=1.26n q=15
+XLgn in_n gate_n coil l=1.26n q=15
 * Ls sets Re(Zin) near 66 ohm across the pins; more would cost gain at 7.5 GHz
 XLsp source_p vss coil l=0.47n q=10
 XLsn source_n vss coil l=0.47n q=10
 * Lload tunes the output near 6.5 GHz, above the input's peak, with the drawn pair's and
 * switch's capacitance in place
-XLlp out_p vdd coil l=1.06n q=10
-XLln out_n vdd coil l=1.06n q=10
+XLlp out_p vdd coil l=1.05n q=10
+XLln out_n vdd coil l=1.05n q=10
 
 * WIRE LOADS
 * The device model has no gate resistance and the extraction stops at the poly contacts, so

@@ -112,3 +112,53 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - blocking for model_gain
      - A Norton pair on the whole IP (the outputs shorted for Gm, a current into the outputs in each mode with the input terminated for Z), each fitted over the band with one zero and two poles, and compared with a whole-circuit AC gain at 6 GHz from the same bench, which the parameters never read.
      - The model bench in ``make signoff``: gain_error_db 0.04, 0.02, 0.08 and 0.10 dB at tt, ss_hot, ss_cold and ff_cold (limit 0.5), and the model's own high-gain gain, 16.4 dB or more, held to 13 dB by the row model_gain_hg, which the switch_polarity_model fault fails.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read again with its layout scripts, the extracted netlists and the operating points of the extracted circuit at tt, and each finding was tested by a short run on a copy or a measurement on the drawn GDS. A later reading of the planned rule fixes added PD-3 and PD-4. The kit's current densities are those of the SG13G2 Process Specification, section Maximum Current Densities (105 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - RV-1
+     - Each side's whole drain current (6.5 mA at tt, up to 7.2 mA at ff_cold) flowed in a 2 um Metal4 out bus, 3.5 mA/um against the kit's 2 mA/um. The sign-off checks no current density.
+     - breaks the kit's rule
+     - The out buses are TopMetal1, 2 um wide, and each stub lands on a Metal3 to Metal5 stack with two TopVia1 cuts. The out bars are tripled on Metal3, so that their Metal1 share beside the stub stays within 1 mA/um. A current-density bench of our own (measure/current_density.py) reads each path's width or cut count from the GDS at the cut lines that the layout scripts record, and its current from the extracted circuit at the corner.
+     - Own row em_ratio at every corner (signoff/saida.toml). The worst path is an inner drain strip of the cascode, the PCell's own 0.16 um Metal1, at 0.88 of its allowance at ff_cold. The out bus runs at 0.24.
+   * - RV-2
+     - N+ in the cascode band of the input pair lay up to 21.8 um from the ring, its only tie. The kit's LU.b check flags an N+ area only when none of it touches the grown tie region, so the block passed the sign-off's DRC.
+     - breaks the specification's rule
+     - A ptap strip on the centre line, under the out buses and tied to the ring. A rule script of our own (layout/rules.py) measures the LU.b distance and the wide-metal spacing on every drawn block.
+     - Own rows lu_b_max_um and wide_space_violations in each drawn block's configuration: 10.67, 1.60 and 2.98 um for the input pair, gain switch and bias mirror, and no wide-metal violation. The script found two M1.e places in the input pair that the kit's deck misses (0.18 um between the drain bar and a cascode dummy's tie over 1.4 um); the dummies' Metal1 now ends 0.26 um from the bar. tests/test_rules.py.
+   * - RV-3
+     - The gain switch's drawing was one-sided: the drive line coupled 16.8 fF to half_n and 5.9 fF to half_p, and vdd and vss were as uneven. Without mismatch the supply-to-output gain at tt was -59.5 dB at 2 GHz against -81.5 dB with the schematic switch, and the model held its supply path flat at the 10 MHz figure.
+     - false claim, model error
+     - The switch is redrawn as a mirror image about the line between its halves: two 60-finger units, with the drive line, the n-well tie and both supply straps on that line. The model's differential supply path is a fitted biquad over 10 MHz to 2 GHz.
+     - Own row coupling_balance in signoff/gain_switch.toml: the couplings from drive, vdd and vss to the two halves agree within 1.1%. Own row psr_nominal runs the supply deck without mismatch at every corner: -82.1 dB at tt. Own row model_supply holds the model's supply gain at 2 GHz to 3 dB of the transistors'.
+   * - RV-4
+     - The device bench set its own bias and ran the input device at 7.90 mA where the extracted circuit carries 6.52 mA.
+     - false datasheet table
+     - The device bench runs the whole extracted circuit first and biases the sized device at the circuit's VGS, VDS and VSB, read at the input pair's ports.
+     - Own row device_current at every corner. It is still open: read at the source_p port, the bias leaves the device 2.1 to 2.65% above the circuit, because the fingers' sources sit about 1.8 mV above the port on the source wiring (signoff/pending).
+   * - RV-5
+     - The drawn core added 45 fF to each output and 61 fF to each gate, against 25 and 15 fF, and left the lowest in-band gain at ss_hot at 11.3 dB against a budget of 11.5 dB.
+     - thin margins
+     - The redraw for RV-1 raised the output's wiring to 53 fF (PD-4), and the mirrored switch costs about 0.15 dB more. We retuned on the extracted core: Lg 1.26 nH, Ls 0.47 nH, Lload 1.05 nH and a de-Q resistor of 5.2 kohm.
+     - sparam and noise at every corner: lowest in-band gain 11.63 dB at ss_hot, NF - NFmin 0.31 dB at ss_hot. The wiring capacitance at each gate (62 fF to other nets) and output (53 fF) is stated in the datasheet.
+   * - PD-3
+     - A rule script that read N+ from the nSD layer would print nothing on the kit's nmos PCell, which draws no nSD, and one that failed on an absent layer would fail every block.
+     - blocks the rule rows
+     - N+ is Activ outside pSD and nSD:block, and a tie is Activ inside pSD outside NWell, as the kit derives them. An absent layer is an empty result, and only a missing or unreadable GDS fails.
+     - tests/test_rules.py places the kit's nmos PCell with no tie (the script fails) and at a known distance from a ptap1 (the script reports that distance), and a resistor with no Activ (0).
+   * - PD-4
+     - TopMetal1 lies higher than Metal4 but is wider and thicker, so the out buses would not lower the output's capacitance.
+     - risks a row
+     - TopMetal1 is chosen for current density only. The band-edge gain is recovered by the retune in RV-5.
+     - The extraction gives 53 fF of wiring on each output, 8 fF more than the Metal4 bus, mostly between the two facing TopMetal1 buses and to the near gate lane. The gain rows at every corner.

@@ -48,3 +48,23 @@ The noise benches gave the source resistor ``temp=16.85`` for a 290 K source. Th
 Model transconductance without a zero
 -------------------------------------
 The first fit of the short-circuit transconductance used a pole pair alone. It missed the data by up to 3.9 dB across the band and put the model's high-gain gain at 6 GHz 0.82 dB above the transistors at tt, past the 0.5 dB limit. The feedforward through the input device's Cgd gives the transconductance a right-half-plane zero, so the fit now carries one zero in its numerator. It then follows the transistors within 0.53 dB from 4.5 to 7.5 GHz, and the model's gain at 6 GHz is within 0.10 dB at every corner.
+
+Out bus over the kit's current density
+--------------------------------------
+The input pair's out buses were 2 um of Metal4, widened in steps toward the port, and each carried its side's whole drain current, 3.5 mA/um against the kit's 2 mA/um. The widths had been set by hand and never compared with the kit's current-density table, and the sign-off checks none. The buses are now 2 um of TopMetal1 (15 mA/um), each stub lands on a Metal3 to Metal5 stack with two TopVia1 cuts, and the current-density bench holds every full-current path to the kit's allowance at every corner.
+
+N+ more than 20 um from a tie
+-----------------------------
+The input pair's only substrate tie was its ring, and about 196 um2 of N+ in the cascode band lay up to 21.8 um from it. The kit's LU.b check passes an N+ area that touches the grown tie region anywhere, so the sign-off's DRC reported nothing. A ptap strip on the centre line now brings every N+ within 10.7 um of a tie, and our own rule script measures the distance on every drawn block.
+
+Wide-metal space at the cascode dummies
+---------------------------------------
+The first run of our own rule script on the redrawn input pair found two places where the drain bar (0.4 um) ran 0.18 um from a cascode dummy's wide Metal1 tie over 1.4 um, where M1.e asks 0.22 um. The kit's deck tests every metal against its own wide part with shielding, so two wide lines facing each other escape it. The dummies' Metal1 now ends 0.05 um over their gate contacts, 0.26 um from the bar.
+
+Band-edge gain lost to the TopMetal1 buses
+------------------------------------------
+With the out buses on TopMetal1 and the out bars tripled, the extraction put 53 fF of wiring on each output instead of 45 fF. Most of the rise is between the two facing 2 um thick buses and from each bus to the near gate lane. The lowest in-band gain at ss_hot fell from 11.30 to 11.14 dB, and the mirrored gain switch took about 0.15 dB more. The input network was retuned (Lg 1.26 nH, Ls 0.47 nH), Lload went to 1.05 nH and the de-Q resistor to 5.2 kohm, since the off switch now sets most of the tank's loss. The lowest in-band gain at ss_hot is 11.63 dB and NF - NFmin 0.31 dB.
+
+Device bench biased at the ports
+--------------------------------
+Biased at the whole circuit's VGS, VDS and VSB read at the input pair's ports, the sized device carries 2.4% more current than the circuit at tt, against the 2% asked of it. The fingers' sources sit 12.5 to 14.7 mV above ground where the port reads 12.3 mV, because of the drop on the drawn source wiring, and the device alone sees none of it. Biased at the mean of the extracted source and drain pieces it was 0.3% high in a run by hand, but a deck cannot select those pieces by name. The row stays open.

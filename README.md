@@ -17,7 +17,7 @@ SAIDA is a differential, inductively source-degenerated cascode LNA for a 4.5 to
                  vss
 ```
 
-The circuit is hand-written ngspice SPICE on the kit's sg13_lv MOS, rppd and cap_cmim, one block a file in `cells/`. The input pair (with its cascodes and Cex), the gain switch and the bias mirror are drawn from the kit's PCells by short KLayout scripts in `layout/`, with the input devices in a two-dimensional common centroid. Lg, Ls and the load coils are lumped models (`cells/coil.sp`, Q of 15 for Lg and 10 for the others at 6 GHz) outside the drawn core. The inputs are DC-coupled and need a DC-floating source such as a balun secondary without a grounded centre tap.
+The circuit is hand-written ngspice SPICE on the kit's sg13_lv MOS, rppd and cap_cmim, one block a file in `cells/`. The input pair (with its cascodes and Cex), the gain switch and the bias mirror are drawn from the kit's PCells by short KLayout scripts in `layout/`, with the input devices in a two-dimensional common centroid, the out buses on TopMetal1 for current density and the gain switch as a mirror image about the line between its halves. Lg, Ls and the load coils are lumped models (`cells/coil.sp`, Q of 15 for Lg and 10 for the others at 6 GHz) outside the drawn core. The inputs are DC-coupled and need a DC-floating source such as a balun secondary without a grounded centre tap.
 
 ## Results
 
@@ -56,11 +56,11 @@ make test    # the tests of the measurement code and the model (python3 -m pytes
 `make layout` draws the three blocks into build/layout, `make signoff` draws them and runs the whole sign-off, `make device CORNER=ss_hot` the input-device bench at any corner, `make model CORNER=tt` the model bench (block runs, the model's parameters, the model in Icarus and its comparison with the transistors), `make model-linearity` and `make model-modestep` the model's long records at the four corners (`sweeps/model_linearity.csv`, `sweeps/model_modestep.csv`; both first run the model bench at each corner), `make bench BENCH=noise CORNER=ff_cold` any bench at any corner, `make cex-sweep` the Cex and Ls sweep on the drawn pair (`sweeps/cex.csv`), `make standin` the finger-by-finger stand-in of the input pair (`sweeps/standin.csv`), `make crossings` the crossings run (`sweeps/crossings.csv`), `make plots` the datasheet plots and `make layout-plots` the layout pictures. Benches and configurations take the drawn blocks from build/layout, so run `make layout` before `make tt` or `make bench`.
 
 The project needs:
-- `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off. Every configuration ends SIGNOFF PASS today; `signoff/pending` holds only the stated exception below.
+- `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is still open (see below).
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`.
 - Icarus Verilog 13 (`iverilog`, `vvp`) for the model; version 12 cannot read the model's parameter file line by line and is refused.
 - a python with the klayout module for the layout scripts, named by `$PYTHON_EXE`.
-- python3 with numpy, pytest and matplotlib (`requirements.txt`; matplotlib for the plots only).
+- python3 with numpy, pytest, matplotlib and klayout (`requirements.txt`; matplotlib for the plots only, klayout for the rule script and the current-density bench).
 
 `.ci/run` installs what it uses, runs `make test`, draws the layouts from source, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
@@ -69,19 +69,26 @@ The project needs:
 | folder | contents |
 |---|---|
 | cells/ | one block a file: input_pair, bias_mirror, cascode_bias, gain_switch, tuned_load, coil and the top, saida |
-| layout/ | one KLayout script a drawn block (input_pair, gain_switch, bias_mirror) and the kit's PCell loader |
+| layout/ | one KLayout script a drawn block (input_pair, gain_switch, bias_mirror), the kit's PCell loader and the rule script (rules.py) |
 | benches/ | ngspice decks: sparam, noise, tran, power, supply, stability, device, rb_noise, the drawn blocks' own benches, the bench parts (balun, mixer load, reference), and in benches/model/ the model bench's block runs |
 | model/ | the real-number SystemVerilog model and its testbench, the Icarus runner, and the model bench (characterise.py) |
-| measure/ | post scripts that turn the decks' tables into figures, including the noise-parameter extraction |
+| measure/ | post scripts that turn the decks' tables into figures, including the noise-parameter extraction, and the current-density and coupling benches |
 | tests/ | pytest tests of every measurement and script, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole LNA and each drawn block), the copy of the locked limits and the pending list |
 | sweeps/ | the Cex sweep, stand-in, crossings and model record scripts with their configurations and generated tables |
 | doc/ | datasheet, design review, failures, plots and their generator |
 
-## Not built
+## Checks of our own
 
-The specification asks for a script of our own that measures LU.b and the wide-metal spacing rules. It is not built: both rules are in the kit's DRC deck, which the sign-off runs on every drawn block, and the project writes no check that the sign-off makes. It stays listed in `signoff/pending`, which CI prints.
+The sign-off checks no current density, and the kit's DRC deck runs LU.b and the wide-metal spacing rules more weakly than the specification words them. Three checks of our own therefore run in CI beside the sign-off's:
 
-The sign-off does not check electromigration. The input pair's full-current paths (2 um out buses, 6 um source lanes) were sized by hand and not compared with the kit's current-density table.
+- `layout/rules.py` measures, on every drawn block's GDS, the largest distance from any point of N+ outside NWell to a substrate tie (LU.b, 20 um) and counts the places where a wide line has other metal closer than its space over a run above the rule's length, on Metal1 to Metal5 and TopMetal2. N+ and the ties are derived as the kit's rules derive them (N+ is Activ outside pSD and nSD:block, a tie is Activ inside pSD outside NWell), because the kit's nmos PCell draws no nSD. It runs as the `rules` bench in each drawn block's configuration.
+- `measure/current_density.py` holds every full-current path of the drawn blocks to the kit's maximum current densities at 105 C (SG13G2 Process Specification, Maximum Current Densities). Each layout script records a cut line across every such path, or a box around its cuts, with the share of a branch current that it carries. The bench reads the drawn width or cut count there from the GDS and the branch currents from a transient of the extracted circuit at the corner. Metals strapped along their length share the current by their sheet conductance.
+- `measure/couplings.py` reads the gain switch's extracted netlist and holds the couplings from its drive line, vdd and vss to its two halves equal within 10%.
 
-The IP has no clocked or synthesised logic, so the specification's logic checks (self-checking bench, Icarus reset test, OpenROAD flow, logic fault) have nothing to judge and are not built. The model's mode pin is the only logic, and the model's own tests (`tests/test_model.py`) run it in Icarus.
+The gain switch carries no DC current at rest (the shunt sits between two outputs at one DC level, and the inverter draws none), so it has no path for the current-density bench.
+
+## Open and not built
+
+- The device bench biases the sized input device at the whole circuit's VGS, VDS and VSB, read at the input pair's ports, and its current is 2.1 to 2.65% above the circuit's against the 2% of its own row. The fingers' sources sit about 1.8 mV above the port on the drawn source wiring. The row stands in `signoff/pending`, which CI prints.
+- The IP has no clocked or synthesised logic, so the specification's logic checks (self-checking bench, Icarus reset test, OpenROAD flow, logic fault) have nothing to judge and are not built. The model's mode pin is the only logic, and the model's own tests (`tests/test_model.py`) run it in Icarus.

@@ -1,24 +1,8 @@
 SAIDA input device noise and capacitance at the circuit's bias
-.include ../cells/coil.sp
-.include ../cells/saida.sp
-.include ../benches/parts.sp
+.include {header}
 .option method=gear
 .param source_r=100 source_l=1f source_c=1a drive=0
-* The device's bias is read from the whole LNA below; zero until then, so a bias that never
-* arrives shows as a device far off the circuit's current
-.param device_vgs=0 device_vsb=0 drain_vds=0
-
-* WHOLE LNA FOR THE OPERATING POINT
-Vsupply supply 0 {vdd}
-Rsupply supply supply_l 0.1
-Lsupply supply_l vdd 0.5n
-Vmode mode_src 0 0
-Rmode mode_src mode 1k
-Xref iref supply reference
-Rport port 0 50
-Xbalun port in_p in_n balun
-Xdut in_p in_n out_p out_n mode iref vdd 0 saida
-Xmixer out_p out_n mixer_load
+.param device_vgs={vgs} device_vsb={vsb} drain_vds=0
 
 * DEVICE AS SIZED IN THE INPUT PAIR
 * Source grounded and bulk at -VSB, so the admittances and noise stay referred to ground;
@@ -54,29 +38,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* circuit's operating point from a short transient, because a failed op would pass silently
-save xdut.gate_dev_p xdut.source_p xdut.xpair.drain_p l.xdut.xlsp.lcoil#branch
-tran 20p 2n
-let vgs = v(xdut.gate_dev_p) - v(xdut.source_p)
-let vds = v(xdut.xpair.drain_p) - v(xdut.source_p)
-let vsb = v(xdut.source_p)
-let id = i(l.xdut.xlsp.lcoil)
-wrdata circuit_op.dat vgs vds vsb id
-let last = length(id) - 1
-let final_vgs = vgs[last]
-let final_vds = vds[last]
-let final_vsb = vsb[last]
-set circuit_vds = $&final_vds
-alterparam device_vgs = $&final_vgs
-alterparam device_vsb = $&final_vsb
-
 * zero-drain-voltage conductance, then the operating point
 alterparam drain_vds = 0
 reset
 op
 let gd0 = @n.xm1.nsg13_lv_nmos[gds]
 set zeroplot = $curplot
-alterparam drain_vds = $circuit_vds
+alterparam drain_vds = {vds}
 reset
 op
 let gd0 = {$zeroplot}.gd0

@@ -1,7 +1,6 @@
 """Device bench: the sized input device biased at the mean of the extracted fingers' own terminals."""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -135,8 +134,7 @@ def finger_nodes(netlist_text, top_text, deck_text, side):
 
 # NODE TABLES
 def probe_names(fingers):
-    names = sorted({node for finger in fingers for node in finger.values() if node not in GROUND})
-    return names
+    return sorted({node for finger in fingers for node in finger.values() if node not in GROUND})
 
 
 def probe_lines(names):

@@ -84,16 +84,16 @@ Blocks
      - constant-overdrive replica and lift, R_B feeds of 10.3 kohm rppd
    * - gain_switch
      - cells/gain_switch.sp, layout/gain_switch.py
-     - 240 um PMOS between two 7.5 um rppd halves, one inverter
+     - 240 um PMOS between two 7.5 um rppd halves, drawn as two mirrored 60-finger units, one inverter
    * - tuned_load
      - cells/tuned_load.sp
-     - de-Q rppd of about 2.5 kohm across the outputs
+     - de-Q rppd of 5.2 kohm across the outputs
    * - cascode_bias
      - cells/cascode_bias.sp
      - RC-filtered cascode gate bias
    * - coils
      - cells/coil.sp, cells/saida.sp
-     - Lg 1.35 nH (Q 15), Ls 0.5 nH and Lload 1.05 nH (Q 10), lumped, outside the drawn core
+     - Lg 1.26 nH (Q 15), Ls 0.47 nH and Lload 1.05 nH (Q 10), lumped, outside the drawn core
 
 Input match and noise
 ---------------------
@@ -284,7 +284,7 @@ Limits of the model:
 - The fits hold over 4.5 to 7.5 GHz only. Outside the band the model's gain has no meaning.
 - The noise is white at the 6 GHz density, so the model's NF at 6 GHz is the transistors' by construction. Elsewhere in the band the circuit's noise differs.
 - The compression is a memoryless cubic placed at the transconductor. It matches the transistors' 1 dB point at 6 GHz and does not follow their clipping above it.
-- The supply path is flat. Its differential term comes from the circuit without mismatch and is tiny. The supply bench's mismatch samples give the real supply rejection.
+- The supply path's differential term is a biquad fitted to the circuit without mismatch from 10 MHz to 2 GHz. It follows the transistors at 2 GHz, which the row model_supply holds to 3 dB, but not a notch and bump below 200 MHz that a biquad cannot follow. The supply bench's mismatch samples give the real supply rejection.
 
 Figures at each corner
 ----------------------

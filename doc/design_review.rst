@@ -145,8 +145,8 @@ The drawn core was read again with its layout scripts, the extracted netlists an
    * - RV-4
      - The device bench set its own bias and ran the input device at 7.90 mA where the extracted circuit carries 6.52 mA.
      - false datasheet table
-     - The device bench runs the whole extracted circuit first and biases the sized device at the circuit's VGS, VDS and VSB, read at the input pair's ports.
-     - Own row device_current at every corner. It is still open: read at the source_p port, the bias leaves the device 2.1 to 2.65% above the circuit, because the fingers' sources sit about 1.8 mV above the port on the source wiring (signoff/pending).
+     - The device bench (measure/device_bias.py) runs the whole extracted circuit first, reads the terminal voltages of all 150 extracted fingers of the input device from that run, and biases the sized device at their mean VGS, VDS and VSB. Read at the input pair's ports instead, the bias left the device 2.1 to 2.65% above the circuit (doc/failures.rst).
+     - Own row device_current at every corner: the device's current is within 0.001% of the circuit's current in Ls. tests/test_device_bias.py.
    * - RV-5
      - The drawn core added 45 fF to each output and 61 fF to each gate, against 25 and 15 fF, and left the lowest in-band gain at ss_hot at 11.3 dB against a budget of 11.5 dB.
      - thin margins

@@ -67,4 +67,4 @@ With the out buses on TopMetal1 and the out bars tripled, the extraction put 53 
 
 Device bench biased at the ports
 --------------------------------
-Biased at the whole circuit's VGS, VDS and VSB read at the input pair's ports, the sized device carries 2.4% more current than the circuit at tt, against the 2% asked of it. The fingers' sources sit 12.5 to 14.7 mV above ground where the port reads 12.3 mV, because of the drop on the drawn source wiring, and the device alone sees none of it. Biased at the mean of the extracted source and drain pieces it was 0.3% high in a run by hand, but a deck cannot select those pieces by name. The row stays open.
+Biased at the whole circuit's VGS, VDS and VSB read at the input pair's ports, the sized device carries 2.4% more current than the circuit at tt, against the 2% asked of it. The fingers' sources sit 12.5 to 14.7 mV above ground where the port reads 12.3 mV, because of the drop on the drawn source wiring, and the device alone sees none of it. A deck cannot select the extracted pieces by name, so the bench became a command. It reads the input device's fingers from the extracted netlist, saves their terminal voltages in the whole-circuit run, and biases the sized device at their mean. Its current is then within 0.001% of the circuit's at every corner.

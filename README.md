@@ -53,10 +53,10 @@ make tt      # the whole LNA at the typical corner, every bench, printing its fi
 make test    # the tests of the measurement code and the model (python3 -m pytest -q tests)
 ```
 
-`make layout` draws the three blocks into build/layout, `make signoff` draws them and runs the whole sign-off, `make device CORNER=ss_hot` the input-device bench at any corner, `make model CORNER=tt` the model bench (block runs, the model's parameters, the model in Icarus and its comparison with the transistors), `make model-linearity` and `make model-modestep` the model's long records at the four corners (`sweeps/model_linearity.csv`, `sweeps/model_modestep.csv`; both first run the model bench at each corner), `make bench BENCH=noise CORNER=ff_cold` any bench at any corner, `make cex-sweep` the Cex and Ls sweep on the drawn pair (`sweeps/cex.csv`), `make standin` the finger-by-finger stand-in of the input pair (`sweeps/standin.csv`), `make crossings` the crossings run (`sweeps/crossings.csv`), `make plots` the datasheet plots and `make layout-plots` the layout pictures. Benches and configurations take the drawn blocks from build/layout, so run `make layout` before `make tt` or `make bench`.
+`make layout` draws the three blocks into build/layout, `make rules` runs the rule script of our own on each, `make signoff` draws them and runs the whole sign-off, `make device CORNER=ss_hot` the input-device bench at any corner, `make model CORNER=tt` the model bench (block runs, the model's parameters, the model in Icarus and its comparison with the transistors), `make model-linearity` and `make model-modestep` the model's long records at the four corners (`sweeps/model_linearity.csv`, `sweeps/model_modestep.csv`; both first run the model bench at each corner), `make bench BENCH=noise CORNER=ff_cold` any bench at any corner, `make cex-sweep` the Cex and Ls sweep on the drawn pair (`sweeps/cex.csv`), `make standin` the finger-by-finger stand-in of the input pair (`sweeps/standin.csv`), `make crossings` the crossings run (`sweeps/crossings.csv`), `make plots` the datasheet plots and `make layout-plots` the layout pictures. Benches and configurations take the drawn blocks from build/layout, so run `make layout` before `make tt` or `make bench`.
 
 The project needs:
-- `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is still open (see below).
+- `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off, and every configuration in `signoff/` ends so.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`.
 - Icarus Verilog 13 (`iverilog`, `vvp`) for the model; version 12 cannot read the model's parameter file line by line and is refused.
 - a python with the klayout module for the layout scripts, named by `$PYTHON_EXE`.
@@ -88,7 +88,6 @@ The sign-off checks no current density, and the kit's DRC deck runs LU.b and the
 
 The gain switch carries no DC current at rest (the shunt sits between two outputs at one DC level, and the inverter draws none), so it has no path for the current-density bench.
 
-## Open and not built
+## Not built
 
-- The device bench biases the sized input device at the whole circuit's VGS, VDS and VSB, read at the input pair's ports, and its current is 2.1 to 2.65% above the circuit's against the 2% of its own row. The fingers' sources sit about 1.8 mV above the port on the drawn source wiring. The row stands in `signoff/pending`, which CI prints.
-- The IP has no clocked or synthesised logic, so the specification's logic checks (self-checking bench, Icarus reset test, OpenROAD flow, logic fault) have nothing to judge and are not built. The model's mode pin is the only logic, and the model's own tests (`tests/test_model.py`) run it in Icarus.
+The IP has no clocked or synthesised logic, so the specification's logic checks (self-checking bench, Icarus reset test, OpenROAD flow, logic fault) have nothing to judge and are not built. The model's mode pin is the only logic, and the model's own tests (`tests/test_model.py`) run it in Icarus. `signoff/pending`, which CI prints, is empty.

@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 RECORD_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_RUNS := build/signoff/saida.sim.model/spec/model
 
-.PHONY: test tt bench device signoff layout layout-plots standin crossings cex-sweep model model-params model-linearity model-modestep plots clean
+.PHONY: test tt bench device signoff layout rules layout-plots standin crossings cex-sweep model model-params model-linearity model-modestep plots clean
 
 test:
 	python3 -m pytest -q tests
@@ -32,6 +32,10 @@ layout: $(addprefix layout_,$(LAYOUTS))
 
 layout_%:
 	$(PYTHON_EXE) layout/$*.py
+
+# The rule script of our own on every drawn block
+rules: layout
+	@for cell in $(LAYOUTS); do echo "$$cell:"; $(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds || exit 1; done
 
 standin:
 	python3 sweeps/standin.py input_pair --record sweeps/standin.csv

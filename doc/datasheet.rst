@@ -15,15 +15,15 @@ Every figure carries one of three tags and names its run.
      - runs
    * - extracted
      - the whole LNA in ngspice with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance), and the tuned load and cascode bias as schematics with estimated wire loads; the sign-off's table words these rows "met on the schematic", because those two small blocks are not drawn
-     - ``make signoff`` (``signoff run signoff/saida.toml``), ``make crossings``, ``make cex-sweep``
+     - the sign-off in ``.ci/run`` (``signoff run signoff/saida.toml``, also ``make signoff``), ``make crossings``, ``make cex-sweep``
    * - schematic
      - the input device alone, or the whole LNA from its schematics
-     - ``make device``, ``signoff sim signoff/saida.toml rb_noise --schematic``, ``make standin``
+     - the device bench's standalone device (``make device``), ``signoff sim signoff/saida.toml rb_noise --schematic``, ``make standin``
    * - model
      - the real-number model (model/saida.sv) in Icarus, with parameters that the model bench takes from block runs on the extracted core at the same corner
-     - the model bench in ``make signoff``, ``make model-linearity``, ``make model-modestep``
+     - the model bench in the sign-off, ``make model-linearity``, ``make model-modestep``
 
-Three sign-off runs of the same sources (two in the working tree, one in a fresh clone) differed by up to 0.01 dB on the RF rows and 0.2 dB on the worst supply-rejection sample. The drawn GDS of two of them compared equal by geometry, while their extracted netlists named and split the resistance pieces differently. The figures and plots below are from the first working-tree run.
+Unless a figure names another run, the figures and plots below come from one run of ``.ci/run`` in a fresh clone, whose sign-off ended SIGNOFF PASS on every configuration. Three earlier sign-off runs of one set of sources differed by up to 0.01 dB on the RF rows and 0.2 dB on the worst supply-rejection sample, because the extractions named and split the resistance pieces differently while the GDS compared equal by geometry.
 
 Gain is V(out_p, out_n)/V(in_p, in_n) at the IP's pins in every bench and in the model. The source is 50 ohm single-ended behind an ideal balun, and dBm is the power available from it. NF is referred to a 290 K source.
 
@@ -97,37 +97,40 @@ Blocks
 
 Input match and noise
 ---------------------
-The source is 50 ohm a side (Rs), and the pins present 68.2 ohm across them at 6 GHz at tt, 34 ohm a side (extracted, ``make signoff``, sparam at tt). Lg and Ls resonate the input loop a little below 6 GHz, toward the 4.5 GHz edge where S11 is worst.
+The source is 50 ohm a side (Rs), and the pins present 65.6 ohm across them at 6 GHz at tt, 33 ohm a side (extracted, sparam at tt). Lg and Ls resonate the input loop a little below 6 GHz, toward the 4.5 GHz edge where S11 is worst.
 
-The device bench (``make device``, schematic) biases the input device from the mirror through a noiseless tee at a drain-source voltage of 0.55 V, fits its two-port noise parameters from six source networks, and turns them into the admittance-form noise currents.
+The device bench (``make device``) first runs the whole extracted LNA at the corner and reads the terminal voltages of all 150 extracted fingers of the input device on side p. It then biases one sized device (300 um by 0.13 um in 150 fingers, schematic) at their mean VGS, VDS and VSB, fits its two-port noise parameters from six source networks, and turns them into the admittance-form noise currents. The standalone device's current matches the circuit's current in Ls within 0.001% at every corner (row device_current).
 
-.. list-table:: input device, device bench, schematic
+.. list-table:: input device at the circuit's bias (device bench in ``.ci/run``; the bias from the extracted circuit, the device itself schematic)
    :header-rows: 1
 
    * - quantity
      - tt
      - ss_hot
+   * - VGS, VDS and VSB, mean of the extracted fingers
+     - 0.612, 0.488 and 0.014 V
+     - 0.641, 0.362 and 0.012 V
    * - drain current
-     - 7.90 mA
-     - 7.69 mA
+     - 6.57 mA
+     - 6.00 mA
    * - overdrive (PSP vgt)
-     - 0.175 V
-     - 0.177 V
+     - 0.160 V
+     - 0.163 V
    * - gm
-     - 74.0 mS
-     - 67.9 mS
+     - 65.6 mS
+     - 57.9 mS
    * - alpha = gm/gd0
      - 0.95
-     - 0.93
+     - 0.87
    * - intrinsic Cgs
-     - 105 fF
-     - 101 fF
+     - 103 fF
+     - 100 fF
    * - gate-source overlap
      - 131 fF
      - 125 fF
    * - gate-drain overlap
      - 124 fF
-     - 119 fF
+     - 121 fF
    * - added Cex (cap_cmim 6.4 um square)
      - 61 fF
      - 55 fF (bcs)
@@ -135,60 +138,64 @@ The device bench (``make device``, schematic) biases the input device from the m
      - 69 fF
      - 69 fF
    * - fT from gm and the three gate capacitances
-     - 32.8 GHz
-     - 31.4 GHz
+     - 29.2 GHz
+     - 26.6 GHz
    * - gamma
-     - 0.79
-     - 0.79
+     - 0.78
+     - 0.73
    * - delta
-     - 2.70
-     - 2.60
+     - 2.56
+     - 2.51
    * - c (gate current into the device, conjugate drain)
-     - -0.016 + 0.404j
-     - -0.016 + 0.399j
+     - -0.018 + 0.403j
+     - -0.019 + 0.391j
    * - device NFmin at 6 GHz
-     - 0.28 dB
-     - 0.34 dB
+     - 0.29 dB
+     - 0.37 dB
 
-The classical coincidence condition, Cgs/Ct = abs(c)/(alpha sqrt(delta/5 gamma)) (Wideband LNA Noise Matching, Section II), gives Ct of 205 fF at tt. The device already carries 236 fF from gate to source, so on that formula no Cex would be needed. The formula leaves out the 124 fF of Cgd, which the cascode's Miller gain roughly doubles and which hangs from the gate to a quiet node, and the loss of Lg. On the schematic, Re(Zopt) met Re(Zin) with 135 fF added from gate to source. The drawn pair brings 69 fF of that as wiring between each gate and its own source, so the cap itself is 6.4 um square (61 fF) and the total stays near 130 fF.
+The classical coincidence condition, Cgs/Ct = abs(c)/(alpha sqrt(delta/5 gamma)) (Wideband LNA Noise Matching, Section II), gives Ct of 195 fF at tt. The device already carries 233 fF from gate to source, so on that formula no Cex would be needed. The formula leaves out the 124 fF of Cgd, which the cascode's Miller gain roughly doubles and which hangs from the gate to a quiet node, and the loss of Lg. On the schematic, Re(Zopt) met Re(Zin) with 135 fF added from gate to source. The drawn pair brings 69 fF of that as wiring between each gate and its own source, so the cap itself is 6.4 um square (61 fF) and the total stays near 130 fF.
 
 What the added capacitance buys and costs was swept on the extracted pair (``make cex-sweep``, sweeps/cex.csv, Lg retuned at each point for a real Zin at 6 GHz). At ss_hot with Ls of 0.5 nH, going from 5.4 to 7.4 um raises the worst in-band NF from 3.78 to 3.91 dB and moves the worst in-band S11 only from -9.13 to -9.16 dB. On the drawn pair the cap costs about 0.07 dB of NF for each 20 fF and buys little match, because the wiring already adds as much. Ls is the stronger knob for Rin, but from 0.45 to 0.55 nH it costs 0.9 dB of gain at 7.5 GHz, which binds first.
 
-At 6 GHz and tt, Zopt is 82.9 - j20.1 ohm and Zin is 68.2 + j8.3 ohm across the pins (extracted, noise and sparam in ``make signoff``). The worst in-band NF is 3.97 dB at ss_hot and 3.25 dB at tt, and NF - NFmin stays at 0.34 dB or less in band at every corner.
+At 6 GHz and tt, Zopt is 79.6 - j14.3 ohm and Zin is 65.6 + j7.0 ohm across the pins (extracted, noise and sparam). The worst in-band NF is 3.79 dB at ss_hot and 3.09 dB at tt, and NF - NFmin stays at 0.31 dB or less in band at every corner.
 
 .. image:: img/noise.png
 
-High-gain NF and fitted NFmin at the four corners (extracted, ``make signoff``, plot by doc/plots.py).
+High-gain NF and fitted NFmin at the four corners (extracted, noise, plot by doc/plots.py).
 
 Gain and modes
 --------------
-Each output has a 1.05 nH load coil to vdd. The tank is de-Q'd by 2.5 kohm of rppd across the outputs and by the off switch behind its shunt halves: the switch's off capacitance between the halves sits in series with them and loads the outputs with a conductance that grows with the square of frequency (doc/failures.rst). Low gain closes the PMOS between the two rppd halves (about 40 ohm each at ss_hot). One inverter of low_gain drives its gate, because the outputs sit near vdd, where only a PMOS can turn on.
+Each output has a 1.05 nH load coil to vdd. The tank is de-Q'd by 5.2 kohm of rppd across the outputs and by the off switch behind its shunt halves: the switch's off capacitance between the halves sits in series with them and loads the outputs with a conductance that grows with the square of frequency (doc/failures.rst). Low gain closes the PMOS between the two rppd halves (about 40 ohm each at ss_hot). One inverter of low_gain drives its gate, because the outputs sit near vdd, where only a PMOS can turn on.
 
-The high-gain gain at 6 GHz is 16.4 to 17.3 dB over the corners and the lowest in band 11.3 dB (ss_hot). The step between the modes is 9.1 to 9.9 dB (extracted, ``make signoff``).
+The high-gain gain at 6 GHz is 17.3 to 18.1 dB over the corners and the lowest in band 11.6 dB (ss_hot), 1.6 dB above the limit. The step between the modes is 9.3 to 10.2 dB (extracted, sparam).
 
 .. image:: img/sparam.png
 
-S11 and gain in both modes at the four corners (extracted, ``make signoff``).
+S11 and gain in both modes at the four corners (extracted, sparam).
 
 .. image:: img/tran.png
 
-The main-function transient at tt: -40 dBm at 6 GHz through the balun while low_gain steps high and back (extracted, ``make signoff``). The output common mode settles to within 5 mV in at most 0.26 ns after each mode edge.
+The main-function transient at tt: -40 dBm at 6 GHz through the balun while low_gain steps high and back (extracted, tran). The gain in the transient is 17.2 to 18.1 dB in high gain over the corners, and the output common mode settles to within 5 mV in at most 0.26 ns after each mode edge.
 
 Supply rejection
 ----------------
-The supply bench drives the bench supply (0.1 ohm and 0.5 nH) with an AC source and reads the differential output in both modes from 10 MHz to 2 GHz, with 20 fixed-seed mismatch samples at each corner. The worst sample is -56.8 dB (ff_cold), against the limit of -25 dB (extracted, ``make signoff``). Without mismatch the two halves cancel exactly, so each figure comes from mismatch alone. The output common mode follows the supply with a gain of 0.97 at 10 MHz (model bench at tt).
+The supply bench drives the bench supply (0.1 ohm and 0.5 nH) with an AC source and reads the differential output in both modes from 10 MHz to 2 GHz, with 20 fixed-seed mismatch samples at each corner. The worst sample is -61.9 dB (ff_cold), against the limit of -25 dB, and the worst at the other corners is -62.1 to -62.5 dB (extracted, supply).
+
+The same deck also runs without mismatch (bench supply_nominal, row psr_nominal). The two halves then do not cancel exactly, because the drawn core is not perfectly symmetric. The figure is -70.4 dB at tt and -69.8 dB at worst (ff_cold), at 2 GHz in high gain, so the worst mismatch samples are about 8 dB above it and mismatch sets them. The first drawing of the gain switch was one-sided and gave -59.5 dB at tt. Drawn as a mirror image it gave -80.8 dB with the earlier input pair. On the redrawn input pair each TopMetal1 out bus faces its own side's gate lane over a different length (2.44 fF from out_p to gate_p, 2.80 fF from out_n to gate_n), which takes the figure to -70.4 dB. With those two couplings made equal in the extracted netlist, the same run gives -84.6 dB (one run at tt on a copy).
+
+The output common mode follows the supply with a gain of 0.97 at 10 MHz (model bench at tt).
 
 Stability
 ---------
-The stability bench forms the Edwards-Sinsky mu of the differential two-port and of the common-mode two-port, in both modes, with the bench supply inductance in place. The lowest mu from 0.1 to 20 GHz is 1.071, the common-mode two-port's at 17.6 GHz at ff_cold. The differential mu stays at 1.16 or more (extracted, ``make signoff``). The bench sweeps on to 100 GHz, where mu falls slowly to 1.027 at every corner. The lumped coils have a fixed series loss and no self-resonance, so far above the band the network becomes nearly lossless and mu approaches 1 from above. That says little about the real circuit up there.
+The stability bench forms the Edwards-Sinsky mu of the differential two-port and of the common-mode two-port, in both modes, with the bench supply inductance in place. The lowest mu from 0.1 to 20 GHz is 1.064, the common-mode two-port's at 17.9 GHz at ff_cold. The differential mu stays at 1.15 or more (extracted, stability). The bench sweeps on to 100 GHz, where mu falls slowly to 1.020 at every corner. The lumped coils have a fixed series loss and no self-resonance, so far above the band the network becomes nearly lossless and mu approaches 1 from above. That says little about the real circuit up there.
 
 Power
 -----
-In high gain at 1.2 V and 27 C the bench supply delivers 13.14 mA, 15.8 mW with the 100 uA reference included (extracted, ``make signoff``, power bench, limit 24 mW).
+In high gain at 1.2 V and 27 C the bench supply delivers 13.24 mA, 15.9 mW with the 100 uA reference included (extracted, power bench, limit 24 mW).
 
 Linearity
 ---------
-The input P1dB at 6 GHz comes from the model (model bench in ``make signoff``). The bench first runs the whole circuit at six tone levels from -40 to -2.5 dBm at the corner and reads where its gain has dropped by 1 dB. That sets the model's compression, a memoryless cubic on the transconductor's current, so the model's P1dB is the transistors' and not a typed number. The model then runs its own levels from -40 to +10 dBm and reads its own 1 dB point.
+The input P1dB at 6 GHz comes from the model (model bench in the sign-off). The bench first runs the whole circuit at six tone levels from -40 to -2.5 dBm at the corner and reads where its gain has dropped by 1 dB. That sets the model's compression, a memoryless cubic on the transconductor's current, so the model's P1dB is the transistors' and not a typed number. The model then runs its own levels from -40 to +10 dBm and reads its own 1 dB point.
 
 .. list-table:: input P1dB at 6 GHz, high gain
    :header-rows: 1
@@ -197,21 +204,21 @@ The input P1dB at 6 GHz comes from the model (model bench in ``make signoff``). 
      - model (dBm)
      - transistor tone levels (dBm)
    * - tt
-     - -7.26
-     - -7.24
+     - -7.75
+     - -7.72
    * - ss_hot
-     - -6.61
-     - -6.58
+     - -7.01
+     - -7.01
    * - ss_cold
-     - -5.69
-     - -5.66
+     - -6.01
+     - -6.01
    * - ff_cold
-     - -7.94
-     - -7.94
+     - -8.42
+     - -8.40
 
 .. image:: img/compression.png
 
-High-gain gain against source power at 6 GHz, the model's curve against the transistors' tone levels (model and extracted, model bench in ``make signoff``). At the top tone level (-2.5 dBm) the transistors have compressed a little more than the cubic.
+High-gain gain against source power at 6 GHz, the model's curve against the transistors' tone levels (model and extracted, model bench). At the top tone level (-2.5 dBm) the transistors have compressed a little more than the cubic.
 
 Across the band (model, ``make model-linearity``, sweeps/model_linearity.csv) P1dB runs from -9.1 dBm (ff_cold, 4.5 GHz) to -4.0 dBm (ss_cold, 7.5 GHz), and IIP3 from two tones 20 MHz apart from +0.6 dBm (ff_cold, 4.5 GHz) to +5.6 dBm. IIP3 sits 9.6 dB above P1dB everywhere, as a cubic has it. The short transient runs catch the fast compression of the signal path only. A slow shift of the RC-filtered gate bias under a large signal is not in them.
 
@@ -222,11 +229,11 @@ model/saida.sv is one module with real ports. It samples at 1 ps and realises ea
 - The short-circuit transconductance from the pins into the shorted outputs, Gm(s) = (gm_n0 + gm_n1 s)/(1 + gm_d1 s + gm_d2 s^2), drives a cubic compression.
 - The impedance into the outputs in each mode, Z(s) = (n0 + n1 s)/(1 + d1 s + d2 s^2), is loaded by the mixer, and V(out_p, out_n) = Gm Z/(1 + Z Y_L) vin. Both modes' tanks run all the time, and low_gain blends them after a delay with one time constant.
 - White noise referred to the pins, from a seeded generator, adds to vin when the plusarg +noise is given.
-- The output common mode and a differential term follow vdd.
+- The output common mode follows vdd with a flat gain, and the differential output with a biquad fitted over 10 MHz to 2 GHz.
 
 The model bench (``signoff sim signoff/saida.toml model``, model/characterise.py) takes every parameter from block runs at the corner on the extracted core (benches/model/). The Norton pair comes from one run with the outputs shorted and one that drives a current into the outputs in each mode with the input terminated by the bench source. The noise run gives the amplifier's own output noise, referred to the pins. The supply run, the six tone levels and a mode step give the rest. The model's gain is then compared with a whole-circuit AC gain at 6 GHz from the same bench, which the model's parameters never read.
 
-.. list-table:: the model against the transistors at 6 GHz (model and extracted, model bench in ``make signoff``)
+.. list-table:: the model against the transistors (model and extracted, model bench)
    :header-rows: 1
 
    * - figure
@@ -234,48 +241,63 @@ The model bench (``signoff sim signoff/saida.toml model``, model/characterise.py
      - ss_hot
      - ss_cold
      - ff_cold
-   * - model, high gain (dB)
-     - 16.84
-     - 16.38
-     - 16.80
-     - 17.25
-   * - transistors in AC, high gain (dB)
-     - 16.89
-     - 16.36
-     - 16.88
-     - 17.35
+   * - model, high gain at 6 GHz (dB)
+     - 17.60
+     - 17.22
+     - 17.53
+     - 17.94
+   * - transistors in AC, high gain at 6 GHz (dB)
+     - 17.73
+     - 17.27
+     - 17.70
+     - 18.14
    * - difference, high gain (dB, at most 0.5)
-     - 0.04
-     - 0.02
-     - 0.08
-     - 0.10
-   * - model, low gain (dB)
-     - 7.40
-     - 6.63
-     - 7.90
-     - 8.13
-   * - transistors in AC, low gain (dB)
-     - 7.25
-     - 6.46
-     - 7.76
-     - 7.99
+     - 0.13
+     - 0.05
+     - 0.16
+     - 0.20
+   * - model, low gain at 6 GHz (dB)
+     - 7.93
+     - 7.20
+     - 8.45
+     - 8.62
+   * - transistors in AC, low gain at 6 GHz (dB)
+     - 7.84
+     - 7.09
+     - 8.36
+     - 8.55
    * - worst fit error of Gm from 4.5 to 7.5 GHz (dB)
-     - 0.49
-     - 0.46
-     - 0.49
-     - 0.53
+     - 0.40
+     - 0.38
+     - 0.40
+     - 0.43
    * - worst fit error of Z, high gain (dB)
-     - 0.20
-     - 0.20
-     - 0.20
-     - 0.20
+     - 0.21
+     - 0.22
+     - 0.22
+     - 0.21
    * - NF from the model's noise at 6 GHz (dB)
-     - 2.38
-     - 2.97
-     - 1.97
-     - 1.81
+     - 2.29
+     - 2.85
+     - 1.88
+     - 1.73
+   * - supply to differential output at 2 GHz, transistors without mismatch (dB)
+     - -69.9
+     - -70.7
+     - -70.0
+     - -69.3
+   * - the same, model (dB)
+     - -69.1
+     - -69.8
+     - -69.1
+     - -68.5
+   * - difference (dB, at most 3)
+     - 0.82
+     - 0.83
+     - 0.94
+     - 0.79
 
-The high-gain comparison is the row model_gain. The sign-off also holds the model's own high-gain gain at 6 GHz to 13 dB (row model_gain_hg), so that a slip which swaps the modes moves a figure of the model. The switch_polarity fault fails that row.
+The high-gain comparison is the row model_gain, and the supply comparison the row model_supply. The model bench reads the transistors' supply gain against the supply source, ahead of the bench's 0.5 nH, so it sits about 0.5 dB above the supply bench's figure. The biquad of the supply path misses the transistors by up to 4.7 dB below 200 MHz (worst fit error over 10 MHz to 2 GHz, ss_cold), where the differential supply gain is some 20 dB lower than at 2 GHz. The sign-off also holds the model's own high-gain gain at 6 GHz to 13 dB (row model_gain_hg), so that a slip which swaps the modes moves a figure of the model. The switch_polarity fault fails that row.
 
 The model's mode pin was run over 199 edges at each corner, a -40 dBm tone at 6 GHz with noise on and low_gain toggled every 5 ns for 1 us (model, ``make model-modestep``, sweeps/model_modestep.csv). The settled gain stays within 0.18 dB across the edges in each mode, and the gain comes within 0.5 dB of its settled value at most 1.67 ns after an edge (ss_hot, to low gain). The mode delay and time constant come from the slower edge of the transistors' mode step, so the model settles no faster than the circuit.
 
@@ -288,7 +310,7 @@ Limits of the model:
 
 Figures at each corner
 ----------------------
-From ``make signoff``, extracted unless tagged model. The supply row is the worst of 20 fixed-seed mismatch samples at each corner.
+From the sign-off in ``.ci/run``, extracted unless tagged model. The first supply row is the worst of 20 fixed-seed mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -303,135 +325,163 @@ From ``make signoff``, extracted unless tagged model. The supply row is the wors
    * - gain in transient, high gain (dB)
      - 13 or more
      - extracted
-     - 16.83
-     - 16.29
-     - 16.84
-     - 17.31
+     - 17.65
+     - 17.17
+     - 17.63
+     - 18.08
    * - NF, worst in band (dB)
      - 4.5 or less
      - extracted
-     - 3.25
-     - 3.97
-     - 2.73
-     - 2.52
+     - 3.09
+     - 3.79
+     - 2.60
+     - 2.39
    * - NF - NFmin, worst in band (dB)
      - 0.5 or less
      - extracted
+     - 0.27
      - 0.31
-     - 0.34
-     - 0.28
-     - 0.26
+     - 0.24
+     - 0.23
    * - NFmin at 6 GHz (dB)
-     -
+     - 
      - extracted
-     - 2.33
-     - 2.90
-     - 1.92
-     - 1.77
+     - 2.24
+     - 2.79
+     - 1.84
+     - 1.69
    * - S11 high gain, worst in band (dB)
      - -8 or less
      - extracted
-     - -10.0
-     - -9.9
-     - -10.3
-     - -10.2
+     - -9.2
+     - -9.0
+     - -9.5
+     - -9.5
    * - S11 high gain at 6 GHz (dB)
      - -10 or less
      - extracted
-     - -14.2
+     - -13.5
+     - -13.1
+     - -13.4
      - -13.8
-     - -14.2
-     - -14.5
    * - S11 low gain, worst in band (dB)
      - -8 or less
      - extracted
-     - -10.4
-     - -10.2
-     - -10.6
-     - -10.6
+     - -9.6
+     - -9.4
+     - -9.8
+     - -9.9
    * - S11 low gain at 6 GHz (dB)
      - -10 or less
      - extracted
-     - -14.9
-     - -14.5
-     - -14.9
-     - -15.2
+     - -14.0
+     - -13.7
+     - -14.1
+     - -14.4
    * - gain at 6 GHz, high gain (dB)
      - 13 or more
      - extracted
-     - 16.89
-     - 16.36
-     - 16.88
-     - 17.35
+     - 17.73
+     - 17.27
+     - 17.70
+     - 18.14
    * - gain, lowest in band, high gain (dB)
      - 10 or more
      - extracted
-     - 11.68
-     - 11.30
-     - 11.65
-     - 12.00
+     - 12.24
+     - 11.63
+     - 12.19
+     - 12.57
    * - gain step at 6 GHz (dB)
      - 8 to 12
      - extracted
-     - 9.64
      - 9.90
-     - 9.12
-     - 9.36
+     - 10.18
+     - 9.33
+     - 9.59
    * - Rin at 6 GHz across the pins (ohm)
-     -
+     - 
      - extracted
-     - 68.2
-     - 67.4
-     - 68.1
-     - 68.8
-   * - supply to differential output (dB)
+     - 65.6
+     - 64.7
+     - 65.4
+     - 66.4
+   * - supply to differential output, 20 mismatch samples (dB)
      - -25 or less
      - extracted
-     - -57.1
-     - -57.4
-     - -57.2
-     - -56.8
+     - -62.1
+     - -62.5
+     - -62.3
+     - -61.9
+   * - supply to differential output without mismatch (dB)
+     - -25 or less (own row)
+     - extracted
+     - -70.4
+     - -71.1
+     - -70.5
+     - -69.8
    * - power at 1.2 V and 27 C (mW)
      - 24 or less
      - extracted
-     - 15.8
-     -
-     -
-     -
+     - 15.9
+     - 
+     - 
+     - 
    * - lowest mu, 0.1 to 20 GHz, differential and common mode
      - 1 or more
      - extracted
-     - 1.08
-     - 1.09
-     - 1.08
-     - 1.07
+     - 1.071
+     - 1.080
+     - 1.069
+     - 1.064
+   * - current over the kit's allowance, worst drawn path
+     - 1 or less (own row)
+     - extracted
+     - 0.81
+     - 0.73
+     - 0.74
+     - 0.88
+   * - device bench current against the circuit's (%)
+     - 2 or less (own row)
+     - extracted bias
+     - 0.0006
+     - 0.0005
+     - 0.0006
+     - 0.0008
    * - model against transistors, high-gain gain at 6 GHz (dB)
      - 0.5 or less
      - model
-     - 0.04
-     - 0.02
-     - 0.08
-     - 0.10
+     - 0.13
+     - 0.05
+     - 0.16
+     - 0.20
    * - model's high-gain gain at 6 GHz (dB)
-     - 13 or more
+     - 13 or more (own row)
      - model
-     - 16.84
-     - 16.38
-     - 16.80
-     - 17.25
+     - 17.60
+     - 17.22
+     - 17.53
+     - 17.94
+   * - model against transistors, supply gain at 2 GHz (dB)
+     - 3 or less (own row)
+     - model
+     - 0.82
+     - 0.83
+     - 0.94
+     - 0.79
    * - input P1dB at 6 GHz (dBm)
      - -20 or more
      - model
-     - -7.26
-     - -6.61
-     - -5.69
-     - -7.94
+     - -7.75
+     - -7.01
+     - -6.01
+     - -8.42
 
-The crossings that CI leaves out (slow and cold with the other passive corner, fast and hot at 1.08 V with both passive corners, typical process with both passive corners, ss_hot with wcs and ff_cold with bcs) were run once with sparam, noise and stability (``make crossings``, sweeps/crossings.csv, extracted). Every binding row holds at each. The worst of them is ss_hot with wcs passives: lowest in-band gain 10.84 dB, NF 4.25 dB and gain step 8.88 dB. The largest NF - NFmin is 0.41 dB, at ff with 1.08 V and 85 C and wcs passives.
+The crossings that CI leaves out (slow and cold with the other passive corner, fast and hot at 1.08 V with both passive corners, typical process with both passive corners, ss_hot with wcs and ff_cold with bcs) were run once with sparam, noise and stability (``make crossings``, sweeps/crossings.csv, extracted). Every binding row holds at each. The worst of them is ss_hot with wcs passives: lowest in-band gain 11.07 dB, NF 4.08 dB and gain step 9.06 dB. The worst S11 in band is -8.99 dB, at ff with 1.08 V and 85 C and bcs passives, and the largest NF - NFmin 0.37 dB at the same crossing with wcs passives. The lowest mu is 1.064 (ff_cold with bcs passives).
 
 Layout
 ------
-The input pair, gain switch and bias mirror are drawn from the kit's PCells by the scripts in layout/ (``make layout``) and pass the kit's DRC and an LVS match in their own sign-off configurations (signoff/input_pair.toml, signoff/gain_switch.toml, signoff/bias_mirror.toml). Each of those holds one row of our own on the extracted block at tt, ss_hot and ff_cold.
+The input pair, gain switch and bias mirror are drawn from the kit's PCells by the scripts in layout/ (``make layout``) and pass the kit's DRC and an LVS match in their own sign-off configurations (signoff/input_pair.toml, signoff/gain_switch.toml, signoff/bias_mirror.toml). Each of those holds its own rows on the extracted block at tt, ss_hot and ff_cold, and our own rule script on its GDS (sign-off run in ``.ci/run``).
 
 .. list-table::
    :header-rows: 1
@@ -439,17 +489,55 @@ The input pair, gain switch and bias mirror are drawn from the kit's PCells by t
    * - block
      - size (um)
      - own row, worst
+     - LU.b distance, at most 20 um
+     - wide-metal places, none allowed
    * - input_pair
      - 118.9 by 56.8
-     - transconductance balance of the two sides, 0.022% (at most 1%)
+     - transconductance balance of the two sides, 0.048% at ss_hot (at most 1%)
+     - 10.67 um
+     - 0
    * - gain_switch
-     - 70.6 by 15.2
-     - switch's share of the low-gain shunt, 13.9% at ss_hot (at most 15%)
+     - 74.9 by 13.7
+     - switch's share of the low-gain shunt, 13.9% at ss_hot (at most 15%); couplings of the two halves to drive, vdd and vss, 1.1% apart (at most 10%)
+     - 1.10 um
+     - 0
    * - bias_mirror
      - 38.3 by 24.4
      - lift from the replica's gate to the input gates, 0.134 to 0.135 V (0.10 to 0.15 V)
+     - 2.98 um
+     - 0
 
-The input devices are six units of 25 fingers a side in two rows (ABBAAB over BAABBA) with a two-finger dummy at each row end, each cascode unit above its own input unit. The extraction gives each gate 61 fF of wiring to other nets and 69 fF to its own source, and each output 45 fF, against the plan's 15 fF at a gate and 25 fF at an output. The PCell's own source and drain strips set a floor of about 23 fF on each output. Those budgets are missed, and every row holds with them. The gate wiring's resistance was cut to about 0.5 ohm and the source's to about 0.3 ohm, read from Magic's resistance extraction with a unit current spread over the device pins.
+The input devices are six units of 25 fingers a side in two rows (ABBAAB over BAABBA) with a two-finger dummy at each row end, each cascode unit above its own input unit. A ptap strip on the centre line, under the out buses, ties the substrate within 10.7 um of every N+ of the rows. The out buses are 2 um of TopMetal1, each stub landing on a Metal3 to Metal5 stack with two TopVia1 cuts, and the out bars are tripled on Metal3. The extraction gives each gate 62 fF of wiring to other nets and 69 fF to its own source, and each output 53 fF, of which about 24 fF is the cascode's own interleaved strips. The two facing TopMetal1 buses and the near gate lane account for most of the 8 fF that the output gained over the earlier Metal4 bus. The gate wiring's resistance is about 0.5 ohm and the source's about 0.3 ohm, read from Magic's resistance extraction with a unit current spread over the device pins.
+
+The gain switch is a mirror image about the line between its halves: two 60-finger switch units, the shunt halves at the outer ends, and the drive line, the n-well tie and both supply straps on the centre line. The two halves cross once near the top of the gap, the only place where the drawing is not mirrored. The extracted couplings from drive, vdd and vss to half_p and half_n are 12.2 and 12.3 fF, 7.2 and 7.2 fF, and 7.7 and 7.7 fF.
+
+Current density
+~~~~~~~~~~~~~~~
+Every full-current path of the drawn blocks is held to the kit's maximum current densities at 105 C (SG13G2 Process Specification, Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1 cut. The layout scripts record a cut line across each path, or a box around its cuts, and the share of a branch current that it carries. The current-density bench reads the drawn width or cut count there from the GDS and the branch currents from a transient of the extracted circuit at the corner, and metals strapped along their length share the current by their sheet conductance. The gain switch carries no DC current at rest and has no such path.
+
+.. list-table:: highest current over its allowance (extracted, current_density in ``.ci/run``)
+   :header-rows: 1
+
+   * - path
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - input pair, worst (an inner drain strip of a cascode unit, the PCell's 0.16 um Metal1, two fingers' current)
+     - 0.81
+     - 0.73
+     - 0.74
+     - 0.88
+   * - input pair, out bus at its port (TopMetal1)
+     - 0.22
+     - 0.20
+     - 0.20
+     - 0.24
+   * - bias mirror, worst (the 0.26 um gate row from the lift to the replica's drains)
+     - 0.38
+     - 0.42
+     - 0.35
+     - 0.35
 
 .. image:: img/layout_input_pair.png
 

@@ -141,7 +141,7 @@ The drawn core was read again with its layout scripts, the extracted netlists an
      - The gain switch's drawing was one-sided: the drive line coupled 16.8 fF to half_n and 5.9 fF to half_p, and vdd and vss were as uneven. Without mismatch the supply-to-output gain at tt was -59.5 dB at 2 GHz against -81.5 dB with the schematic switch, and the model held its supply path flat at the 10 MHz figure.
      - false claim, model error
      - The switch is redrawn as a mirror image about the line between its halves: two 60-finger units, with the drive line, the n-well tie and both supply straps on that line. The model's differential supply path is a fitted biquad over 10 MHz to 2 GHz.
-     - Own row coupling_balance in signoff/gain_switch.toml: the couplings from drive, vdd and vss to the two halves agree within 1.1%. Own row psr_nominal runs the supply deck without mismatch at every corner: -82.1 dB at tt. Own row model_supply holds the model's supply gain at 2 GHz to 3 dB of the transistors'.
+     - Own row coupling_balance in signoff/gain_switch.toml: the couplings from drive, vdd and vss to the two halves agree within 1.1%. Own row psr_nominal runs the supply deck without mismatch at every corner. The mirrored switch took it from -59.5 to -80.8 dB at tt with the earlier input pair. On the redrawn input pair it is -70.4 dB, set by unequal couplings from each TopMetal1 out bus to its own gate lane (2.44 against 2.80 fF), and the worst mismatch sample (-62.1 dB at tt) is set by mismatch. Own row model_supply holds the model's supply gain at 2 GHz to 3 dB of the transistors' (0.94 dB at worst).
    * - RV-4
      - The device bench set its own bias and ran the input device at 7.90 mA where the extracted circuit carries 6.52 mA.
      - false datasheet table

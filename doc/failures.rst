@@ -68,3 +68,7 @@ With the out buses on TopMetal1 and the out bars tripled, the extraction put 53 
 Device bench biased at the ports
 --------------------------------
 Biased at the whole circuit's VGS, VDS and VSB read at the input pair's ports, the sized device carries 2.4% more current than the circuit at tt, against the 2% asked of it. The fingers' sources sit 12.5 to 14.7 mV above ground where the port reads 12.3 mV, because of the drop on the drawn source wiring, and the device alone sees none of it. A deck cannot select the extracted pieces by name, so the bench became a command. It reads the input device's fingers from the extracted netlist, saves their terminal voltages in the whole-circuit run, and biases the sized device at their mean. Its current is then within 0.001% of the circuit's at every corner.
+
+Supply rejection without mismatch set by the out buses
+------------------------------------------------------
+With the gain switch mirrored and the earlier input pair, the supply-to-output gain without mismatch was -80.8 dB at tt. On the redrawn input pair it is -70.4 dB. Each TopMetal1 out bus faces its own side's near gate lane, and the two lanes end differently because each runs to its own side's join, so out_p couples 2.44 fF to gate_p and out_n 2.80 fF to gate_n. The output's common mode follows the supply and reaches the two gates unequally. Scaling the four gate_n to out_n capacitors of the extracted netlist down to the p side's total gave -84.6 dB in one run at tt on a copy, which confirms the cause. Running the p side's lane over the whole row equalised the facing length and gave -73.6 dB, but it added 1.5 fF more to gate_p than to gate_n, so it was not kept. The row psr_nominal holds -25 dB with 44 dB to spare and the mismatch samples still set the worst case, so the buses stay as drawn. A redraw that gives both lanes the same extent is the fix.

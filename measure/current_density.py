@@ -2,8 +2,6 @@
 
 import argparse
 import json
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from measure import post
 from measure.spicedata import MeasureError, read_table
 
 # SG13G2 Process Specification, Maximum Current Densities, at 105 C: mA per um of width for
@@ -33,7 +32,7 @@ GDS_LAYER = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (
 SETTLED_S = 5e-9
 
 
-class DensityError(Exception):
+class DensityError(MeasureError):
     pass
 
 
@@ -155,11 +154,18 @@ def simulate(directory, header, netlist):
 
 
 # COMMAND LINE
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise DensityError(f"{name} is not set; the bench runs under signoff, which sets it")
-    return value
+def measure(cells, folder):
+    directory, header, netlist = post.command_paths()
+    simulate(directory, header, netlist)
+    currents = branch_currents(directory)
+    figures = {f"{name}_ma": value for name, value in currents.items()}
+    for cell in cells:
+        ratios = block_ratios(folder / f"{cell}.gds", folder / f"{cell}.paths.json", currents)
+        worst = max(ratios, key=ratios.get)
+        print(f"worst path in {cell}: {worst}")
+        figures[f"em_ratio_{cell}"] = ratios[worst]
+    figures["em_ratio"] = max(figures[f"em_ratio_{cell}"] for cell in cells)
+    return figures
 
 
 def main(argv=None):
@@ -167,30 +173,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", help="drawn blocks, each read from LAYOUT/CELL.gds and CELL.paths.json")
     parser.add_argument("--layout", default="build/layout", help="folder of the GDS and path records")
     args = parser.parse_args(argv)
-    try:
-        directory = Path(environment("SIGNOFF_DIR"))
-        simulate(directory, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-        currents = branch_currents(directory)
-        figures = {f"{name}_ma": value for name, value in currents.items()}
-        worst = None
-        for cell in args.cells:
-            folder = Path(args.layout)
-            ratios = block_ratios(folder / f"{cell}.gds", folder / f"{cell}.paths.json", currents)
-            name = max(ratios, key=ratios.get)
-            figures[f"em_ratio_{cell}"] = ratios[name]
-            print(f"worst path in {cell}: {name}")
-            if worst is None or ratios[name] > worst:
-                worst = ratios[name]
-        figures["em_ratio"] = worst
-    except DensityError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report(lambda: measure(args.cells, Path(args.layout)), digits=6)
 
 
 if __name__ == "__main__":

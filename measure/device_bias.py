@@ -1,7 +1,6 @@
 """Device bench: the sized input device biased at the mean of the extracted fingers' own terminals."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -232,22 +231,11 @@ def run_bench(directory, header, netlist, temperature):
 
 
 # COMMAND LINE
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; the device bench runs under signoff, which sets it")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Input device at the mean bias of the extracted fingers of side p.")
     parser.parse_args(argv)
     try:
-        directory = Path(environment("SIGNOFF_DIR"))
-        header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
-        for path in (directory, header, netlist):
-            if not path.exists():
-                raise MeasureError(f"{path}: no such file or folder")
+        directory, header, netlist = post.command_paths()
         temperature = post.circuit_temperature(None)
         lines = post.format_figures(run_bench(directory, header, netlist, temperature), 6)
     except (CharacteriseError, MeasureError) as error:

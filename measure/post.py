@@ -87,6 +87,23 @@ def circuit_temperature(argument):
     return kelvin
 
 
+def signoff_setting(name):
+    """One of the SIGNOFF_ settings that the sign-off gives a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; the bench runs under signoff, which sets it")
+    return value
+
+
+def command_paths():
+    """The run folder, kit header and netlist that the sign-off gives a command bench."""
+    paths = [Path(signoff_setting(name)) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    for path in paths:
+        if not path.exists():
+            raise MeasureError(f"{path}: no such file or folder")
+    return paths
+
+
 def format_figures(figures, digits):
     lines = []
     for name, value in figures.items():

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -442,25 +441,14 @@ def characterise(directory, header, netlist, vdd, kelvin, corner):
 
 
 # COMMAND LINE
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise CharacteriseError(f"{name} is not set; the model bench runs under signoff, which sets it")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model bench: parameters from block runs at the corner, then the model against the transistors.")
     parser.parse_args(argv)
     try:
-        directory = Path(environment("SIGNOFF_DIR"))
-        header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
-        for path in (directory, header, netlist):
-            if not path.exists():
-                raise CharacteriseError(f"{path}: no such file or folder")
+        directory, header, netlist = post.command_paths()
         vdd = tran.supply_voltage(None)
         kelvin = post.circuit_temperature(None)
-        figures = characterise(directory, header, netlist, vdd, kelvin, environment("SIGNOFF_CORNER"))
+        figures = characterise(directory, header, netlist, vdd, kelvin, post.signoff_setting("SIGNOFF_CORNER"))
     except (CharacteriseError, MeasureError, icarus.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -21,26 +21,38 @@ The circuit is hand-written ngspice SPICE on the kit's sg13_lv MOS, rppd and cap
 
 ## Results
 
-Every figure below comes from `make signoff` (`signoff run signoff/saida.toml`) at the four corners of the specification. "Extracted" means the whole LNA with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance) and the tuned load and cascode bias as schematics with estimated wire loads; the sign-off words these rows "met on the schematic" because those two small blocks are not drawn. "Model" means the real-number model (`model/saida.sv`) in Icarus, with its parameters taken by the model bench from block runs on the extracted core at the same corner. Gain is pin to pin, V(out_p, out_n)/V(in_p, in_n) after the balun, and NF is referred to a 290 K source.
+Every figure below comes from the sign-off in `.ci/run` (`signoff run` on each configuration in `signoff/`) in a fresh clone, at the four corners of the specification. "Extracted" means the whole LNA with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance) and the tuned load and cascode bias as schematics with estimated wire loads; the sign-off words these rows "met on the schematic" because those two small blocks are not drawn. "Model" means the real-number model (`model/saida.sv`) in Icarus, with its parameters taken by the model bench from block runs on the extracted core at the same corner. Gain is pin to pin, V(out_p, out_n)/V(in_p, in_n) after the balun, and NF is referred to a 290 K source.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| main function on transistors, high-gain gain in transient | 13 dB or more | 16.3 dB | ss_hot | extracted |
-| high-gain NF, 4.5 to 7.5 GHz | 4.5 dB or less | 3.97 dB | ss_hot | extracted |
-| NF - NFmin, 4.5 to 7.5 GHz | 0.5 dB or less | 0.34 dB | ss_hot | extracted |
-| S11 high gain, band / 6 GHz | -8 / -10 dB or less | -9.9 / -13.8 dB | ss_hot | extracted |
-| S11 low gain, band / 6 GHz | -8 / -10 dB or less | -10.2 / -14.5 dB | ss_hot | extracted |
-| high-gain gain, 6 GHz / band | 13 / 10 dB or more | 16.4 / 11.3 dB | ss_hot | extracted |
-| gain step at 6 GHz | 8 to 12 dB | 9.1 to 9.9 dB | ss_cold, ss_hot | extracted |
-| supply to differential output, 10 MHz to 2 GHz, 20 mismatch samples | -25 dB or less | -56.8 dB | ff_cold | extracted |
-| high-gain power at 1.2 V, 27 C (reference included) | 24 mW or less | 15.8 mW | tt | extracted |
-| stability, lowest mu of differential and common mode | 1 or more | 1.07 | ff_cold | extracted |
-| model against transistors, high-gain gain at 6 GHz | 0.5 dB or less | 0.10 dB | ff_cold | model and extracted |
-| own row: the model's high-gain gain at 6 GHz | 13 dB or more | 16.4 dB | ss_hot | model |
-| stretch: NF at typical | 3.5 dB or less | 3.25 dB | tt | extracted |
-| stretch: input P1dB at 6 GHz | -20 dBm or more | -7.9 dBm | ff_cold | model |
+| main function on transistors, high-gain gain in transient | 13 dB or more | 17.2 dB | ss_hot | extracted |
+| high-gain NF, 4.5 to 7.5 GHz | 4.5 dB or less | 3.79 dB | ss_hot | extracted |
+| NF - NFmin, 4.5 to 7.5 GHz | 0.5 dB or less | 0.31 dB | ss_hot | extracted |
+| S11 high gain, band / 6 GHz | -8 / -10 dB or less | -9.0 / -13.1 dB | ss_hot | extracted |
+| S11 low gain, band / 6 GHz | -8 / -10 dB or less | -9.4 / -13.7 dB | ss_hot | extracted |
+| high-gain gain, 6 GHz / band | 13 / 10 dB or more | 17.3 / 11.6 dB | ss_hot | extracted |
+| gain step at 6 GHz | 8 to 12 dB | 9.3 to 10.2 dB | ss_cold, ss_hot | extracted |
+| supply to differential output, 10 MHz to 2 GHz, 20 mismatch samples | -25 dB or less | -61.9 dB | ff_cold | extracted |
+| high-gain power at 1.2 V, 27 C (reference included) | 24 mW or less | 15.9 mW | tt | extracted |
+| stability, lowest mu of differential and common mode | 1 or more | 1.064 | ff_cold | extracted |
+| model against transistors, high-gain gain at 6 GHz | 0.5 dB or less | 0.20 dB | ff_cold | model and extracted |
+| own row: the model's high-gain gain at 6 GHz | 13 dB or more | 17.2 dB | ss_hot | model |
+| own row: the model's supply gain at 2 GHz against the transistors' | 3 dB or less | 0.94 dB | ss_cold | model and extracted |
+| own row: supply to differential output without mismatch | -25 dB or less | -69.8 dB | ff_cold | extracted |
+| own row: highest current over the kit's maximum current density, drawn paths | 1 or less | 0.88 | ff_cold | extracted |
+| own row: device bench current against the circuit's | 2% or less | 0.0008% | ff_cold | extracted bias |
+| stretch: NF at typical | 3.5 dB or less | 3.09 dB | tt | extracted |
+| stretch: input P1dB at 6 GHz | -20 dBm or more | -8.4 dBm | ff_cold | model |
 
-Each drawn block also passes the kit's DRC and an LVS match, with one row of its own, in its own configuration (`signoff/input_pair.toml`, `signoff/gain_switch.toml`, `signoff/bias_mirror.toml`). The four planted faults (R_B feeds from the replica, the switch gate without its inverter, checked once on the whole LNA's gain and once on the model's, and swapped centroid gate straps) are caught by the sign-off's faults check. The crossings that CI leaves out were run once (`make crossings`, `sweeps/crossings.csv`), and the model's long records are in `sweeps/model_linearity.csv` and `sweeps/model_modestep.csv`.
+Each drawn block also passes the kit's DRC and an LVS match in its own configuration, with rows of its own at tt, ss_hot and ff_cold:
+
+| block | own rows, worst | LU.b distance (at most 20 um) | wide-metal places (none allowed) |
+|---|---|---|---|
+| input_pair (`signoff/input_pair.toml`) | transconductance balance 0.048% (at most 1%) | 10.67 um | 0 |
+| gain_switch (`signoff/gain_switch.toml`) | switch share of the shunt 13.9% (at most 15%), couplings of the two halves 1.1% apart (at most 10%) | 1.10 um | 0 |
+| bias_mirror (`signoff/bias_mirror.toml`) | lift 0.134 to 0.135 V (0.10 to 0.15 V) | 2.98 um | 0 |
+
+The four planted faults (R_B feeds from the replica, the switch gate without its inverter, checked once on the whole LNA's gain and once on the model's, and swapped centroid gate straps) are caught by the sign-off's faults check. The crossings that CI leaves out were run once (`make crossings`, `sweeps/crossings.csv`), and every binding row holds at each. The model's long records are in `sweeps/model_linearity.csv` and `sweeps/model_modestep.csv`.
 
 The datasheet (`doc/datasheet.rst`) has the figures per corner, the device figures, the model, the layouts and the plots.
 

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -57,3 +58,28 @@ def test_size_it_cannot_draw(tmp_path, script, constant, value, message):
     assert run.returncode != 0
     assert message in run.stderr
     assert not (tmp_path / "build" / "layout" / f"{script}.gds").exists()
+
+
+@pytest.mark.parametrize("script", ["input_pair", "bias_mirror"])
+def test_every_recorded_path_is_measured(tmp_path, script):
+    from measure.current_density import Drawing, block_ratios
+
+    copy_of(tmp_path, script)
+    run = draw(tmp_path, script)
+    assert run.returncode == 0, run.stderr
+    folder = tmp_path / "build" / "layout"
+    ratios = block_ratios(folder / f"{script}.gds", folder / f"{script}.paths.json",
+                          {"drain_p": 1.0, "drain_n": 1.0, "iref": 1.0})
+    assert ratios and all(ratio > 0 for ratio in ratios.values())
+
+    # known widths: the TopMetal1 out bus and a PCell strip
+    records = json.loads((folder / f"{script}.paths.json").read_text())["paths"]
+    drawing = Drawing(folder / f"{script}.gds")
+    widths = {record["name"]: drawing.width(record["layers"][0], record["line"])
+              for record in records if "line" in record and len(record["layers"]) == 1}
+    if script == "input_pair":
+        assert widths["out_p bus at its port"] == pytest.approx(2.0, abs=1e-3)
+        assert widths["out_n bus at its port"] == pytest.approx(2.0, abs=1e-3)
+        assert all(width == pytest.approx(0.16, abs=1e-3) for name, width in widths.items() if name.endswith("strip"))
+    else:
+        assert widths["replica drain strip"] == pytest.approx(0.16, abs=1e-3)

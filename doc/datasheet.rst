@@ -155,7 +155,7 @@ The device bench (``make device``) first runs the whole extracted LNA at the cor
 
 The classical coincidence condition, Cgs/Ct = abs(c)/(alpha sqrt(delta/5 gamma)) (Wideband LNA Noise Matching, Section II), gives Ct of 195 fF at tt. The device already carries 233 fF from gate to source, so on that formula no Cex would be needed. The formula leaves out the 124 fF of Cgd, which the cascode's Miller gain roughly doubles and which hangs from the gate to a quiet node, and the loss of Lg. On the schematic, Re(Zopt) met Re(Zin) with 135 fF added from gate to source. The drawn pair brings 69 fF of that as wiring between each gate and its own source, so the cap itself is 6.4 um square (61 fF) and the total stays near 130 fF.
 
-What the added capacitance buys and costs was swept on the extracted pair (``make cex-sweep``, sweeps/cex.csv, Lg retuned at each point for a real Zin at 6 GHz). At ss_hot with Ls of 0.5 nH, going from 5.4 to 7.4 um raises the worst in-band NF from 3.78 to 3.91 dB and moves the worst in-band S11 only from -9.13 to -9.16 dB. On the drawn pair the cap costs about 0.07 dB of NF for each 20 fF and buys little match, because the wiring already adds as much. Ls is the stronger knob for Rin, but from 0.45 to 0.55 nH it costs 0.9 dB of gain at 7.5 GHz, which binds first.
+What the added capacitance buys and costs was swept on the extracted pair (``make cex-sweep``, sweeps/cex.csv, Lg retuned at each point for a real Zin at 6 GHz). The sweep was run on the redrawn pair with today's load (Lload 1.05 nH, de-Q 5.2 kohm). At ss_hot with Ls of 0.5 nH, going from 5.4 to 7.4 um raises the worst in-band NF from 3.69 to 3.82 dB and moves the worst in-band S11 only from -8.83 to -8.87 dB. On the drawn pair the cap costs about 0.07 dB of NF for each 20 fF and buys little match, because the wiring already adds as much. Ls is the stronger knob for Rin, but from 0.45 to 0.55 nH it costs 0.9 dB of band-edge gain, which binds first. The sweep tunes Lg for a real Zin at 6 GHz, while the design's 1.26 nH puts the input resonance lower, toward the 4.5 GHz edge, where S11 is worst.
 
 At 6 GHz and tt, Zopt is 79.6 - j14.3 ohm and Zin is 65.6 + j7.0 ohm across the pins (extracted, noise and sparam). The worst in-band NF is 3.79 dB at ss_hot and 3.09 dB at tt, and NF - NFmin stays at 0.31 dB or less in band at every corner.
 
@@ -220,7 +220,7 @@ The input P1dB at 6 GHz comes from the model (model bench in the sign-off). The 
 
 High-gain gain against source power at 6 GHz, the model's curve against the transistors' tone levels (model and extracted, model bench). At the top tone level (-2.5 dBm) the transistors have compressed a little more than the cubic.
 
-Across the band (model, ``make model-linearity``, sweeps/model_linearity.csv) P1dB runs from -9.1 dBm (ff_cold, 4.5 GHz) to -4.0 dBm (ss_cold, 7.5 GHz), and IIP3 from two tones 20 MHz apart from +0.6 dBm (ff_cold, 4.5 GHz) to +5.6 dBm. IIP3 sits 9.6 dB above P1dB everywhere, as a cubic has it. The short transient runs catch the fast compression of the signal path only. A slow shift of the RC-filtered gate bias under a large signal is not in them.
+Across the band (model, ``make model-linearity``, sweeps/model_linearity.csv) P1dB runs from -9.6 dBm (ff_cold, 4.5 GHz) to -4.6 dBm (ss_cold, 7.5 GHz), and IIP3 from two tones 20 MHz apart from +0.1 dBm (ff_cold, 4.5 GHz) to +5.0 dBm. IIP3 sits 9.6 dB above P1dB everywhere, as a cubic has it. The short transient runs catch the fast compression of the signal path only. A slow shift of the RC-filtered gate bias under a large signal is not in them.
 
 Model
 -----
@@ -299,7 +299,7 @@ The model bench (``signoff sim signoff/saida.toml model``, model/characterise.py
 
 The high-gain comparison is the row model_gain, and the supply comparison the row model_supply. The model bench reads the transistors' supply gain against the supply source, ahead of the bench's 0.5 nH, so it sits about 0.5 dB above the supply bench's figure. The biquad of the supply path misses the transistors by up to 4.7 dB below 200 MHz (worst fit error over 10 MHz to 2 GHz, ss_cold), where the differential supply gain is some 20 dB lower than at 2 GHz. The sign-off also holds the model's own high-gain gain at 6 GHz to 13 dB (row model_gain_hg), so that a slip which swaps the modes moves a figure of the model. The switch_polarity fault fails that row.
 
-The model's mode pin was run over 199 edges at each corner, a -40 dBm tone at 6 GHz with noise on and low_gain toggled every 5 ns for 1 us (model, ``make model-modestep``, sweeps/model_modestep.csv). The settled gain stays within 0.18 dB across the edges in each mode, and the gain comes within 0.5 dB of its settled value at most 1.67 ns after an edge (ss_hot, to low gain). The mode delay and time constant come from the slower edge of the transistors' mode step, so the model settles no faster than the circuit.
+The model's mode pin was run over 199 edges at each corner, a -40 dBm tone at 6 GHz with noise on and low_gain toggled every 5 ns for 1 us (model, ``make model-modestep``, sweeps/model_modestep.csv). The settled gain stays within 0.17 dB across the edges in each mode, and the gain comes within 0.5 dB of its settled value at most 1.68 ns after an edge (ss_hot, to low gain). The mode delay and time constant come from the slower edge of the transistors' mode step, so the model settles no faster than the circuit.
 
 Limits of the model:
 

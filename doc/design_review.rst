@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked cases by hand and with small Python models, so their figures were estimates. A second set of cases came later from a reading of the plan and the specification. Each finding below names the test or run that now covers it. Figures come from ``make signoff`` unless stated, with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance) and the tuned load and cascode bias as schematics.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked cases by hand and with small Python models, so their figures were estimates. A second set of cases came later from a reading of the plan and the specification. Each finding below names the test or run that now covers it. Figures come from the sign-off in ``.ci/run`` unless stated, with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance) and the tuned load and cascode bias as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,22 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A blocking cap and Cgd left out of the input loop push S11 at 4.5 GHz to -7.2 dB at tt.
      - blocking
      - No on-chip blocking cap, DC-coupled inputs behind a DC-floating balun. Lg was set on the whole loop, Cgd and the coil loss included, from the sparam bench.
-     - sparam at tt prints rin_hg_6g_ohm (68.2 ohm across the pins) and S11 at both band edges (-10.0 and -12.5 dB). Rin is 34 ohm a side, below the plan's 56 to 60 ohm, because the drawn pair's source wiring and the Ls that the band-edge gain allows hold it there. The budget was a means to the S11 rows, which hold at every corner with 1.9 dB to spare.
+     - sparam at tt prints rin_hg_6g_ohm (65.6 ohm across the pins) and S11 at both band edges (-9.2 and -13.1 dB). Rin is 33 ohm a side, below the plan's 56 to 60 ohm, because the drawn pair's source wiring and the Ls that the band-edge gain allows hold it there. The budget was a means to the S11 rows, which hold at every corner with 1.0 dB to spare.
    * - DR-3
      - Under constant overdrive gm follows mobility, about 0.72 to 1.5 times typical, and Rin with it, so S11 fails at a band edge at ss_hot or near 6 GHz at ff_cold.
      - blocking
      - The constant-overdrive mirror stays. The reference is modelled as a bandgap over rppd, and the corners cross transistors against passives.
-     - sparam at all four corners: Rin at 6 GHz spans only 67.4 to 68.8 ohm across the pins, because the overlap and Cgd carry much of the gate current. The crossings run (``make crossings``, sweeps/crossings.csv) adds seven crossings of process, temperature, supply and the passive corners, and every binding row holds at each. The worst is ss_hot with wcs passives: S11 -10.0 dB, lowest in-band gain 10.84 dB and NF 4.25 dB.
+     - sparam at all four corners: Rin at 6 GHz spans only 64.7 to 66.4 ohm across the pins, because the overlap and Cgd carry much of the gate current. The crossings run (``make crossings``, sweeps/crossings.csv) adds seven crossings of process, temperature, supply and the passive corners, and every binding row holds at each. The worst in gain and NF is ss_hot with wcs passives (lowest in-band gain 11.07 dB, NF 4.08 dB), and the worst S11 is -8.99 dB (ff at 1.08 V and 85 C, bcs passives).
    * - DR-4
      - NF - NFmin grows as T/gm and reaches 0.49 to 0.55 dB at ss_hot and 7.5 GHz for gamma of 2/3.
      - risk
      - Cex and Lg chosen from the fitted noise parameters at the input port at tt and ss_hot.
-     - noise at ss_hot: nf_excess_max_db 0.34 dB; the crossings' largest is 0.41 dB (ff, 1.08 V, 85 C, wcs passives). device at ss_hot: gamma 0.79, delta 2.60, c 0.40j.
+     - noise at ss_hot: nf_excess_max_db 0.31 dB; the crossings' largest is 0.37 dB (ff, 1.08 V, 85 C, wcs passives). device at ss_hot, biased at the circuit's operating point: gamma 0.73, delta 2.51, c 0.39j.
    * - DR-5
      - The plan used the drawn length and ignored the 0.45 fF/um overlap, so a Cex could move Zopt away from Zin*.
      - risk
      - The device bench reports intrinsic and overlap capacitance apart and alpha from simulation. Cex is chosen from a sweep with Lg retuned at each value.
-     - device at tt and ss_hot (datasheet): overdrive 0.175 V (PSP vgt) and alpha 0.95 at tt, above the plan's 0.10 to 0.15 V and 0.6 to 0.8, with every row held. sweeps/cex.csv, three Cex values and three Ls values on the extracted pair at tt and ss_hot.
+     - device at tt and ss_hot (datasheet), biased at the extracted circuit's operating point: overdrive 0.160 V (PSP vgt) and alpha 0.95 at tt, above the plan's 0.10 to 0.15 V and 0.6 to 0.8, with every row held. sweeps/cex.csv, three Cex values and three Ls values on the extracted pair at tt and ss_hot.
    * - DR-6
      - The fit accepts a repeated sweep, a purely resistive set (rank 3) or a four-sweep set with a stale sweep, and reads NF - NFmin 0.16 dB low.
      - blocking
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - R_B of 5 kohm costs about 0.2 dB of NF.
      - minor
      - R_B is 10.3 kohm of rppd.
-     - rb_noise prints rb_share_7g5_pct, 0.80% of the output noise at tt and 0.84% at ss_hot, with the source at the circuit temperature (``signoff sim signoff/saida.toml rb_noise --schematic``). The deck names the feed resistors as the schematic does, so it runs on the schematic only. The drawn feeds extract with the schematic's w and l.
+     - rb_noise prints rb_share_7g5_pct, 0.76% of the output noise at tt and 0.80% at ss_hot, with the source at the circuit temperature (``signoff sim signoff/saida.toml rb_noise --schematic``). The deck names the feed resistors as the schematic does, so it runs on the schematic only. The drawn feeds extract with the schematic's w and l.
    * - DR-8
      - Switching the shunt steps the output common mode.
      - minor
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The stability row reads only differential S-parameters, in which a common-mode loop through the shared supply inductance cancels.
      - risk
      - The stability bench forms the common-mode two-port from the four-port impedances, with the bench supply's 0.5 nH in place, in both modes, and mu_min is the lowest of both modes and both kinds.
-     - stability at every corner, and the configuration's own rows stability_cm_hg and stability_cm_lg: common-mode mu 1.07 at 17.6 GHz (ff_cold) on the extracted core, differential mu 1.16 or more.
+     - stability at every corner, and the configuration's own rows stability_cm_hg and stability_cm_lg: common-mode mu 1.064 at 17.9 GHz (ff_cold) on the extracted core, differential mu 1.15 or more.
    * - CM-2
      - Gain divided by the 50 ohm side of the balun reads 3 dB high, and a model on the same port would agree with the error.
      - blocking
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Cex was chosen where Re(Zopt) met Re(Zin) at 89 ohm, while the source is 100 ohm, and layout adds gate capacitance that moves the balance.
      - risk to the headline
      - Cex and Ls chosen again on the extracted pair, with Lg retuned at each point. The drawn pair adds 69 fF of wiring between each gate and its own source, so the cap itself went from 9.5 to 6.4 um. More Ls raises Rin but costs band-edge gain, which binds first, so Ls stays 0.5 nH.
-     - sweeps/cex.csv (``make cex-sweep``): Cex of 5.4, 6.4 and 7.4 um, Ls of 0.45, 0.5 and 0.55 nH, at tt and ss_hot, from the extraction. With Lg retuned for a real Zin at 6 GHz and Ls at 0.5 nH, going from 5.4 to 7.4 um raises NF at ss_hot from 3.78 to 3.91 dB and moves the worst in-band S11 only from -9.13 to -9.16 dB, since the drawn wiring already adds as much gate-source capacitance as the cap. Ls from 0.45 to 0.55 nH moves S11 from -8.5 to -9.8 dB and costs 0.9 dB of band-edge gain. We kept 6.4 um, which holds the total added gate-source capacitance (cap and wiring, about 130 fF) near the 135 fF found on the schematic, and Lg at 1.35 nH, which puts the resonance toward the 4.5 GHz edge: S11 is -9.88 dB at ss_hot, 1.88 dB inside the limit.
+     - sweeps/cex.csv (``make cex-sweep``): Cex of 5.4, 6.4 and 7.4 um, Ls of 0.45, 0.5 and 0.55 nH, at tt and ss_hot, from the extraction. With Lg retuned for a real Zin at 6 GHz and Ls at 0.5 nH, going from 5.4 to 7.4 um raises NF at ss_hot from 3.69 to 3.82 dB and moves the worst in-band S11 only from -8.83 to -8.87 dB, since the drawn wiring already adds as much gate-source capacitance as the cap. Ls from 0.45 to 0.55 nH moves S11 from -8.2 to -9.4 dB and costs 0.9 dB of band-edge gain (sweep rerun on the redrawn pair and today's load). We kept 6.4 um, which holds the total added gate-source capacitance (cap and wiring, about 130 fF) near the 135 fF found on the schematic. After the redraw of the drawn core, Ls is 0.47 nH and Lg 1.26 nH, which puts the resonance toward the 4.5 GHz edge: S11 is -9.03 dB at ss_hot, 1.03 dB inside the limit.
    * - FC-3
      - The kit's rfnmos model (40 ohm of gate resistance per device) would drop the gain at 6 GHz to 11.5 dB and raise NF to 6.6 dB.
      - blocking if drawn so
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The input device's gate resistance was in no view.
      - minor, found larger
      - The RF blocks (input pair and gain switch) are extracted with wire resistance in the sign-off. Magic's extraction stops at the poly contacts, so the fingers' own poly (0.24 ohm a device) stands as a stated element in cells/saida.sp. The first redrawn pair's wiring was about 4.5 ohm at each gate and 3.5 ohm at each source, and the pair was redrawn again for resistance (doc/failures.rst).
-     - Every row in ``make signoff``, where NF at tt is 3.25 dB with wire resistance. On the 317 K source that the noise benches used until then (doc/failures.rst) the final pair read 3.05 dB with wire resistance against 2.87 dB from capacitance only.
+     - Every row of the sign-off, where NF at tt is 3.09 dB with wire resistance on the redrawn, retuned core (3.25 dB before the redraw). On the 317 K source that the noise benches used until then (doc/failures.rst) the final pair read 3.05 dB with wire resistance against 2.87 dB from capacitance only.
    * - FC-5
      - The noise fit rejected a valid set whose two sources lie on one noise circle.
      - moderate
@@ -106,12 +106,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Extraction simulates each finger as its own device with pre_layout=0, which moves Cgd onto the tank and put the band-edge gain at its limit.
      - blocking after extraction
      - Retuned first on a finger-by-finger stand-in (sweeps/standin.py), then on the extracted core: cascode 204 um, Lload 1.05 nH, Lg 1.35 nH, de-Q 2.5 kohm, shunt halves 7.5 um and a 240 um switch.
-     - sweeps/standin.csv (``make standin``) and every row of ``make signoff`` on the extracted core. The stand-in of the first cut gave 11.6 dB lowest in-band gain at ss_hot and 12.7 dB after the first retune. With today's passives it gives 10.4 dB against 11.3 dB extracted, because Lg is now tuned with the 69 fF of drawn gate-source wiring that the stand-in lacks.
+     - sweeps/standin.csv (``make standin``) and every row of the sign-off on the extracted core. The stand-in of the first cut gave 11.6 dB lowest in-band gain at ss_hot and 12.7 dB after the first retune. With today's passives it gives 10.7 dB against 11.6 dB extracted, because Lg is now tuned with the 69 fF of drawn gate-source wiring that the stand-in lacks.
    * - FC-10
      - A model split into the input pair's transconductance and the load blocks alone reads about 4 dB low.
      - blocking for model_gain
      - A Norton pair on the whole IP (the outputs shorted for Gm, a current into the outputs in each mode with the input terminated for Z), each fitted over the band with one zero and two poles, and compared with a whole-circuit AC gain at 6 GHz from the same bench, which the parameters never read.
-     - The model bench in ``make signoff``: gain_error_db 0.04, 0.02, 0.08 and 0.10 dB at tt, ss_hot, ss_cold and ff_cold (limit 0.5), and the model's own high-gain gain, 16.4 dB or more, held to 13 dB by the row model_gain_hg, which the switch_polarity_model fault fails.
+     - The model bench in the sign-off: gain_error_db 0.13, 0.05, 0.16 and 0.20 dB at tt, ss_hot, ss_cold and ff_cold (limit 0.5), and the model's own high-gain gain, 17.2 dB or more, held to 13 dB by the row model_gain_hg, which the switch_polarity_model fault fails.
 
 Review of the drawn core
 ------------------------

@@ -12,6 +12,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import post
+from measure.netlist import logical_lines, net_name
 from measure.spicedata import MeasureError
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -28,26 +29,6 @@ def spice_number(text):
     return float(found.group(1)) * scale
 
 
-def logical_lines(path):
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError(f"{path}: continuation line before any statement")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def net_name(node):
-    # With wire resistance the extraction splits a net into NET and pieces named NET__suffix
-    return node.split("__", 1)[0].lower()
-
-
 def read_couplings(path, cell):
     """Capacitance between each pair of nets inside .subckt CELL, pieces folded into their net, in F."""
     path = Path(path)
@@ -57,7 +38,7 @@ def read_couplings(path, cell):
     seen = False
     nets = set()
     couplings = defaultdict(float)
-    for line in logical_lines(path):
+    for line in logical_lines(path.read_text(), path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -146,11 +146,8 @@ def branch_currents(directory):
 
 
 def simulate(directory, header, netlist):
-    from model.characterise import CharacteriseError, run_deck, write_deck
-    try:
-        run_deck(write_deck("currents", directory, header, netlist, folder="current_density"))
-    except CharacteriseError as error:
-        raise DensityError(str(error)) from None
+    from model.characterise import run_deck, write_deck
+    run_deck(write_deck("currents", directory, header, netlist, folder="current_density"))
 
 
 # COMMAND LINE

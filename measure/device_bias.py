@@ -11,8 +11,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import device, post
+from measure.netlist import logical_lines, net_name
 from measure.spicedata import MeasureError, read_table
-from model.characterise import CharacteriseError, run_deck, write_deck
+from model.characterise import run_deck, write_deck
 
 DEVICE_MODEL = "sg13_lv_nmos"
 PAIR = "input_pair"
@@ -24,26 +25,10 @@ PROBES_PER_TABLE = 20       # nodes to one wrdata file, to keep its lines short
 
 
 # NETLISTS
-def logical_lines(text):
-    # Continuation lines joined, comments and blank lines dropped, all in lower case as ngspice reads it
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError("a netlist begins with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return [line.lower() for line in lines]
-
-
 def subcircuit(text, name, where):
     # Port names and body lines of one .subckt
     ports, body, inside = None, [], False
-    for line in logical_lines(text):
+    for line in logical_lines(text, where):
         fields = line.split()
         if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == name:
             if ports is not None:
@@ -72,11 +57,6 @@ def instance_nets(lines, instance, cell, where):
     raise MeasureError(f"{where}: no instance {instance} of {cell}")
 
 
-def base_name(node):
-    # An extracted piece is named after its net, as in source_p__label4xt69
-    return node.split("__")[0]
-
-
 def input_fingers(text, side, where="netlist"):
     # Every device of the pair whose gate is a piece of gate_<side>; drain and source are
     # told apart by net, because the extraction writes a finger either way round
@@ -88,12 +68,12 @@ def input_fingers(text, side, where="netlist"):
         if not fields[0].startswith(("x", "m")):
             continue
         nodes = [field for field in fields[1:] if "=" not in field]
-        if len(nodes) < 5 or nodes[4] != DEVICE_MODEL or base_name(nodes[1]) != gate_net:
+        if len(nodes) < 5 or nodes[4] != DEVICE_MODEL or net_name(nodes[1]) != gate_net:
             continue
         first, gate, second, bulk = nodes[:4]
-        if base_name(first) == source_net and base_name(second) != source_net:
+        if net_name(first) == source_net and net_name(second) != source_net:
             drain, source = second, first
-        elif base_name(second) == source_net and base_name(first) != source_net:
+        elif net_name(second) == source_net and net_name(first) != source_net:
             drain, source = first, second
         else:
             raise MeasureError(f"{where}: {fields[0]} has no single terminal on {source_net}: {first} and {second}")
@@ -119,7 +99,7 @@ def finger_nodes(netlist_text, top_text, deck_text, side):
     pair_ports, _ = subcircuit(netlist_text, PAIR, "netlist")
     top_ports, top_body = subcircuit(top_text, TOP, "LNA netlist")
     pair_nets = instance_nets(top_body, PAIR_INSTANCE, PAIR, "LNA netlist")
-    top_nets = instance_nets(logical_lines(deck_text), TOP_INSTANCE, TOP, "circuit deck")
+    top_nets = instance_nets(logical_lines(deck_text, "circuit deck"), TOP_INSTANCE, TOP, "circuit deck")
     if len(pair_nets) != len(pair_ports) or len(top_nets) != len(top_ports):
         raise MeasureError("an instance's nets and its subcircuit's ports differ in number")
     return [
@@ -234,15 +214,12 @@ def run_bench(directory, header, netlist, temperature):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Input device at the mean bias of the extracted fingers of side p.")
     parser.parse_args(argv)
-    try:
+
+    def compute():
         directory, header, netlist = post.command_paths()
-        temperature = post.circuit_temperature(None)
-        lines = post.format_figures(run_bench(directory, header, netlist, temperature), 6)
-    except (CharacteriseError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+        return run_bench(directory, header, netlist, post.circuit_temperature(None))
+
+    return post.report(compute, digits=6)
 
 
 if __name__ == "__main__":

@@ -42,7 +42,7 @@ SUPPLY_POLE_HZ = np.geomspace(0.2e9, 100e9, 90)
 SUPPLY_POLE_Q = np.geomspace(0.05, 10, 60)
 
 
-class CharacteriseError(Exception):
+class CharacteriseError(MeasureError):
     pass
 
 

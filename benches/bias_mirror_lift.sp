@@ -3,7 +3,8 @@ SAIDA bias mirror lift at DC
 
 Vbench supply 0 {vdd}
 Xref iref supply reference
-Xdut iref gate_p gate_n 0 bias_mirror
+Venable enable 0 {vdd}
+Xdut iref enable gate_p gate_n supply 0 bias_mirror
 
 .control
 set num_threads=1

@@ -9,6 +9,8 @@ Rsupply supply supply_l 0.1
 Lsupply supply_l vdd 0.5n
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
+Venable enable_src 0 {vdd}
+Renable enable_src enable 1k
 Xref iref supply reference
 
 * SOURCE NETWORK AT THE CIRCUIT TEMPERATURE
@@ -19,7 +21,7 @@ Lsource series_l se {source_l}
 Csource se 0 {source_c}
 Xbalun se probe_p in_n balun
 Vprobe probe_p in_p 0
-Xdut in_p in_n out_p out_n mode iref vdd 0 saida
+Xdut in_p in_n out_p out_n mode enable iref vdd 0 saida
 Xmixer out_p out_n mixer_load
 
 * SOURCE NETWORK COPY FOR ITS ADMITTANCE

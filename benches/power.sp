@@ -9,11 +9,13 @@ Rsupply supply supply_l 0.1
 Lsupply supply_l vdd 0.5n
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
+Venable enable_src 0 {vdd}
+Renable enable_src enable 1k
 Xref iref supply reference
 
 Rsource source 0 50
 Xbalun source in_p in_n balun
-Xdut in_p in_n out_p out_n mode iref vdd 0 saida
+Xdut in_p in_n out_p out_n mode enable iref vdd 0 saida
 Xmixer out_p out_n mixer_load
 
 .control

@@ -9,13 +9,15 @@ Rsupply supply supply_l 0.1
 Lsupply supply_l vdd 0.5n
 Vmode mode_src 0 {low_gain*vdd}
 Rmode mode_src mode 1k
+Venable enable_src 0 {vdd}
+Renable enable_src enable 1k
 Xref iref supply reference
 
 Vsource source 0 dc 0 ac 1
 Rsource source se 50
 Xbalun se pin_p pin_n balun
 Vprobe pin_p in_p 0
-Xdut in_p pin_n out_p out_n mode iref vdd 0 saida
+Xdut in_p pin_n out_p out_n mode enable iref vdd 0 saida
 Xmixer out_p out_n mixer_load
 
 .control

@@ -10,6 +10,8 @@ Rsupply supply supply_l 0.1
 Lsupply supply_l vdd 0.5n
 Vmode mode_src 0 {low_gain*vdd}
 Rmode mode_src mode 1k
+Venable enable_src 0 {vdd}
+Renable enable_src enable 1k
 Xref iref supply reference
 
 * unit currents into each port in turn, ports otherwise open
@@ -17,7 +19,7 @@ Iport_1 0 in_p dc 0 ac {drive_1}
 Iport_2 0 in_n dc 0 ac {drive_2}
 Iport_3 0 out_p dc 0 ac {drive_3}
 Iport_4 0 out_n dc 0 ac {drive_4}
-Xdut in_p in_n out_p out_n mode iref vdd 0 saida
+Xdut in_p in_n out_p out_n mode enable iref vdd 0 saida
 Xmixer out_p out_n mixer_load
 
 .control

@@ -12,12 +12,14 @@ Xref iref supply reference
 * high gain, low gain from 5.5 ns, high gain from 11 ns
 Vmode mode_src 0 pwl(0 0 5.5n 0 5.6n {vdd} 11n {vdd} 11.1n 0)
 Rmode mode_src mode 1k
+Venable enable_src 0 {vdd}
+Renable enable_src enable 1k
 
 * -40 dBm available from 50 ohm is 6.325 mV of open-circuit peak
 Vsource source 0 dc 0 sin(0 6.325m 6e9)
 Rsource source se 50
 Xbalun se in_p in_n balun
-Xdut in_p in_n out_p out_n mode iref vdd 0 saida
+Xdut in_p in_n out_p out_n mode enable iref vdd 0 saida
 Xmixer out_p out_n mixer_load
 
 .control

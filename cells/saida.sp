@@ -1,9 +1,9 @@
 * SAIDA low-noise amplifier
-.subckt saida in_p in_n out_p out_n low_gain iref vdd vss
+.subckt saida in_p in_n out_p out_n low_gain enable iref vdd vss
 
 * BLOCKS
 Xpair gate_dev_p gate_dev_n source_p source_n out_p out_n cascode vss input_pair
-Xbias iref gate_p gate_n vss bias_mirror
+Xbias iref enable gate_p gate_n vdd vss bias_mirror
 Xcascode cascode vdd vss cascode_bias
 Xswitch out_p out_n low_gain vdd vss gain_switch
 Xload out_p out_n vdd vss tuned_load

@@ -10,13 +10,15 @@ Rsupply supply supply_l 0.1
 Lsupply supply_l vdd 0.5n
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
+Venable enable_src 0 {vdd}
+Renable enable_src enable 1k
 Xref iref supply reference
 
 Vsource source 0 dc 0 ac 1
 * The source resistor makes noise at the circuit temperature, and only its share is read
 Rsource source se 50
 Xbalun se in_p in_n balun
-Xdut in_p in_n out_p out_n mode iref vdd 0 saida
+Xdut in_p in_n out_p out_n mode enable iref vdd 0 saida
 Xmixer out_p out_n mixer_load
 
 .control

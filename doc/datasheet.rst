@@ -45,6 +45,9 @@ Pins
    * - low_gain
      - input
      - CMOS level of the supply, 0 for high gain, 1 for low gain
+   * - enable
+     - input
+     - CMOS level of the supply, 1 powers the IP up, 0 powers it down (see Power-down)
    * - iref
      - input
      - 100 uA reference current, sunk by the IP
@@ -67,7 +70,7 @@ Blocks
    in_p ─ Lg_p ── M1p ═ Cex_p         M1n ═ Cex_n ── Lg_n ─ in_n       input_pair
                   │  ▲                   │  ▲
                 Ls_p │ gate_p          Ls_n │ gate_n
-                  │  └─ R_B ─ bias_mirror ─ R_B ─┘ ◄── iref
+                  │  └─ R_B ─ bias_mirror ─ R_B ─┘ ◄── iref, enable
                  vss
 
 .. list-table::
@@ -81,7 +84,7 @@ Blocks
      - M1 300 um by 0.13 um in 150 fingers a side, cascode 204 um, Cex cap_cmim 6.4 um square, common centroid
    * - bias_mirror
      - cells/bias_mirror.sp, layout/bias_mirror.py
-     - constant-overdrive replica and lift, R_B feeds of 10.3 kohm rppd
+     - constant-overdrive replica and lift, R_B feeds of 10.3 kohm rppd, a 10 um power-down NMOS from the lifted node to vss with its inverter
    * - gain_switch
      - cells/gain_switch.sp, layout/gain_switch.py
      - 240 um PMOS between two 7.5 um rppd halves, drawn as two mirrored 60-finger units, one inverter

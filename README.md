@@ -13,7 +13,7 @@ SAIDA is a differential, inductively source-degenerated cascode LNA for a 4.5 to
    in_p ─ Lg_p ── M1p ═ Cex_p         M1n ═ Cex_n ── Lg_n ─ in_n       input_pair
                   │  ▲                   │  ▲
                 Ls_p │ gate_p          Ls_n │ gate_n
-                  │  └─ R_B ─ bias_mirror ─ R_B ─┘ ◄── iref
+                  │  └─ R_B ─ bias_mirror ─ R_B ─┘ ◄── iref, enable
                  vss
 ```
 

@@ -1,7 +1,7 @@
 CONFIG := signoff/saida.toml
 CORNER ?= tt
 BENCHES := sparam noise tran power stability supply
-LAYOUTS := input_pair gain_switch bias_mirror
+LAYOUTS := input_pair gain_switch bias_mirror tuned_load cascode_bias
 PYTHON_EXE ?= python3
 RECORD_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_RUNS := build/signoff/saida.sim.model/spec/model

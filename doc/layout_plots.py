@@ -10,8 +10,9 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("input_pair", "gain_switch", "bias_mirror")
+CELLS = ("input_pair", "gain_switch", "bias_mirror", "tuned_load", "cascode_bias")
 WIDTH = 900
+HEIGHT = 600                # a tall block is drawn narrower
 
 
 def main(argv):
@@ -36,9 +37,10 @@ def main(argv):
         view.max_hier()
         box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
         view.zoom_box(box)
-        height = max(200, min(1400, int(WIDTH * box.height() / box.width())))
+        scale = min(WIDTH / box.width(), HEIGHT / box.height())
+        width, height = int(box.width() * scale), max(200, int(box.height() * scale))
         target = ROOT / "doc" / "img" / f"layout_{cell}.png"
-        view.save_image(str(target), WIDTH, height)
+        view.save_image(str(target), width, height)
         print(target.relative_to(ROOT))
     return 0
 

@@ -17,7 +17,16 @@ BAD_SIZES = {
                     ("SWITCH_FINGERS", "7", "is not a multiple of 10 nm"),
                     ("SWITCH_FINGERS", "15", "SWITCH_FINGERS = 15 does not split into two mirrored units"),
                     ("SHUNT_WIDTH", "0.4", "SHUNT_WIDTH = 0.4 um is under the kit's 0.5 um")],
+    "tuned_load": [("DEQ_WIDTH", "0.4", "DEQ_WIDTH = 0.4: rppd needs at least 0.5 um"),
+                   ("DEQ_LENGTH", "20.005", "DEQ_LENGTH = 20.005: give a multiple of 10 nm"),
+                   ("DEQ_LENGTH", "150.0", "DEQ_LENGTH = 150: a straight resistor of up to 100 um")],
+    "cascode_bias": [("FILTER_WIDTH", "0.4", "FILTER_WIDTH = 0.4: rppd needs at least 0.5 um"),
+                     ("CAP_WIDTH", "80.0", "CAP_WIDTH = 80: this column draws a cmim side from 2 to 75 um"),
+                     ("CAP_LENGTH", "1.5", "CAP_LENGTH = 1.5: this column draws a cmim side")],
 }
+
+# Current of every branch that a path record may name, 1 mA each
+CURRENTS = {name: 1.0 for name in ("drain_p", "drain_n", "iref", "deq", "filter")}
 
 
 def python_with_klayout():
@@ -60,7 +69,37 @@ def test_size_it_cannot_draw(tmp_path, script, constant, value, message):
     assert not (tmp_path / "build" / "layout" / f"{script}.gds").exists()
 
 
-@pytest.mark.parametrize("script", ["input_pair", "bias_mirror"])
+def schematic_ports(cell):
+    text = (ROOT / "cells" / f"{cell}.sp").read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, flags=re.M)
+    assert match, f"cells/{cell}.sp has no .subckt {cell}"
+    return set(match.group(1).split())
+
+
+@pytest.mark.parametrize("script", sorted(BAD_SIZES) + ["input_pair"])
+def test_every_port_is_labelled_on_its_metal(tmp_path, script):
+    import klayout.db as db
+
+    copy_of(tmp_path, script)
+    run = draw(tmp_path, script)
+    assert run.returncode == 0, run.stderr
+    layout = db.Layout()
+    layout.read(str(tmp_path / "build" / "layout" / f"{script}.gds"))
+    top = layout.top_cells()[0]
+    labelled = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 25:
+            continue
+        metal = db.Region(top.begin_shapes_rec(layout.find_layer(info.layer, 0)))
+        for shape in top.shapes(index).each():
+            point = shape.text.trans.disp
+            if metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count():
+                labelled.add(shape.text_string)
+    assert schematic_ports(script) <= labelled
+
+
+@pytest.mark.parametrize("script", ["input_pair", "bias_mirror", "tuned_load", "cascode_bias"])
 def test_every_recorded_path_is_measured(tmp_path, script):
     from measure.current_density import Drawing, block_ratios
 
@@ -68,8 +107,7 @@ def test_every_recorded_path_is_measured(tmp_path, script):
     run = draw(tmp_path, script)
     assert run.returncode == 0, run.stderr
     folder = tmp_path / "build" / "layout"
-    ratios = block_ratios(folder / f"{script}.gds", folder / f"{script}.paths.json",
-                          {"drain_p": 1.0, "drain_n": 1.0, "iref": 1.0})
+    ratios = block_ratios(folder / f"{script}.gds", folder / f"{script}.paths.json", CURRENTS)
     assert ratios and all(ratio > 0 for ratio in ratios.values())
 
     # known widths: the TopMetal1 out bus and a PCell strip
@@ -81,5 +119,11 @@ def test_every_recorded_path_is_measured(tmp_path, script):
         assert widths["out_p bus at its port"] == pytest.approx(2.0, abs=1e-3)
         assert widths["out_n bus at its port"] == pytest.approx(2.0, abs=1e-3)
         assert all(width == pytest.approx(0.16, abs=1e-3) for name, width in widths.items() if name.endswith("strip"))
-    else:
+    elif script == "bias_mirror":
         assert widths["replica drain strip"] == pytest.approx(0.16, abs=1e-3)
+    elif script == "tuned_load":
+        # each head of the 1 um wide de-Q resistor, across the resistor
+        assert widths == {"out_p head": pytest.approx(0.96, abs=1e-3), "out_n head": pytest.approx(0.96, abs=1e-3)}
+    else:
+        assert widths == {"filter vdd head": pytest.approx(0.46, abs=1e-3),
+                          "filter cascode head": pytest.approx(0.46, abs=1e-3)}

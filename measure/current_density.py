@@ -28,6 +28,9 @@ GDS_LAYER = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (
              "TopMetal1": (126, 0), "TopMetal2": (134, 0), "Cont": (6, 0), "Via1": (19, 0), "Via2": (29, 0),
              "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0)}
 
+# Branch currents that the bench writes, each named in the layout scripts' path records
+BRANCHES = ("drain_p", "drain_n", "iref", "deq", "filter")
+
 # Seconds at the end of the transient over which the branch currents are averaged
 SETTLED_S = 5e-9
 
@@ -135,14 +138,14 @@ def block_ratios(gds, records, currents_ma):
 def branch_currents(directory):
     """Settled branch currents of the whole circuit in mA, from the bench's transient."""
     try:
-        data = read_table(Path(directory) / "currents.dat", ("time", "drain_p", "drain_n", "iref"))
+        data = read_table(Path(directory) / "currents.dat", ("time",) + BRANCHES)
     except MeasureError as error:
         raise DensityError(str(error)) from None
     time = data["time"].real
     if time[-1] - time[0] < 2 * SETTLED_S:
         raise DensityError(f"the transient is only {(time[-1] - time[0]) * 1e9:.3g} ns long")
     settled = time >= time[-1] - SETTLED_S
-    return {name: 1e3 * float(np.mean(data[name].real[settled])) for name in ("drain_p", "drain_n", "iref")}
+    return {name: 1e3 * float(np.mean(data[name].real[settled])) for name in BRANCHES}
 
 
 def simulate(directory, header, netlist):

@@ -132,20 +132,33 @@ def test_settled_currents_in_milliamps(tmp_path):
     # a start-up step that the last 5 ns leave out
     drain = [2e-3 if t < 20e-9 else 6.5e-3 for t in time]
     write_columns(tmp_path / "currents.dat", {"time": time, "drain_p": drain, "drain_n": [6.4e-3] * 31,
-                                              "iref": [1e-4] * 31})
+                                              "iref": [1e-4] * 31, "deq": [-2e-9] * 31, "filter": [3e-12] * 31})
     currents = branch_currents(tmp_path)
     assert currents["drain_p"] == pytest.approx(6.5) and currents["drain_n"] == pytest.approx(6.4)
     assert currents["iref"] == pytest.approx(0.1)
+    assert currents["deq"] == pytest.approx(-2e-6) and currents["filter"] == pytest.approx(3e-9)
 
 
 def test_short_or_missing_transient(tmp_path):
-    write_columns(tmp_path / "currents.dat", {"time": [0, 1e-9, 2e-9], "drain_p": [1, 1, 1], "drain_n": [1, 1, 1],
-                                              "iref": [1, 1, 1]})
+    full = {"drain_p": [1, 1, 1], "drain_n": [1, 1, 1], "iref": [1, 1, 1], "deq": [0, 0, 0], "filter": [0, 0, 0]}
+    write_columns(tmp_path / "currents.dat", {"time": [0, 1e-9, 2e-9], **full})
     with pytest.raises(DensityError, match="only 2 ns long"):
         branch_currents(tmp_path)
-    write_columns(tmp_path / "currents.dat", {"time": [0, 1e-8, 2e-8], "drain_p": [1, 1, 1], "iref": [1, 1, 1]})
-    with pytest.raises(DensityError, match="drain_n"):
-        branch_currents(tmp_path)
+    for missing in ("drain_n", "deq", "filter"):
+        columns = {name: values for name, values in full.items() if name != missing}
+        write_columns(tmp_path / "currents.dat", {"time": [0, 1e-8, 2e-8], **columns})
+        with pytest.raises(DensityError, match=missing):
+            branch_currents(tmp_path)
+
+
+def test_signal_branches_of_the_resistor_blocks(tmp_path):
+    # a 1 uA de-Q current in a 0.96 um head and its one contact bar, whichever way it flows
+    paths = [line("head", ["Metal1"], current="deq", at=(0.5, -1, 0.5, 2)),
+             {"name": "bar", "current": "deq", "share": 1.0, "cuts": "Cont", "box": [0, 0, 1, 1]}]
+    gds, records = drawing(tmp_path, {METAL1: [(0, 0.02, 1, 0.98)], (6, 0): [(0.2, 0.07, 0.8, 0.93)]}, paths)
+    ratios = block_ratios(gds, records, {"deq": -1e-3})
+    assert ratios["head"] == pytest.approx(1e-3 / 0.96, rel=1e-9)
+    assert ratios["bar"] == pytest.approx(1e-3 / 0.3, rel=1e-9)
 
 
 def test_command_outside_the_sign_off(monkeypatch, capsys):

@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 RECORD_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_RUNS := build/signoff/saida.sim.model/spec/model
 
-.PHONY: test tt bench device signoff layout rules layout-plots standin crossings cex-sweep model model-params model-linearity model-modestep plots clean
+.PHONY: test tt bench device signoff layout rules floorplan wire-cap layout-plots standin crossings cex-sweep model model-params model-linearity model-modestep plots clean
 
 test:
 	python3 -m pytest -q tests
@@ -36,6 +36,15 @@ layout_%:
 # The rule script of our own on every drawn block
 rules: layout
 	@for cell in $(LAYOUTS); do echo "$$cell:"; $(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds || exit 1; done
+
+# The floorplan's tables and picture, from the drawn blocks and the wire table
+floorplan: layout
+	python3 layout/floorplan.py --plot doc/img/floorplan.png
+
+# Capacitance per um of every wire layer and width that the floorplan draws
+WIRES := "TopMetal2 2" "Metal5 0.5" "Metal5 5" "Metal2 0.5"
+wire-cap:
+	@for wire in $(WIRES); do python3 layout/wire_cap.py $$wire --record doc/wire_cap.csv || exit 1; done
 
 standin:
 	python3 sweeps/standin.py input_pair --record sweeps/standin.csv

@@ -546,3 +546,184 @@ Every full-current path of the drawn blocks is held to the kit's maximum current
 .. image:: img/layout_bias_mirror.png
 
 The layout pictures are drawn from the GDS by doc/layout_plots.py (``make layout-plots``).
+
+Tuned load and cascode bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The tuned load is the de-Q rppd (1 um by 20 um) laid along the line between the outputs and centred on the block's centre line, so that out_p and out_n see the same drawing. A ptap strip under it ties the resistor's substrate terminal. The block has no device on vdd, but the sign-off's LVS needs every port of the schematic labelled on a drawn shape, so a Metal1 strap above the resistor carries the vdd port. The resistance across the outputs at their DC level is 5.208 kohm at tt (row r_deq, 4.68 to 5.72 kohm, ``signoff run signoff/tuned_load.toml``, extracted).
+
+The cascode bias is a column: the filter rppd (0.5 um by 46 um, 23.5 kohm) up its left side, a 17 um by 44 um cap_cmim (1.13 pF) beside it, and the cascode stack under the resistor's lower head, where the line from the input pair lands. The first sizing (5.2 kohm and 600 fF, a corner near 50 MHz) passed vdd to the cascode gate only 6.9 dB down at 100 MHz, which is no filter there. The cascode's source follows its gate, so ripple on the gate moves the input devices' V_DS. We hold the gate to a tenth of the supply ripple at 100 MHz (row rejection_100m, -20 dB or less), which keeps this path ten times weaker than the ripple that the load coils bring to the outputs directly. The extracted block gives -24.5 dB at tt, -22.8 dB at ss_hot and -26.1 dB at ff_cold, with the corner at 6.0, 7.3 and 5.0 MHz (``signoff run signoff/cascode_bias.toml``). The gate draws no DC current, so it still sits at vdd.
+
+.. list-table:: the two resistor blocks (``signoff run`` of their own configurations, extracted)
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - own row, worst
+     - LU.b distance, at most 20 um
+     - wide-metal places, none allowed
+   * - tuned_load
+     - 21.2 by 4.9
+     - de-Q resistance, 5.208 kohm at tt (4.68 to 5.72 kohm)
+     - 0 (no N+)
+     - 0
+   * - cascode_bias
+     - 20.5 by 51.5
+     - rejection of vdd at 100 MHz, -22.8 dB at ss_hot (at most -20 dB)
+     - 0 (no N+)
+     - 0
+
+Neither block carries DC current at rest: the two outputs sit at the same level, and the filter feeds the cascode gates and a capacitor. Their scripts still record each resistor's heads and contacts, and the current-density bench takes each resistor's current from the voltage across it in the whole circuit's transient over its typical value. At tt the de-Q resistor carries 4.1 nA (21 uV between the outputs) and the filter 0.22 nA (leakage at the cascode node), 1.4e-5 and 7e-7 of the kit's allowance (extracted, ``signoff sim signoff/saida.toml current_density --corner tt``). Only signal and leakage currents flow in these blocks.
+
+.. image:: img/layout_tuned_load.png
+
+.. image:: img/layout_cascode_bias.png
+
+Floorplan
+---------
+The core places the five drawn blocks around the input pair, whose centre is the origin of the plan. The gain switch and the tuned load lie above the pair on its centre line, between the two out lines, and the cascode bias stands in a column above the pair's cascode join, beside the out_n line. The bias mirror lies below, turned over so that its two feed pads sit either side of the centre line and the feeds to the two gate joins are of equal length. Beside it, 15 um by 10 um is kept for its power-down switch and inverter. Blocks are 4 um apart, which leaves room for the supply straps and the gate feeds, and 3 um from the core's edge. The core is 130.9 um by 156.6 um (20,500 um2, against 25,000), and the cascode bias's column sets its height.
+
+.. image:: img/floorplan.png
+
+.. list-table:: blocks (layout/floorplan.py on the blocks' GDS, doc/floorplan_blocks.csv)
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - lower left corner (um)
+     - note
+   * - input_pair
+     - 118.9 by 56.8
+     - -59.43, -28.38
+     - centre at the origin
+   * - bias_mirror
+     - 38.3 by 24.4
+     - -1.45, -56.76
+     - turned over; 53.3 by 34.4 um kept
+   * - gain_switch
+     - 74.9 by 13.7
+     - -37.43, 32.38
+     - on the centre line
+   * - tuned_load
+     - 21.2 by 4.9
+     - -10.61, 50.12
+     - on the centre line
+   * - cascode_bias
+     - 20.5 by 51.5
+     - 41.18, 32.38
+     - cascode port on the line at x = 42.0
+   * - core
+     - 130.9 by 156.6
+     - -65.43, -69.76
+     - outline
+
+Each out line leaves its TopMetal1 bus straight up on TopMetal2 over the gain switch's port to the top edge, and a Metal5 strap joins it to the tuned load. The out_n bus lies 6 um below the out_p bus, so its line is 6 um longer. Each source leaves its join sideways on 5 um of Metal5, under the join's TopMetal1 gate and below the Cex, and turns down on TopMetal2 outside the pair to the bottom edge. The gate feeds run on Metal5 along a lane 2 um under the pair and rise on TopMetal2 onto the gate joins at y = -17.5 um, where both joins carry TopMetal1, and a TopMetal2 line takes each gate from its join to the side edge. The cascode line jogs off the pair's cascode join on Metal2 to x = 42.0 um, clear of the gate_n join's TopMetal1, and rises on TopMetal2 to the cascode bias.
+
+.. list-table:: wires between blocks (doc/floorplan_wires.csv); capacitance to substrate
+   :header-rows: 1
+
+   * - element
+     - net
+     - from, to
+     - layer, width (um)
+     - length (um)
+     - capacitance (fF)
+   * - Cw_gate_p_feed
+     - gate_p
+     - bias_mirror.gate_p, gate_p riser
+     - Metal5, 0.5
+     - 47.97
+     - 2.81
+   * - Cw_gate_p_riser
+     - gate_p
+     - gate_p feed, input_pair.gate_p
+     - TopMetal2, 2
+     - 12.88
+     - 0.89
+   * - Cw_gate_p_pin
+     - gate_p
+     - input_pair.gate_p, pin gate_p
+     - TopMetal2, 2
+     - 18.71
+     - 1.29
+   * - Cw_source_p_exit
+     - source_p
+     - input_pair.source_p, source_p stack
+     - Metal5, 5
+     - 12.21
+     - 1.11
+   * - Cw_source_p_pin
+     - source_p
+     - source_p stack, pin source_p
+     - TopMetal2, 2
+     - 57.76
+     - 3.98
+   * - Cw_out_p_line
+     - out_p
+     - input_pair.out_p, pin out_p
+     - TopMetal2, 2
+     - 83.87
+     - 5.77
+   * - Cw_out_p_deq
+     - out_p
+     - out_p line, tuned_load.out_p
+     - Metal5, 0.5
+     - 26.87
+     - 1.57
+   * - Cw_gate_n_feed
+     - gate_n
+     - bias_mirror.gate_n, gate_n riser
+     - Metal5, 0.5
+     - 47.97
+     - 2.81
+   * - Cw_gate_n_riser
+     - gate_n
+     - gate_n feed, input_pair.gate_n
+     - TopMetal2, 2
+     - 12.88
+     - 0.89
+   * - Cw_gate_n_pin
+     - gate_n
+     - input_pair.gate_n, pin gate_n
+     - TopMetal2, 2
+     - 18.71
+     - 1.29
+   * - Cw_source_n_exit
+     - source_n
+     - input_pair.source_n, source_n stack
+     - Metal5, 5
+     - 12.21
+     - 1.11
+   * - Cw_source_n_pin
+     - source_n
+     - source_n stack, pin source_n
+     - TopMetal2, 2
+     - 57.76
+     - 3.98
+   * - Cw_out_n_line
+     - out_n
+     - input_pair.out_n, pin out_n
+     - TopMetal2, 2
+     - 89.87
+     - 6.18
+   * - Cw_out_n_deq
+     - out_n
+     - out_n line, tuned_load.out_n
+     - Metal5, 0.5
+     - 26.87
+     - 1.57
+   * - Cw_cascode_jog
+     - cascode
+     - input_pair.cascode, cascode stack
+     - Metal2, 0.5
+     - 1.22
+     - 0.10
+   * - Cw_cascode_line
+     - cascode
+     - cascode stack, cascode_bias.cascode
+     - TopMetal2, 2
+     - 35.03
+     - 2.41
+
+A wire's capacitance is its length times the capacitance per um of a straight wire of its layer and width, extracted by Magic with the kit's tech (layout/wire_cap.py, doc/wire_cap.csv). The figure per um is the difference between a 100 um and a 200 um wire over 100 um, so that the ends drop out: 0.0688 fF/um for TopMetal2 2 um wide, 0.0586 for Metal5 0.5 um, 0.0907 for Metal5 5 um and 0.0787 for Metal2 0.5 um. Coupling to neighbouring wires and to the blocks underneath is left out, and it comes with the extraction of the assembled core. The top cell carries each wire as a Cw element in place of the earlier estimates. Each gate gets 4.99 fF (estimated 10 fF), each source 5.09 fF (5 fF), out_p 7.34 fF and out_n 7.75 fF (15 fF) and the cascode 2.51 fF (5 fF).
+
+With these loads and all five blocks extracted, the worst in-band S11 at ss_hot is -9.09 dB and the lowest in-band high-gain gain 11.68 dB, against -9.03 and 11.63 dB with the estimates (extracted, ``signoff sim signoff/saida.toml sparam --corner ss_hot``). Without mismatch the supply rejection at tt moves from -70.4 to -68.6 dB (extracted, supply_nominal at tt), and the 0.41 fF by which out_n's line outweighs out_p's accounts for it: with the two set equal, the same run gives -70.6 dB (one run at tt on a copy).

@@ -29,10 +29,10 @@ Rw_gate_p gate_p gate_dev_p 0.24
 Rw_gate_n gate_n gate_dev_n 0.24
 * The wires between the blocks as the floorplan draws them, each its length times the
 * capacitance per um to substrate of a straight wire of its layer and width, extracted by Magic
-* gate_p, bias_mirror.gate_p to gate_p riser: Metal5 0.5 um wide, 47.97 um
-Cw_gate_p_feed gate_p vss 2.81f
-* gate_n, bias_mirror.gate_n to gate_n riser: Metal5 0.5 um wide, 47.97 um
-Cw_gate_n_feed gate_n vss 2.81f
+* gate_p, bias_mirror.gate_p to gate_p riser: Metal5 0.5 um wide, 48.49 um
+Cw_gate_p_feed gate_p vss 2.84f
+* gate_n, bias_mirror.gate_n to gate_n riser: Metal5 0.5 um wide, 48.49 um
+Cw_gate_n_feed gate_n vss 2.84f
 * gate_p, gate_p feed to input_pair.gate_p: TopMetal2 2 um wide, 12.88 um
 Cw_gate_p_riser gate_p vss 0.89f
 * gate_n, gate_n feed to input_pair.gate_n: TopMetal2 2 um wide, 12.88 um
@@ -45,10 +45,10 @@ Cw_gate_n_pin gate_n vss 1.29f
 Cw_source_p_exit source_p vss 1.11f
 * source_n, input_pair.source_n to source_n stack: Metal5 5 um wide, 12.21 um
 Cw_source_n_exit source_n vss 1.11f
-* source_p, source_p stack to pin source_p: TopMetal2 2 um wide, 57.76 um
-Cw_source_p_pin source_p vss 3.98f
-* source_n, source_n stack to pin source_n: TopMetal2 2 um wide, 57.76 um
-Cw_source_n_pin source_n vss 3.98f
+* source_p, source_p stack to pin source_p: TopMetal2 2 um wide, 48.28 um
+Cw_source_p_pin source_p vss 3.32f
+* source_n, source_n stack to pin source_n: TopMetal2 2 um wide, 48.28 um
+Cw_source_n_pin source_n vss 3.32f
 * out_n leaves its bus 6 um below out_p's, on the far side of the pair's centre line
 * out_p, input_pair.out_p to pin out_p: TopMetal2 2 um wide, 83.87 um
 Cw_out_p_line out_p vss 5.77f

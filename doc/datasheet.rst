@@ -583,7 +583,7 @@ Neither block carries DC current at rest: the two outputs sit at the same level,
 
 Floorplan
 ---------
-The core places the five drawn blocks around the input pair, whose centre is the origin of the plan. The gain switch and the tuned load lie above the pair on its centre line, between the two out lines, and the cascode bias stands in a column above the pair's cascode join, beside the out_n line. The bias mirror lies below, turned over so that its two feed pads sit either side of the centre line and the feeds to the two gate joins are of equal length. Beside it, 15 um by 10 um is kept for its power-down switch and inverter. Blocks are 4 um apart, which leaves room for the supply straps and the gate feeds, and 3 um from the core's edge. The core is 130.9 um by 156.6 um (20,500 um2, against 25,000), and the cascode bias's column sets its height.
+The core places the five drawn blocks around the input pair, whose centre is the origin of the plan. The gain switch and the tuned load lie above the pair on its centre line, between the two out lines, and the cascode bias stands in a column above the pair's cascode join, beside the out_n line. The bias mirror lies below, turned over so that its two feed pads sit either side of the centre line and the feeds to the two gate joins are of equal length. Its power-down switch and inverter are drawn inside it, under the replica. Blocks are 4 um apart, which leaves room for the supply straps and the gate feeds, and 3 um from the core's edge. The core is 130.9 um by 147.2 um (19,300 um2, against 25,000), and the cascode bias's column sets its height.
 
 .. image:: img/floorplan.png
 
@@ -599,9 +599,9 @@ The core places the five drawn blocks around the input pair, whose centre is the
      - -59.43, -28.38
      - centre at the origin
    * - bias_mirror
-     - 38.3 by 24.4
-     - -1.45, -56.76
-     - turned over; 53.3 by 34.4 um kept
+     - 38.3 by 24.9
+     - -1.45, -57.28
+     - turned over
    * - gain_switch
      - 74.9 by 13.7
      - -37.43, 32.38
@@ -615,8 +615,8 @@ The core places the five drawn blocks around the input pair, whose centre is the
      - 41.18, 32.38
      - cascode port on the line at x = 42.0
    * - core
-     - 130.9 by 156.6
-     - -65.43, -69.76
+     - 130.9 by 147.2
+     - -65.43, -60.28
      - outline
 
 Each out line leaves its TopMetal1 bus straight up on TopMetal2 over the gain switch's port to the top edge, and a Metal5 strap joins it to the tuned load. The out_n bus lies 6 um below the out_p bus, so its line is 6 um longer. Each source leaves its join sideways on 5 um of Metal5, under the join's TopMetal1 gate and below the Cex, and turns down on TopMetal2 outside the pair to the bottom edge. The gate feeds run on Metal5 along a lane 2 um under the pair and rise on TopMetal2 onto the gate joins at y = -17.5 um, where both joins carry TopMetal1, and a TopMetal2 line takes each gate from its join to the side edge. The cascode line jogs off the pair's cascode join on Metal2 to x = 42.0 um, clear of the gate_n join's TopMetal1, and rises on TopMetal2 to the cascode bias.
@@ -634,8 +634,8 @@ Each out line leaves its TopMetal1 bus straight up on TopMetal2 over the gain sw
      - gate_p
      - bias_mirror.gate_p, gate_p riser
      - Metal5, 0.5
-     - 47.97
-     - 2.81
+     - 48.49
+     - 2.84
    * - Cw_gate_p_riser
      - gate_p
      - gate_p feed, input_pair.gate_p
@@ -658,8 +658,8 @@ Each out line leaves its TopMetal1 bus straight up on TopMetal2 over the gain sw
      - source_p
      - source_p stack, pin source_p
      - TopMetal2, 2
-     - 57.76
-     - 3.98
+     - 48.28
+     - 3.32
    * - Cw_out_p_line
      - out_p
      - input_pair.out_p, pin out_p
@@ -676,8 +676,8 @@ Each out line leaves its TopMetal1 bus straight up on TopMetal2 over the gain sw
      - gate_n
      - bias_mirror.gate_n, gate_n riser
      - Metal5, 0.5
-     - 47.97
-     - 2.81
+     - 48.49
+     - 2.84
    * - Cw_gate_n_riser
      - gate_n
      - gate_n feed, input_pair.gate_n
@@ -700,8 +700,8 @@ Each out line leaves its TopMetal1 bus straight up on TopMetal2 over the gain sw
      - source_n
      - source_n stack, pin source_n
      - TopMetal2, 2
-     - 57.76
-     - 3.98
+     - 48.28
+     - 3.32
    * - Cw_out_n_line
      - out_n
      - input_pair.out_n, pin out_n
@@ -727,6 +727,6 @@ Each out line leaves its TopMetal1 bus straight up on TopMetal2 over the gain sw
      - 35.03
      - 2.41
 
-A wire's capacitance is its length times the capacitance per um of a straight wire of its layer and width, extracted by Magic with the kit's tech (layout/wire_cap.py, doc/wire_cap.csv). The figure per um is the difference between a 100 um and a 200 um wire over 100 um, so that the ends drop out: 0.0688 fF/um for TopMetal2 2 um wide, 0.0586 for Metal5 0.5 um, 0.0907 for Metal5 5 um and 0.0787 for Metal2 0.5 um. Coupling to neighbouring wires and to the blocks underneath is left out, and it comes with the extraction of the assembled core. The top cell carries each wire as a Cw element in place of the earlier estimates. Each gate gets 4.99 fF (estimated 10 fF), each source 5.09 fF (5 fF), out_p 7.34 fF and out_n 7.75 fF (15 fF) and the cascode 2.51 fF (5 fF).
+A wire's capacitance is its length times the capacitance per um of a straight wire of its layer and width, extracted by Magic with the kit's tech (layout/wire_cap.py, doc/wire_cap.csv). The figure per um is the difference between a 100 um and a 200 um wire over 100 um, so that the ends drop out: 0.0688 fF/um for TopMetal2 2 um wide, 0.0586 for Metal5 0.5 um, 0.0907 for Metal5 5 um and 0.0787 for Metal2 0.5 um. Coupling to neighbouring wires and to the blocks underneath is left out, and it comes with the extraction of the assembled core. The top cell carries each wire as a Cw element in place of the earlier estimates. Each gate gets 5.02 fF (estimated 10 fF), each source 4.43 fF (5 fF), out_p 7.34 fF and out_n 7.75 fF (15 fF) and the cascode 2.51 fF (5 fF).
 
 With these loads and all five blocks extracted, the worst in-band S11 at ss_hot is -9.09 dB and the lowest in-band high-gain gain 11.68 dB, against -9.03 and 11.63 dB with the estimates (extracted, ``signoff sim signoff/saida.toml sparam --corner ss_hot``). Without mismatch the supply rejection at tt moves from -70.4 to -68.6 dB (extracted, supply_nominal at tt), and the 0.41 fF by which out_n's line outweighs out_p's accounts for it: with the two set equal, the same run gives -70.6 dB (one run at tt on a copy).

@@ -162,3 +162,33 @@ The drawn core was read again with its layout scripts, the extracted netlists an
      - risks a row
      - TopMetal1 is chosen for current density only. The band-edge gain is recovered by the retune in RV-5.
      - The extraction gives 53 fF of wiring on each output, 8 fF more than the Metal4 bus, mostly between the two facing TopMetal1 buses and to the near gate lane. The gain rows at every corner.
+
+Review of the power-down mode
+-----------------------------
+
+The plan for the power-down mode was read before it was built, with hand estimates from the kit's model cards. The findings below were then settled on the circuit as built: the bias mirror with its power-down switch and inverter drawn and extracted, and the whole LNA run at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - PD-1
+     - With enable low each input device has about 1 V across it, and its leakage is highest for fast process at 85 C and 1.32 V, which no corner of the sign-off holds. The plan named ss_hot as the worst case.
+     - risks a row
+     - The off-current row runs every corner at -40 and 85 C and at 1.08 and 1.32 V. The switch is sized at ss_hot and 1.08 V, where its resistance is highest (10 um, 92 ohm, 11 mV at 120 uA). The current is read in the IP's own vdd pin, with the reference copy on a supply of its own. The cascode gate is not pulled down, because the margin is wide (see the test column).
+     - Own row i_off at every corner and extreme (power_off bench). The worst is 1.33 uA at ff_cold's process at 85 C and 1.32 V, against 10 uA, so fast and hot is the worst case as found. At ss_hot's process it is 0.03 uA.
+   * - PD-2
+     - With the switch on the replica's gate instead of the lifted node, the input gates sit at I_ref (R_OD + R_switch), still below threshold, so the off current alone would pass the slip at most corners.
+     - blocks the fault check
+     - The power_off bench also reads both input gate voltages with enable low, an own row of 50 mV or less.
+     - Own row v_gate_off at every corner and extreme: 10.1 mV at worst (ss_hot, 85 C, 1.08 V). The planted fault switch_on_replica (schematic and layout patched together, GDS rebuilt) fails it.
+   * - PD-5
+     - A wake run with a 6 GHz tone needs steps of a few ps, over 10 minutes a corner on the extracted circuit, and the model bench would need the same run.
+     - risks the CI time
+     - The wake bench runs the bias alone with a coarse step and reads when both input drain currents stay within 10% of their final value. The tone runs at tt and ss_cold are a make target outside CI, and the model bench runs its own short bias transient.
+     - Own row t_wake at every corner (41.0 ns at tt). The recorded tone runs (``make wake-tone``, sweeps/wake_tone.csv) and CI's time on a fresh clone.

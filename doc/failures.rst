@@ -72,3 +72,19 @@ Biased at the whole circuit's VGS, VDS and VSB read at the input pair's ports, t
 Supply rejection without mismatch set by the out buses
 ------------------------------------------------------
 With the gain switch mirrored and the earlier input pair, the supply-to-output gain without mismatch was -80.8 dB at tt. On the redrawn input pair it is -70.4 dB. Each TopMetal1 out bus faces its own side's near gate lane, and the two lanes end differently because each runs to its own side's join, so out_p couples 2.44 fF to gate_p and out_n 2.80 fF to gate_n. The output's common mode follows the supply and reaches the two gates unequally. Scaling the four gate_n to out_n capacitors of the extracted netlist down to the p side's total gave -84.6 dB in one run at tt on a copy, which confirms the cause. Running the p side's lane over the whole row equalised the facing length and gave -73.6 dB, but it added 1.5 fF more to gate_p than to gate_n, so it was not kept. The row psr_nominal holds -25 dB with 44 dB to spare and the mismatch samples still set the worst case, so the buses stay as drawn. A redraw that gives both lanes the same extent is the fix.
+
+Cascode filter that did not filter at 100 MHz
+---------------------------------------------
+The cascode bias as first sized (5.2 kohm and 600 fF, a corner near 50 MHz) passed vdd to the cascode gate only 6.9 dB down at 100 MHz, which the block's own row showed once it was drawn. The cascode's source follows its gate, so that ripple reaches the input devices' V_DS. The filter is now 23.5 kohm (rppd 0.5 um by 46 um) and 1.13 pF (cap_cmim 17 um by 44 um), with the corner near 6 MHz, and the drawn block rejects vdd by 22.8 dB at 100 MHz at ss_hot against the row's 20 dB.
+
+Tuned load without a vdd shape
+------------------------------
+The tuned load has no device on vdd, and its first drawing had no vdd shape, so the sign-off's LVS failed: every port of the schematic must be labelled on a drawn shape of the top cell. A Metal1 strap above the resistor now carries the vdd port.
+
+Off-state reference current read from the wrong vector
+------------------------------------------------------
+The first power_off deck defined a vector named iref for the reference current and then read v(iref) for the lifted node's voltage. ngspice took v(iref) as the new vector, so the lifted node read 0.1 mV, the reference current in amperes. The vector is now named reference, and the lifted node reads 9 mV at tt, where the gates read 7 to 8 mV.
+
+Unequal out lines in the floorplan
+----------------------------------
+The out_n bus of the input pair lies 6 um below the out_p bus, so the floorplan's straight TopMetal2 out_n line is 6 um longer and 0.41 fF heavier. Without mismatch the supply rejection at tt moved from -70.4 to -68.6 dB, and with the two loads set equal in a copy it read -70.6 dB. The row psr_nominal holds with over 40 dB to spare, so the lines stay straight. The pair's out buses at one height, as KR-1 asks of its lanes, is the fix.

@@ -83,8 +83,16 @@ The tuned load has no device on vdd, and its first drawing had no vdd shape, so 
 
 Off-state reference current read from the wrong vector
 ------------------------------------------------------
-The first power_off deck defined a vector named iref for the reference current and then read v(iref) for the lifted node's voltage. ngspice took v(iref) as the new vector, so the lifted node read 0.1 mV, the reference current in amperes. The vector is now named reference, and the lifted node reads 9 mV at tt, where the gates read 7 to 8 mV.
+The first power_off deck defined a vector named iref for the reference current and then read v(iref) for the lifted node's voltage. ngspice took v(iref) as the new vector, so the lifted node read 0.1 mV, the reference current in amperes. The vector is now named reference, and at tt the lifted node and both gates read the same 5.2 to 8.4 mV over the temperature and supply extremes.
 
 Unequal out lines in the floorplan
 ----------------------------------
 The out_n bus of the input pair lies 6 um below the out_p bus, so the floorplan's straight TopMetal2 out_n line is 6 um longer and 0.41 fF heavier. Without mismatch the supply rejection at tt moved from -70.4 to -68.6 dB, and with the two loads set equal in a copy it read -70.6 dB. The row psr_nominal holds with over 40 dB to spare, so the lines stay straight. The pair's out buses at one height, as KR-1 asks of its lanes, is the fix.
+
+Parameter file cut at its first r
+---------------------------------
+The model's testbench read its parameter file line by line and dropped a trailing carriage return written as "\r", which Icarus reads as a plain r. Every line was therefore cut at its first r. No parameter name held one until off_gain_re, whose value then read as missing. The carriage return is now written in octal.
+
+Model wake fitted on an unsettled off state
+-------------------------------------------
+The model bench's first wake run started with enable high and held it low for 30 ns before the rising edge. The input devices had not settled to their off state by then, so the wake read 0.7 ns short at tt. The run now starts from the operating point with enable low, as the wake bench does.

@@ -58,10 +58,11 @@ module saida #(
   bit  seen [COUNT];
   string path;
 
-  // Cut the line at a comment or a carriage return, which %s would otherwise read as a field
+  // Cut the line at a comment or a carriage return, which %s would otherwise read as a field.
+  // Icarus reads "\r" as a plain r, so the carriage return is written in octal.
   function automatic string strip(string line);
     for (int position = 0; position < line.len(); position++)
-      if (line[position] == "#" || line[position] == "\r" || line[position] == "\n")
+      if (line[position] == "#" || line[position] == "\015" || line[position] == "\n")
         return line.substr(0, position - 1);
     return line;
   endfunction

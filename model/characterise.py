@@ -21,7 +21,7 @@ from model import icarus
 BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 50.0                     # single-ended bench source behind the balun
 CENTRE_HZ = 6e9
-DECKS = ("norton_gm", "norton_zout", "reference", "noise", "supply", "tones", "modestep")
+DECKS = ("norton_gm", "norton_zout", "reference", "noise", "supply", "tones", "modestep", "wake")
 
 MINIMUM_TONES = 4
 MEASURABLE_DROP_DB = 0.05             # least compression a tone level must show to count in a cubic fit
@@ -31,6 +31,18 @@ TONE_PERIODS = 6
 MODEL_SETTLE_S = 3e-9
 MODEL_PERIODS = 24
 MODEL_LEVELS_DBM = (-40.0, 10.0, 1.0)  # first, last, step
+
+# Enable pin: the bias transient's bands, as fractions of each drain current's step
+WAKE_BAND = 0.1                       # settled once within this of the final current, as the wake bench reads
+TAIL_SPAN = (0.02, 0.3)               # distance from the final current over which the time constant is fitted
+MINIMUM_TAIL_POINTS = 5
+OFF_REACHED = 0.01                    # the current with enable low, and the record's end, must lie this close
+LOW_SPAN_S = 2e-9                     # averaged before the rising edge as the off-state current
+MODEL_WAKE_EDGE_S = 2e-9
+MODEL_WAKE_SETTLED_S = 2e-9           # the model's final gain, averaged at the end of its record
+MODEL_WAKE_TAUS = 10                  # record length past the fitted delay
+MODEL_WAKE_BAND_DB = 1.0
+MODEL_WAKE_TRACK_S = 0.1e-9           # spacing of the one-period gain fits
 
 # Supply path: fitted from 10 MHz to 2 GHz and compared at the top
 SUPPLY_SPAN_HZ = (10e6, 2e9)
@@ -129,6 +141,17 @@ def fit_supply(frequency, data):
     }
     error_db = float(np.max(np.abs(20 * np.log10(np.abs(supply_transfer(coefficients, frequency) / data)))))
     return coefficients, error_db
+
+
+def model_transfer(parameters, mode, frequency):
+    # The model's gain from its Norton pair and the load, as saida.sv forms it
+    def coefficients(prefix):
+        return {name: parameters[f"{prefix}_{name}"] for name in ("n0", "n1", "d1", "d2")}
+
+    s = 2j * math.pi * frequency
+    impedance = biquad(coefficients(f"zout_{mode}"), frequency)
+    tank = impedance / (1 + impedance * (parameters["load_g_s"] + parameters["load_c_f"] * s))
+    return biquad(coefficients("gm"), frequency) * tank
 
 
 def supply_transfer(coefficients, frequency):
@@ -264,6 +287,120 @@ def mode_timing(data, vdd):
     return max(timings, key=lambda timing: timing[0] + timing[1] * math.log(10))
 
 
+# ENABLE EDGES
+# The model's transconductance follows the drain current in proportion. Through most of the wake
+# the input devices climb through weak and moderate inversion, where gm is close to linear in
+# the current; nearer the end gm grows more slowly than that, so the linear map is the later
+# of the two. The delay is then placed so that the model's gain enters its 1 dB band when the
+# transistors' currents enter their 10% band, the wake bench's own criterion.
+def enable_edges(time, venable, vdd):
+    high = venable > vdd / 2
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if len(changes) != 2 or high[changes[0] + 1] or not high[changes[1] + 1] or not high[0]:
+        raise CharacteriseError("wake.dat: enable does not start high, fall once and then rise once")
+    edges = []
+    for index in changes:
+        fraction = (vdd / 2 - venable[index]) / (venable[index + 1] - venable[index])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return edges
+
+
+def last_outside(time, distance, band, after, what):
+    # When distance last leaves the band after a time, interpolated to the band's edge
+    outside = np.flatnonzero((time > after) & (np.abs(distance) > band))
+    if outside.size == 0:
+        return after
+    index = outside[-1]
+    if index == len(time) - 1:
+        raise CharacteriseError(f"wake.dat: {what}: the current is still more than {band:.0%} from its final value "
+                                f"at {time[-1] * 1e9:.4g} ns, where its span ends")
+    low, high = abs(distance[index]), abs(distance[index + 1])
+    fraction = (low - band) / (low - high)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def tail_constant(time, distance, after, what):
+    # distance = exp(-(t - t0)/tau) where the current is near its final value
+    chosen = (time > after) & (distance >= TAIL_SPAN[0]) & (distance <= TAIL_SPAN[1])
+    if np.count_nonzero(chosen) < MINIMUM_TAIL_POINTS:
+        raise CharacteriseError(
+            f"wake.dat: {what}: {np.count_nonzero(chosen)} points between {TAIL_SPAN[0]:.0%} and {TAIL_SPAN[1]:.0%} "
+            f"of the final current, at least {MINIMUM_TAIL_POINTS} are needed for its time constant"
+        )
+    slope = np.polyfit(time[chosen], np.log(distance[chosen]), 1)[0]
+    if not slope < 0:
+        raise CharacteriseError(f"wake.dat: {what}: the current does not approach its final value")
+    return -1 / slope
+
+
+def edge_response(time, distance, edge, what):
+    # Settling time into the band and the time constant of the tail
+    settle = last_outside(time, distance, WAKE_BAND, edge, what) - edge
+    return settle, tail_constant(time, distance, edge, what)
+
+
+def wake_constants(off_scale, band_db=MODEL_WAKE_BAND_DB):
+    """Time constants after the delay until the model's gain, |c + (1 - c)(1 - exp(-x))| of its
+    on value for an off scale c, stays within band_db of it."""
+    x = np.linspace(0, 30, 300001)
+    with np.errstate(divide="ignore"):
+        gain_db = 20 * np.log10(np.abs(1 - (1 - off_scale) * np.exp(-x)))
+    outside = np.flatnonzero(np.abs(gain_db) > band_db)
+    return float(x[outside[-1] + 1]) if outside.size else 0.0
+
+
+def side_timing(time, current, fall, rise, side):
+    on = current[time < fall]
+    low = current[(time > rise - LOW_SPAN_S) & (time < rise)]
+    if on.size < 2 or low.size < 2:
+        raise CharacteriseError("wake.dat: too few points before the fall of enable or before its rise")
+    on, low = float(np.mean(on)), float(np.mean(low))
+    if not on > 0:
+        raise CharacteriseError(f"wake.dat: drain_{side} is {on:.3g} A with enable high")
+    if abs(low) > OFF_REACHED * on:
+        raise CharacteriseError(
+            f"wake.dat: drain_{side} is still {low / on:.1%} of its on current before enable rises, so the off state was not reached"
+        )
+    if abs(current[-1] - on) > OFF_REACHED * on:
+        raise CharacteriseError(
+            f"wake.dat: drain_{side} ends {abs(current[-1] - on) / on:.1%} from its value before the fall, so the record is too short"
+        )
+    step = on - low
+    sleeping = time < rise
+    sleep = edge_response(time[sleeping], (current[sleeping] - low) / step, fall, f"drain_{side} after the fall")
+    wake = edge_response(time, (on - current) / step, rise, f"drain_{side} after the rise")
+    return wake, sleep
+
+
+def enable_timing(data, vdd):
+    """Settling time and time constant of the slower side on the rising and on the falling edge."""
+    time = data["time"].real
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise CharacteriseError("wake.dat: time is repeated or not increasing")
+    fall, rise = enable_edges(time, data["venable"].real, vdd)
+    sides = [side_timing(time, data[f"drain_{side}"].real, fall, rise, side) for side in ("p", "n")]
+    wake = max((side[0] for side in sides), key=lambda response: response[0])
+    sleep = max((side[1] for side in sides), key=lambda response: response[0])
+    return wake, sleep
+
+
+def enable_parameters(data, vdd, off_scale):
+    # The sleep delay is placed where the on path has fallen to 10% of its share
+    (wake_settle, wake_tau), (sleep_settle, sleep_tau) = enable_timing(data, vdd)
+    parameters = {
+        "wake_delay_s": max(wake_settle - wake_tau * wake_constants(off_scale), 0.0),
+        "wake_tau_s": wake_tau,
+        "sleep_delay_s": max(sleep_settle - sleep_tau * math.log(1 / WAKE_BAND), 0.0),
+        "sleep_tau_s": sleep_tau,
+    }
+    figures = {}
+    for name, settle in (("wake", wake_settle), ("sleep", sleep_settle)):
+        figures[f"{name}_delay_ns"] = parameters[f"{name}_delay_s"] * 1e9
+        figures[f"{name}_tau_ns"] = parameters[f"{name}_tau_s"] * 1e9
+        figures[f"{name}_settle_ns"] = settle * 1e9
+    return parameters, figures
+
+
 # PARAMETERS
 def supply_path(directory):
     # Common mode at 10 MHz, the differential path fitted over the whole run
@@ -345,6 +482,21 @@ def derive(directory, vdd, kelvin):
     data = table(directory, "modestep.dat", ("time", "vin", "vout", "vmode"))
     parameters["mode_delay_s"], parameters["mode_tau_s"] = mode_timing(data, vdd)
 
+    # Enable low: the whole circuit's gain at 6 GHz, carried as it is
+    off = {}
+    for mode in ("hg", "lg"):
+        data = table(directory, f"reference_off_{mode}.dat", ("frequency", "vin", "vout"))
+        off[mode] = complex(at_centre(data["frequency"].real, data["vout"] / data["vin"], directory))
+    parameters.update({"off_gain_re": off["hg"].real, "off_gain_im": off["hg"].imag, "off_gain_hz": CENTRE_HZ})
+    figures["off_gain_db"] = 20 * math.log10(abs(off["hg"]))
+    figures["off_gain_lg_db"] = 20 * math.log10(abs(off["lg"]))
+
+    # Enable edges from the bias transient
+    data = table(directory, "wake.dat", ("time", "drain_p", "drain_n", "venable"))
+    enable, enable_figures = enable_parameters(data, vdd, off["hg"] / model_transfer(parameters, "hg", CENTRE_HZ))
+    parameters.update(enable)
+    figures.update(enable_figures)
+
     return parameters, figures, pin_ratio, tones
 
 
@@ -362,7 +514,7 @@ def write_parameters(path, parameters, corner):
 
 
 # MODEL RUNS
-def model_gain_db(compiled, parameter_file, low_gain, amplitude):
+def model_gain_db(compiled, parameter_file, low_gain, amplitude, enable=1):
     stop = MODEL_SETTLE_S + MODEL_PERIODS / CENTRE_HZ
     samples = icarus.run(
         compiled,
@@ -373,9 +525,40 @@ def model_gain_db(compiled, parameter_file, low_gain, amplitude):
             "tone1_hz": CENTRE_HZ,
             "tone1_v": amplitude,
             "low_gain": low_gain,
+            "enable": enable,
         },
     )
     return icarus.gain_db(samples, CENTRE_HZ, MODEL_SETTLE_S, stop)
+
+
+def model_wake_settle(compiled, parameter_file, amplitude, delay, tau):
+    """Time from the model's enable edge until its gain stays within 1 dB of its final value."""
+    stop = MODEL_WAKE_EDGE_S + delay + MODEL_WAKE_TAUS * tau + MODEL_WAKE_SETTLED_S
+    events = Path(parameter_file).with_name("wake_events.txt")
+    events.write_text(f"{MODEL_WAKE_EDGE_S:.6g} enable 1\n")
+    samples = icarus.run(
+        compiled,
+        {
+            "params": str(parameter_file),
+            "stop": stop,
+            "tone1_hz": CENTRE_HZ,
+            "tone1_v": amplitude,
+            "enable": 0,
+            "events": str(events),
+            "decimate": 4,
+        },
+    )
+    time = samples["time"]
+    final = 10 ** (icarus.gain_db(samples, CENTRE_HZ, stop - MODEL_WAKE_SETTLED_S, stop) / 20)
+    centres, gains = amplitude_track(time, samples["vin"], samples["vout"], CENTRE_HZ, MODEL_WAKE_TRACK_S)
+    with np.errstate(divide="ignore"):
+        outside = np.abs(20 * np.log10(gains / final)) > MODEL_WAKE_BAND_DB
+    late = np.flatnonzero(outside & (centres > MODEL_WAKE_EDGE_S))
+    if late.size == 0:
+        raise CharacteriseError("the model's gain is within 1 dB of its final value from the enable edge on")
+    if late[-1] == len(centres) - 1:
+        raise CharacteriseError("the model's gain is still more than 1 dB from its final value at the end of its record")
+    return centres[late[-1] + 1] - MODEL_WAKE_EDGE_S
 
 
 def model_compression(compiled, parameter_file, pin_ratio):
@@ -421,6 +604,14 @@ def characterise(directory, header, netlist, vdd, kelvin, corner):
     figures["model_gain_hg_db"] = model_gain_db(compiled, parameter_file, 0, small)
     figures["model_gain_lg_db"] = model_gain_db(compiled, parameter_file, 1, small)
     figures["model_step_db"] = figures["model_gain_hg_db"] - figures["model_gain_lg_db"]
+    figures["model_off_gain_db"] = model_gain_db(compiled, parameter_file, 0, small, enable=0)
+    figures["model_off_gain_lg_db"] = model_gain_db(compiled, parameter_file, 1, small, enable=0)
+    figures["off_gain_error_db"] = abs(figures["model_off_gain_db"] - figures["off_gain_db"])
+    figures["off_gain_lg_error_db"] = abs(figures["model_off_gain_lg_db"] - figures["off_gain_lg_db"])
+    figures["model_wake_settle_ns"] = 1e9 * model_wake_settle(
+        compiled, parameter_file, small, parameters["wake_delay_s"], parameters["wake_tau_s"]
+    )
+    figures["wake_settle_error_ns"] = abs(figures["model_wake_settle_ns"] - figures["wake_settle_ns"])
     figures["model_supply_2g_db"] = model_supply_db(compiled, parameter_file, vdd, SUPPLY_SPAN_HZ[1])
     figures["supply_error_db"] = abs(figures["model_supply_2g_db"] - figures["transistor_supply_2g_db"])
     levels_dbm, model_gains, pin_1db = model_compression(compiled, parameter_file, pin_ratio)

@@ -10,7 +10,7 @@ import numpy as np
 MODEL = Path(__file__).resolve().parent
 SOURCES = (MODEL / "saida.sv", MODEL / "saida_tb.sv")
 TOP = "saida_tb"
-COLUMNS = ("time", "vin", "vout", "vcm", "low_gain")
+COLUMNS = ("time", "vin", "vout", "vcm", "low_gain", "enable")
 ROWS_LINE = re.compile(r"saida_tb: (\d+) rows written")
 
 # Icarus prints these at the start of a line for $fatal and $error; only $fatal sets the exit code

@@ -8,18 +8,21 @@ module saida #(
   input  real  in_n,
   input  real  vdd,
   input  logic low_gain,
+  input  logic enable,
   output real  out_p,
   output real  out_n
 );
 
   // PARAMETER FILE
-  localparam int COUNT = 26;
+  localparam int COUNT = 33;
   localparam int VDD_V = 0, GM_N0 = 1, GM_N1 = 2, GM_D1 = 3, GM_D2 = 4;
   localparam int ZOUT_HG_N0 = 5, ZOUT_HG_N1 = 6, ZOUT_HG_D1 = 7, ZOUT_HG_D2 = 8;
   localparam int ZOUT_LG_N0 = 9, ZOUT_LG_N1 = 10, ZOUT_LG_D1 = 11, ZOUT_LG_D2 = 12;
   localparam int LOAD_G_S = 13, LOAD_C_F = 14, COMP_I1DB_A = 15, NOISE_V2_HZ = 16;
   localparam int MODE_DELAY_S = 17, MODE_TAU_S = 18, OUT_DC_V = 19, SUPPLY_CM = 20;
   localparam int SUPPLY_DM_N0 = 21, SUPPLY_DM_N1 = 22, SUPPLY_DM_N2 = 23, SUPPLY_DM_D1 = 24, SUPPLY_DM_D2 = 25;
+  localparam int OFF_GAIN_RE = 26, OFF_GAIN_IM = 27, OFF_GAIN_HZ = 28;
+  localparam int WAKE_DELAY_S = 29, WAKE_TAU_S = 30, SLEEP_DELAY_S = 31, SLEEP_TAU_S = 32;
   localparam real LARGEST = 1.7976931348623157e308;
 
   function automatic string parameter_name(int index);
@@ -50,6 +53,13 @@ module saida #(
       SUPPLY_DM_N2: return "supply_dm_n2";
       SUPPLY_DM_D1: return "supply_dm_d1";
       SUPPLY_DM_D2: return "supply_dm_d2";
+      OFF_GAIN_RE:  return "off_gain_re";
+      OFF_GAIN_IM:  return "off_gain_im";
+      OFF_GAIN_HZ:  return "off_gain_hz";
+      WAKE_DELAY_S: return "wake_delay_s";
+      WAKE_TAU_S:   return "wake_tau_s";
+      SLEEP_DELAY_S: return "sleep_delay_s";
+      SLEEP_TAU_S:  return "sleep_tau_s";
       default:      return "";
     endcase
   endfunction
@@ -120,9 +130,9 @@ module saida #(
     foreach (value[index])
       case (index)
         VDD_V, COMP_I1DB_A, MODE_TAU_S, GM_D1, GM_D2, ZOUT_HG_D1, ZOUT_HG_D2, ZOUT_LG_D1, ZOUT_LG_D2,
-        SUPPLY_DM_D1, SUPPLY_DM_D2:
+        SUPPLY_DM_D1, SUPPLY_DM_D2, OFF_GAIN_HZ, WAKE_TAU_S, SLEEP_TAU_S:
           require(index, 1);
-        NOISE_V2_HZ, MODE_DELAY_S, LOAD_G_S, LOAD_C_F:
+        NOISE_V2_HZ, MODE_DELAY_S, LOAD_G_S, LOAD_C_F, WAKE_DELAY_S, SLEEP_DELAY_S:
           require(index, 0);
         default: ;
       endcase
@@ -153,7 +163,41 @@ module saida #(
     discrete(n0, n1, 0, m0, m1, m2, k, b0, b1, b2, a1, a2);
   endtask
 
+  // OFF-STATE SCALE
+  // (n0 + n1 s + n2 s^2) / (m0 + m1 s + m2 s^2) at s = j omega, as real and imaginary parts
+  task automatic at_frequency(input real n0, n1, n2, m0, m1, m2, omega, output real re, im);
+    real top_re, top_im, bottom_re, bottom_im, size;
+    top_re = n0 - n2 * omega * omega;
+    top_im = n1 * omega;
+    bottom_re = m0 - m2 * omega * omega;
+    bottom_im = m1 * omega;
+    size = bottom_re * bottom_re + bottom_im * bottom_im;
+    re = (top_re * bottom_re + top_im * bottom_im) / size;
+    im = (top_im * bottom_re - top_re * bottom_im) / size;
+  endtask
+
+  // The off gain over the model's own high-gain gain at off_gain_hz, so that enable low gives
+  // exactly the off gain there whatever the Norton fit's error
+  task automatic off_scale(output real re, im);
+    real omega, gm_re, gm_im, tank_re, tank_im, on_re, on_im, size;
+    omega = 2 * 3.141592653589793 * value[OFF_GAIN_HZ];
+    at_frequency(value[GM_N0], value[GM_N1], 0, 1, value[GM_D1], value[GM_D2], omega, gm_re, gm_im);
+    at_frequency(value[ZOUT_HG_N0], value[ZOUT_HG_N1], 0,
+                 1 + value[ZOUT_HG_N0] * value[LOAD_G_S],
+                 value[ZOUT_HG_D1] + value[ZOUT_HG_N0] * value[LOAD_C_F] + value[ZOUT_HG_N1] * value[LOAD_G_S],
+                 value[ZOUT_HG_D2] + value[ZOUT_HG_N1] * value[LOAD_C_F], omega, tank_re, tank_im);
+    on_re = gm_re * tank_re - gm_im * tank_im;
+    on_im = gm_re * tank_im + gm_im * tank_re;
+    size = on_re * on_re + on_im * on_im;
+    if (!(size > 0))
+      $fatal(1, "saida: %s: the high-gain gain is zero at off_gain_hz, so the off gain has no scale", path);
+    re = (value[OFF_GAIN_RE] * on_re + value[OFF_GAIN_IM] * on_im) / size;
+    im = (value[OFF_GAIN_IM] * on_re - value[OFF_GAIN_RE] * on_im) / size;
+  endtask
+
   real     gm_b0, gm_b1, gm_b2, gm_a1, gm_a2;
+  real     quad_b0, quad_b1, quad_b2, quad_a1, quad_a2;
+  real     off_re, off_im;        // off gain over on gain at off_gain_hz
   real     hg_b0, hg_b1, hg_b2, hg_a1, hg_a2;
   real     lg_b0, lg_b1, lg_b2, lg_a1, lg_a2;
   real     dm_b0, dm_b1, dm_b2, dm_a1, dm_a2;
@@ -163,6 +207,8 @@ module saida #(
   real     noise_sigma;           // V rms a sample
   real     mode_alpha;            // w step fraction a clock
   longint  mode_delay_steps;
+  real     wake_alpha, sleep_alpha;
+  longint  wake_delay_steps, sleep_delay_steps;
   bit      noise_on;
   bit [63:0] noise_state;
 
@@ -177,7 +223,7 @@ module saida #(
   endfunction
 
   initial begin
-    real k;
+    real k, omega_off;
     longint seed;
 
     read_parameters();
@@ -186,6 +232,12 @@ module saida #(
     k = 2 * 3.141592653589793 * CENTRE / $tan(3.141592653589793 * CENTRE * STEP);
     discrete(value[GM_N0], value[GM_N1], 0, 1, value[GM_D1], value[GM_D2], k,
              gm_b0, gm_b1, gm_b2, gm_a1, gm_a2);
+
+    // gm s / omega_off is j gm at off_gain_hz, the quadrature part of the off-state current
+    omega_off = 2 * 3.141592653589793 * value[OFF_GAIN_HZ];
+    discrete(0, value[GM_N0] / omega_off, value[GM_N1] / omega_off, 1, value[GM_D1], value[GM_D2], k,
+             quad_b0, quad_b1, quad_b2, quad_a1, quad_a2);
+    off_scale(off_re, off_im);
     loaded_tank("high-gain", value[ZOUT_HG_N0], value[ZOUT_HG_N1], value[ZOUT_HG_D1], value[ZOUT_HG_D2],
                 value[LOAD_G_S], value[LOAD_C_F], k, hg_b0, hg_b1, hg_b2, hg_a1, hg_a2);
     loaded_tank("low-gain", value[ZOUT_LG_N0], value[ZOUT_LG_N1], value[ZOUT_LG_D1], value[ZOUT_LG_D2],
@@ -200,6 +252,10 @@ module saida #(
 
     mode_alpha = 1 - $exp(-STEP / value[MODE_TAU_S]);
     mode_delay_steps = longint'(value[MODE_DELAY_S] / STEP);
+    wake_alpha = 1 - $exp(-STEP / value[WAKE_TAU_S]);
+    sleep_alpha = 1 - $exp(-STEP / value[SLEEP_TAU_S]);
+    wake_delay_steps = longint'(value[WAKE_DELAY_S] / STEP);
+    sleep_delay_steps = longint'(value[SLEEP_DELAY_S] / STEP);
 
     noise_on = $test$plusargs("noise");
     noise_sigma = $sqrt(value[NOISE_V2_HZ] / (2 * STEP));
@@ -220,8 +276,9 @@ module saida #(
   endfunction
 
   // SIGNAL PATH
-  real gm_state1, gm_state2, hg_state1, hg_state2, lg_state1, lg_state2, dm_state1, dm_state2;
-  real weight, spare;
+  real gm_state1, gm_state2, quad_state1, quad_state2;
+  real hg_state1, hg_state2, lg_state1, lg_state2, dm_state1, dm_state2;
+  real weight, awake, spare;
   bit  spare_ready;
 
   // One clocked block computes the whole sample, because Icarus would rerun a combinational
@@ -229,7 +286,7 @@ module saida #(
   always @(posedge clk) begin : sample
     bit [63:0] draw_first, draw_second;
     real radius, angle;
-    real vin, current, compressed, vd_hg, vd_lg, vd, supply_delta, supply_diff, out_cm, out_diff;
+    real vin, current, quadrature, driven, compressed, vd_hg, vd_lg, vd, supply_delta, supply_diff, out_cm, out_diff;
 
     vin = in_p - in_n;
 
@@ -248,14 +305,16 @@ module saida #(
       spare_ready <= 1;
     end
 
-    // Transconductor and compression
+    // Transconductor, blended from its off-state scale by the wake state, and compression
     current = gm_b0 * vin + gm_state1;
-    if (current > limit_current)
+    quadrature = quad_b0 * vin + quad_state1;
+    driven = (off_re + (1 - off_re) * awake) * current + off_im * (1 - awake) * quadrature;
+    if (driven > limit_current)
       compressed = limit_output;
-    else if (current < -limit_current)
+    else if (driven < -limit_current)
       compressed = -limit_output;
     else
-      compressed = current - cubic * current ** 3;
+      compressed = driven - cubic * driven ** 3;
 
     // Loaded tanks and mode blend
     vd_hg = hg_b0 * compressed + hg_state1;
@@ -265,6 +324,8 @@ module saida #(
     // Transposed direct form II
     gm_state1 <= gm_b1 * vin - gm_a1 * current + gm_state2;
     gm_state2 <= gm_b2 * vin - gm_a2 * current;
+    quad_state1 <= quad_b1 * vin - quad_a1 * quadrature + quad_state2;
+    quad_state2 <= quad_b2 * vin - quad_a2 * quadrature;
     hg_state1 <= hg_b1 * compressed - hg_a1 * vd_hg + hg_state2;
     hg_state2 <= hg_b2 * compressed - hg_a2 * vd_hg;
     lg_state1 <= lg_b1 * compressed - lg_a1 * vd_lg + lg_state2;
@@ -308,11 +369,44 @@ module saida #(
     else if (settling)
       weight <= weight + mode_alpha * ((target ? 1.0 : 0.0) - weight);
 
+  // ENABLE PIN
+  // The wake state holds for wake_delay_s after enable rises, then moves to 1 with time constant
+  // wake_tau_s; after enable falls it holds for sleep_delay_s and moves to 0 with sleep_tau_s.
+  // A change during either span restarts the hold from where the state stands.
+  bit     enable_started;
+  logic   enable_target, waking;
+  longint enable_hold;
+
+  always_ff @(posedge clk) begin
+    if (!enable_started) begin
+      enable_started <= 1;
+      enable_target  <= enable;
+      enable_hold    <= 0;
+    end else if (enable != enable_target) begin
+      enable_target <= enable;
+      enable_hold   <= enable ? wake_delay_steps : sleep_delay_steps;
+    end else if (enable_hold != 0)
+      enable_hold <= enable_hold - 1;
+  end
+
+  assign waking = enable_started && enable == enable_target && enable_hold == 0;
+
+  always @(posedge clk)
+    if (!enable_started)
+      awake <= enable ? 1.0 : 0.0;
+    else if (waking && enable_target)
+      awake <= awake + wake_alpha * (1.0 - awake);
+    else if (waking)
+      awake <= awake - sleep_alpha * awake;
+
   initial begin
     weight = 0;
+    awake = 1;
     spare_ready = 0;
     gm_state1 = 0;
     gm_state2 = 0;
+    quad_state1 = 0;
+    quad_state2 = 0;
     hg_state1 = 0;
     hg_state2 = 0;
     lg_state1 = 0;

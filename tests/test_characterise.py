@@ -258,3 +258,125 @@ def test_supply_path_refuses_a_bad_table(tmp_path, change, message):
     change(tmp_path)
     with pytest.raises(CharacteriseError, match=message):
         characterise.supply_path(tmp_path)
+
+
+# ENABLE TIMING
+FALL, RISE = 2.05e-9, 32.05e-9
+ON_CURRENT = 6.5e-3
+ONE_DB_CONSTANTS = math.log(1 / (1 - 10 ** (-1 / 20)))
+
+
+def wake_record(responses, stop=152e-9, step=0.1e-9, vdd=1.2, low=0.0):
+    # Each side holds, then moves exponentially after each edge of enable: (sleep delay, sleep
+    # tau, wake delay, wake tau); 100 ps edges of enable centred on FALL and RISE
+    time = np.arange(0, stop, step)
+    corners = [0, FALL - 50e-12, FALL + 50e-12, RISE - 50e-12, RISE + 50e-12, stop]
+    venable = np.interp(time, corners, [vdd, vdd, 0, 0, vdd, vdd])
+    columns = {"time": time}
+    for side, (sleep_delay, sleep_tau, wake_delay, wake_tau) in responses.items():
+        current = np.full_like(time, ON_CURRENT)
+        falling = (time > FALL + sleep_delay) & (time < RISE)
+        current[falling] = low + (ON_CURRENT - low) * np.exp(-(time[falling] - FALL - sleep_delay) / sleep_tau)
+        current[(time >= RISE) & (time <= RISE + wake_delay)] = low
+        rising = time > RISE + wake_delay
+        current[rising] = ON_CURRENT - (ON_CURRENT - low) * np.exp(-(time[rising] - RISE - wake_delay) / wake_tau)
+        columns[f"drain_{side}"] = current
+    columns["venable"] = venable
+    return columns
+
+
+SLOW = (1.0e-9, 0.8e-9, 15e-9, 9e-9)
+FAST = (0.6e-9, 0.5e-9, 12e-9, 7e-9)
+
+
+# The slower side sets each edge, whichever it is; a fit that took the faster side, one side
+# alone, or the tail's time constant from the whole step would miss these by far more
+@pytest.mark.parametrize("slow_side", ["p", "n"])
+def test_enable_timing_recovers_known_edges(slow_side):
+    data = wake_record({"p": SLOW, "n": FAST} if slow_side == "p" else {"p": FAST, "n": SLOW})
+    (wake_settle, wake_tau), (sleep_settle, sleep_tau) = characterise.enable_timing(data, 1.2)
+    sleep_delay, sleep_constant, wake_delay, wake_constant = SLOW
+    assert wake_tau == pytest.approx(wake_constant, rel=1e-3)
+    assert sleep_tau == pytest.approx(sleep_constant, rel=1e-3)
+    assert wake_settle == pytest.approx(wake_delay + wake_constant * math.log(10), abs=0.02e-9)
+    assert sleep_settle == pytest.approx(sleep_delay + sleep_constant * math.log(10), abs=0.02e-9)
+
+
+# The wake delay is placed so that the model's 1 dB point falls on the currents' 10% point, and
+# the sleep delay so that the on path is at 10% there; both from the same record
+def test_enable_parameters_place_the_delays():
+    data = wake_record({"p": SLOW, "n": SLOW}, low=-1e-7)
+    parameters, figures = characterise.enable_parameters(data, 1.2, 0.0)
+    sleep_delay, sleep_constant, wake_delay, wake_constant = SLOW
+    settle = wake_delay + wake_constant * math.log(10)
+    assert parameters["wake_delay_s"] == pytest.approx(settle - wake_constant * ONE_DB_CONSTANTS, abs=0.02e-9)
+    assert parameters["wake_tau_s"] == pytest.approx(wake_constant, rel=1e-3)
+    assert parameters["sleep_delay_s"] == pytest.approx(sleep_delay, abs=0.02e-9)
+    assert parameters["sleep_tau_s"] == pytest.approx(sleep_constant, rel=1e-3)
+    assert figures["wake_settle_ns"] == pytest.approx(settle * 1e9, abs=0.02)
+    assert figures["wake_delay_ns"] == pytest.approx(parameters["wake_delay_s"] * 1e9)
+
+
+# No feedthrough, feedthrough in phase (the gain starts part of the way up) and in opposition (the
+# gain passes through zero first)
+@pytest.mark.parametrize(
+    "scale, expected",
+    [(0.0, ONE_DB_CONSTANTS), (0.2, math.log(0.8 / (1 - 10 ** (-1 / 20)))), (-0.2, math.log(1.2 / (1 - 10 ** (-1 / 20))))],
+)
+def test_wake_constants_follow_the_off_scale(scale, expected):
+    assert characterise.wake_constants(scale) == pytest.approx(expected, abs=1e-3)
+
+
+def short_record(path):
+    data = wake_record({"p": SLOW, "n": SLOW}, stop=60e-9)
+    write_columns(path / "wake.dat", data)
+
+
+def garbled_record(path):
+    write_columns(path / "wake.dat", wake_record({"p": SLOW, "n": SLOW}))
+    lines = (path / "wake.dat").read_text().splitlines()
+    fields = lines[400].split()
+    lines[400] = " ".join([fields[0], "garbled", *fields[2:]])
+    (path / "wake.dat").write_text("\n".join(lines) + "\n")
+
+
+def never_rises(path):
+    data = wake_record({"p": SLOW, "n": SLOW})
+    data["venable"] = np.where(data["time"] < FALL, 1.2, 0.0)
+    write_columns(path / "wake.dat", data)
+
+
+def never_off(path):
+    data = wake_record({"p": SLOW, "n": SLOW})
+    data["drain_n"] = np.full_like(data["time"], ON_CURRENT)
+    write_columns(path / "wake.dat", data)
+
+
+def coarse_record(path):
+    write_columns(path / "wake.dat", wake_record({"p": SLOW, "n": SLOW}, step=1e-9))
+
+
+def repeated_time(path):
+    data = wake_record({"p": SLOW, "n": SLOW})
+    data["time"][100] = data["time"][99]
+    write_columns(path / "wake.dat", data)
+
+
+@pytest.mark.parametrize(
+    "write, message",
+    [
+        (short_record, "ends .* from its value before the fall, so the record is too short"),
+        (garbled_record, "not a number"),
+        (never_rises, "does not start high, fall once and then rise once"),
+        (never_off, "drain_n is still 100.0% of its on current before enable rises"),
+        (coarse_record, "points between 2% and 30% of the final current, at least 5"),
+        (repeated_time, "time is repeated or not increasing"),
+        (lambda path: None, "wake.dat: no such file"),
+    ],
+    ids=["short", "garbled", "no_rise", "never_off", "coarse", "repeated_time", "missing"],
+)
+def test_bad_wake_record_stops(tmp_path, write, message):
+    write(tmp_path)
+    with pytest.raises(CharacteriseError, match=message):
+        data = characterise.table(tmp_path, "wake.dat", ("time", "drain_p", "drain_n", "venable"))
+        characterise.enable_timing(data, 1.2)

@@ -305,9 +305,14 @@ def test_supply_path_follows_its_transfer_function(compiled, tmp_path, case):
         ({"zout_hg_n1": -5e-9}, (), (), "high-gain tank with the load is unstable"),
         ({"supply_dm_d2": 0}, (), (), "supply_dm_d2 = 0 must be positive"),
         ({}, ("supply_dm_n2",), (), "supply_dm_n2 is missing"),
+        ({}, ("off_gain_im",), (), "off_gain_im is missing"),
+        ({"off_gain_hz": 0}, (), (), "off_gain_hz = 0 must be positive"),
+        ({"wake_tau_s": 0}, (), (), "wake_tau_s = 0 must be positive"),
+        ({"sleep_delay_s": -1e-9}, (), (), "sleep_delay_s = -1e-09 must be zero or positive"),
     ],
     ids=["unit", "word", "infinite", "missing", "repeated", "unknown", "gm_pole", "tank_pole", "no_limit",
-         "negative_load", "loaded_pole", "supply_pole", "supply_missing"],
+         "negative_load", "loaded_pole", "supply_pole", "supply_missing", "off_missing", "off_frequency",
+         "wake_tau", "sleep_delay"],
 )
 def test_bad_parameter_file_stops(compiled, tmp_path, changes, drop, extra, message):
     path = variant(tmp_path, changes, drop, extra)
@@ -338,11 +343,11 @@ def test_fatal_exits_non_zero(compiled, tmp_path):
 
 def test_garbled_output_is_refused(tmp_path):
     path = tmp_path / "out.dat"
-    path.write_text("time vin vout vcm low_gain\n1e-12 0 0 0.9 0\n2e-12 0 x 0.9 0\n")
+    path.write_text("time vin vout vcm low_gain enable\n1e-12 0 0 0.9 0 1\n2e-12 0 x 0.9 0 1\n")
     with pytest.raises(ModelError, match="out.dat:3: unreadable row"):
         icarus.read_samples(path)
-    path.write_text("time vin vout vcm low_gain\n1e-12 0 0 0.9 0\n2e-12 0 0 0.9\n")
-    with pytest.raises(ModelError, match="out.dat:3: 4 fields"):
+    path.write_text("time vin vout vcm low_gain enable\n1e-12 0 0 0.9 0 1\n2e-12 0 0 0.9 0\n")
+    with pytest.raises(ModelError, match="out.dat:3: 5 fields"):
         icarus.read_samples(path)
     path.write_text("time vin vout\n1e-12 0 0\n")
     with pytest.raises(ModelError, match="header"):

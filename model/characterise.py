@@ -35,9 +35,10 @@ MODEL_LEVELS_DBM = (-40.0, 10.0, 1.0)  # first, last, step
 # Enable pin: the bias transient's bands, as fractions of each drain current's step
 WAKE_BAND = 0.1                       # settled once within this of the final current, as the wake bench reads
 TAIL_SPAN = (0.02, 0.3)               # distance from the final current over which the time constant is fitted
-MINIMUM_TAIL_POINTS = 5
-OFF_REACHED = 0.01                    # the current with enable low, and the record's end, must lie this close
-LOW_SPAN_S = 2e-9                     # averaged before the rising edge as the off-state current
+MINIMUM_TAIL_POINTS = 4
+SETTLED = 0.01                        # the off current, and the on current's last moves, against the step
+LEVEL_SPAN_S = 2e-9                   # averaged before each edge as the off and on currents
+ON_SPAN_S = 10e-9                     # held within SETTLED before the fall
 MODEL_WAKE_EDGE_S = 2e-9
 MODEL_WAKE_SETTLED_S = 2e-9           # the model's final gain, averaged at the end of its record
 MODEL_WAKE_TAUS = 10                  # record length past the fitted delay
@@ -296,8 +297,8 @@ def mode_timing(data, vdd):
 def enable_edges(time, venable, vdd):
     high = venable > vdd / 2
     changes = np.flatnonzero(high[1:] != high[:-1])
-    if len(changes) != 2 or high[changes[0] + 1] or not high[changes[1] + 1] or not high[0]:
-        raise CharacteriseError("wake.dat: enable does not start high, fall once and then rise once")
+    if high[0] or len(changes) != 2 or not high[changes[0] + 1] or high[changes[1] + 1]:
+        raise CharacteriseError("wake.dat: enable does not start low, rise once and then fall once")
     edges = []
     for index in changes:
         fraction = (vdd / 2 - venable[index]) / (venable[index + 1] - venable[index])
@@ -349,26 +350,26 @@ def wake_constants(off_scale, band_db=MODEL_WAKE_BAND_DB):
     return float(x[outside[-1] + 1]) if outside.size else 0.0
 
 
-def side_timing(time, current, fall, rise, side):
-    on = current[time < fall]
-    low = current[(time > rise - LOW_SPAN_S) & (time < rise)]
-    if on.size < 2 or low.size < 2:
-        raise CharacteriseError("wake.dat: too few points before the fall of enable or before its rise")
-    on, low = float(np.mean(on)), float(np.mean(low))
+def side_timing(time, current, rise, fall, side):
+    low = current[time < rise]
+    on = current[(time > fall - LEVEL_SPAN_S) & (time < fall)]
+    if low.size < 2 or on.size < 2:
+        raise CharacteriseError("wake.dat: too few points before the rise of enable or before its fall")
+    low, on = float(np.mean(low)), float(np.mean(on))
     if not on > 0:
         raise CharacteriseError(f"wake.dat: drain_{side} is {on:.3g} A with enable high")
-    if abs(low) > OFF_REACHED * on:
+    if abs(low) > SETTLED * on:
+        raise CharacteriseError(f"wake.dat: drain_{side} is {low / on:.1%} of its on current with enable low")
+    moving = np.max(np.abs(current[(time > fall - ON_SPAN_S) & (time < fall)] - on))
+    if moving > SETTLED * on:
         raise CharacteriseError(
-            f"wake.dat: drain_{side} is still {low / on:.1%} of its on current before enable rises, so the off state was not reached"
-        )
-    if abs(current[-1] - on) > OFF_REACHED * on:
-        raise CharacteriseError(
-            f"wake.dat: drain_{side} ends {abs(current[-1] - on) / on:.1%} from its value before the fall, so the record is too short"
+            f"wake.dat: drain_{side} still moves by {moving / on:.1%} in the {ON_SPAN_S * 1e9:g} ns before enable falls, "
+            "so the on span is too short"
         )
     step = on - low
-    sleeping = time < rise
-    sleep = edge_response(time[sleeping], (current[sleeping] - low) / step, fall, f"drain_{side} after the fall")
-    wake = edge_response(time, (on - current) / step, rise, f"drain_{side} after the rise")
+    waking = time < fall
+    wake = edge_response(time[waking], (on - current[waking]) / step, rise, f"drain_{side} after the rise")
+    sleep = edge_response(time, (current - low) / step, fall, f"drain_{side} after the fall")
     return wake, sleep
 
 
@@ -377,8 +378,8 @@ def enable_timing(data, vdd):
     time = data["time"].real
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise CharacteriseError("wake.dat: time is repeated or not increasing")
-    fall, rise = enable_edges(time, data["venable"].real, vdd)
-    sides = [side_timing(time, data[f"drain_{side}"].real, fall, rise, side) for side in ("p", "n")]
+    rise, fall = enable_edges(time, data["venable"].real, vdd)
+    sides = [side_timing(time, data[f"drain_{side}"].real, rise, fall, side) for side in ("p", "n")]
     wake = max((side[0] for side in sides), key=lambda response: response[0])
     sleep = max((side[1] for side in sides), key=lambda response: response[0])
     return wake, sleep

@@ -261,32 +261,31 @@ def test_supply_path_refuses_a_bad_table(tmp_path, change, message):
 
 
 # ENABLE TIMING
-FALL, RISE = 2.05e-9, 32.05e-9
+RISE, FALL = 2.05e-9, 122.05e-9
 ON_CURRENT = 6.5e-3
 ONE_DB_CONSTANTS = math.log(1 / (1 - 10 ** (-1 / 20)))
 
 
-def wake_record(responses, stop=152e-9, step=0.1e-9, vdd=1.2, low=0.0):
-    # Each side holds, then moves exponentially after each edge of enable: (sleep delay, sleep
-    # tau, wake delay, wake tau); 100 ps edges of enable centred on FALL and RISE
+def wake_record(responses, stop=132e-9, step=0.1e-9, vdd=1.2, low=0.0):
+    # Each side holds, then moves exponentially after each edge of enable: (wake delay, wake tau,
+    # sleep delay, sleep tau); 100 ps edges of enable centred on RISE and FALL
     time = np.arange(0, stop, step)
-    corners = [0, FALL - 50e-12, FALL + 50e-12, RISE - 50e-12, RISE + 50e-12, stop]
-    venable = np.interp(time, corners, [vdd, vdd, 0, 0, vdd, vdd])
+    corners = [0, RISE - 50e-12, RISE + 50e-12, FALL - 50e-12, FALL + 50e-12, stop]
+    venable = np.interp(time, corners, [0, 0, vdd, vdd, 0, 0])
     columns = {"time": time}
-    for side, (sleep_delay, sleep_tau, wake_delay, wake_tau) in responses.items():
-        current = np.full_like(time, ON_CURRENT)
-        falling = (time > FALL + sleep_delay) & (time < RISE)
-        current[falling] = low + (ON_CURRENT - low) * np.exp(-(time[falling] - FALL - sleep_delay) / sleep_tau)
-        current[(time >= RISE) & (time <= RISE + wake_delay)] = low
-        rising = time > RISE + wake_delay
+    for side, (wake_delay, wake_tau, sleep_delay, sleep_tau) in responses.items():
+        current = np.full_like(time, low)
+        rising = (time > RISE + wake_delay) & (time <= FALL + sleep_delay)
         current[rising] = ON_CURRENT - (ON_CURRENT - low) * np.exp(-(time[rising] - RISE - wake_delay) / wake_tau)
+        falling = time > FALL + sleep_delay
+        current[falling] = low + (current[rising][-1] - low) * np.exp(-(time[falling] - FALL - sleep_delay) / sleep_tau)
         columns[f"drain_{side}"] = current
     columns["venable"] = venable
     return columns
 
 
-SLOW = (1.0e-9, 0.8e-9, 15e-9, 9e-9)
-FAST = (0.6e-9, 0.5e-9, 12e-9, 7e-9)
+SLOW = (15e-9, 9e-9, 1.0e-9, 0.8e-9)
+FAST = (12e-9, 7e-9, 0.6e-9, 0.5e-9)
 
 
 # The slower side sets each edge, whichever it is; a fit that took the faster side, one side
@@ -295,7 +294,7 @@ FAST = (0.6e-9, 0.5e-9, 12e-9, 7e-9)
 def test_enable_timing_recovers_known_edges(slow_side):
     data = wake_record({"p": SLOW, "n": FAST} if slow_side == "p" else {"p": FAST, "n": SLOW})
     (wake_settle, wake_tau), (sleep_settle, sleep_tau) = characterise.enable_timing(data, 1.2)
-    sleep_delay, sleep_constant, wake_delay, wake_constant = SLOW
+    wake_delay, wake_constant, sleep_delay, sleep_constant = SLOW
     assert wake_tau == pytest.approx(wake_constant, rel=1e-3)
     assert sleep_tau == pytest.approx(sleep_constant, rel=1e-3)
     assert wake_settle == pytest.approx(wake_delay + wake_constant * math.log(10), abs=0.02e-9)
@@ -305,9 +304,9 @@ def test_enable_timing_recovers_known_edges(slow_side):
 # The wake delay is placed so that the model's 1 dB point falls on the currents' 10% point, and
 # the sleep delay so that the on path is at 10% there; both from the same record
 def test_enable_parameters_place_the_delays():
-    data = wake_record({"p": SLOW, "n": SLOW}, low=-1e-7)
+    data = wake_record({"p": SLOW, "n": SLOW}, low=2e-8)
     parameters, figures = characterise.enable_parameters(data, 1.2, 0.0)
-    sleep_delay, sleep_constant, wake_delay, wake_constant = SLOW
+    wake_delay, wake_constant, sleep_delay, sleep_constant = SLOW
     settle = wake_delay + wake_constant * math.log(10)
     assert parameters["wake_delay_s"] == pytest.approx(settle - wake_constant * ONE_DB_CONSTANTS, abs=0.02e-9)
     assert parameters["wake_tau_s"] == pytest.approx(wake_constant, rel=1e-3)
@@ -327,53 +326,55 @@ def test_wake_constants_follow_the_off_scale(scale, expected):
     assert characterise.wake_constants(scale) == pytest.approx(expected, abs=1e-3)
 
 
-def short_record(path):
-    data = wake_record({"p": SLOW, "n": SLOW}, stop=60e-9)
-    write_columns(path / "wake.dat", data)
+def record_writer(change=None, **options):
+    def write(path):
+        data = wake_record({"p": SLOW, "n": SLOW}, **options)
+        if change:
+            change(data)
+        write_columns(path / "wake.dat", data)
+
+    return write
 
 
 def garbled_record(path):
-    write_columns(path / "wake.dat", wake_record({"p": SLOW, "n": SLOW}))
+    record_writer()(path)
     lines = (path / "wake.dat").read_text().splitlines()
     fields = lines[400].split()
     lines[400] = " ".join([fields[0], "garbled", *fields[2:]])
     (path / "wake.dat").write_text("\n".join(lines) + "\n")
 
 
-def never_rises(path):
-    data = wake_record({"p": SLOW, "n": SLOW})
-    data["venable"] = np.where(data["time"] < FALL, 1.2, 0.0)
-    write_columns(path / "wake.dat", data)
+def late_rise(data):
+    # The fall comes while the current is still rising
+    shift = (data["time"] > 60e-9) & (data["time"] < FALL)
+    data["drain_p"][shift] *= np.linspace(0.9, 1.0, np.count_nonzero(shift))
 
 
-def never_off(path):
-    data = wake_record({"p": SLOW, "n": SLOW})
-    data["drain_n"] = np.full_like(data["time"], ON_CURRENT)
-    write_columns(path / "wake.dat", data)
+def never_off(data):
+    data["drain_n"][data["time"] < RISE] = ON_CURRENT / 2
 
 
-def coarse_record(path):
-    write_columns(path / "wake.dat", wake_record({"p": SLOW, "n": SLOW}, step=1e-9))
+def never_falls(data):
+    data["venable"] = np.where(data["time"] < RISE, 0.0, 1.2)
 
 
-def repeated_time(path):
-    data = wake_record({"p": SLOW, "n": SLOW})
+def repeated_time(data):
     data["time"][100] = data["time"][99]
-    write_columns(path / "wake.dat", data)
 
 
 @pytest.mark.parametrize(
     "write, message",
     [
-        (short_record, "ends .* from its value before the fall, so the record is too short"),
+        (record_writer(stop=124e-9), "drain_p after the fall: the current is still more than 10% .* where its span ends"),
+        (record_writer(late_rise), "drain_p still moves by .* before enable falls, so the on span is too short"),
         (garbled_record, "not a number"),
-        (never_rises, "does not start high, fall once and then rise once"),
-        (never_off, "drain_n is still 100.0% of its on current before enable rises"),
-        (coarse_record, "points between 2% and 30% of the final current, at least 5"),
-        (repeated_time, "time is repeated or not increasing"),
+        (record_writer(never_falls), "does not start low, rise once and then fall once"),
+        (record_writer(never_off), "drain_n is 50.0% of its on current with enable low"),
+        (record_writer(step=1e-9), "points between 2% and 30% of the final current, at least 4"),
+        (record_writer(repeated_time), "time is repeated or not increasing"),
         (lambda path: None, "wake.dat: no such file"),
     ],
-    ids=["short", "garbled", "no_rise", "never_off", "coarse", "repeated_time", "missing"],
+    ids=["short", "unsettled", "garbled", "no_fall", "never_off", "coarse", "repeated_time", "missing"],
 )
 def test_bad_wake_record_stops(tmp_path, write, message):
     write(tmp_path)

@@ -1,4 +1,4 @@
-SAIDA model parameters: bias alone through a fall and a rise of enable, both input drain currents
+SAIDA model parameters: bias alone through a rise and a fall of enable, both input drain currents
 .include {header}
 .include {netlist}
 .include {root}/cells/coil.sp
@@ -13,9 +13,10 @@ Vmode mode_src 0 0
 Rmode mode_src mode 1k
 Xref iref supply reference
 
-* On from the operating point, whose currents are the final values; off from 2 ns, on again
-* from 32 ns, through the same 1 kohm and 100 ps edges as every bench
-Venable enable_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 32n 0 32.1n {vdd})
+* Off from the operating point, on from 2 ns, off again from 122 ns, through the same 1 kohm and
+* 100 ps edges as every bench. A start after 30 ns off instead wakes 0.7 ns sooner at tt, since
+* the off state has not settled by then.
+Venable enable_src 0 pwl(0 0 2n 0 2.1n {vdd} 122n {vdd} 122.1n 0)
 Renable enable_src enable 1k
 
 Rsource source 0 50
@@ -31,7 +32,7 @@ set wr_vecnames
 * read in its source coil, outside the drawn core. A 0.5 ns step moves the wake's 10% point by
 * under 0.1% against 0.2 ns, at two thirds of the time.
 save l.xdut.xlsp.lcoil#branch l.xdut.xlsn.lcoil#branch enable
-tran 0.5n 152n
+tran 0.5n 132n
 let drain_p = l.xdut.xlsp.lcoil#branch
 let drain_n = l.xdut.xlsn.lcoil#branch
 let venable = v(enable)

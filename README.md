@@ -1,6 +1,6 @@
 # SAIDA
 
-SAIDA is a differential, inductively source-degenerated cascode LNA for a 4.5 to 7.5 GHz receiver on IHP SG13G2. It runs from one 1.2 V rail (1.08 to 1.32 V) over -40 to 85 C, has a high-gain and a low-gain range set by the `low_gain` pin, and is untrimmed. Each input device carries an added cap_cmim from gate to source, sized so that the optimum noise impedance sits on the conjugate of the input impedance, and a constant-overdrive bias holds that point over process and temperature. The noise figure stays within 0.5 dB of the amplifier's own NFmin across the band.
+SAIDA is a differential, inductively source-degenerated cascode LNA for a 4.5 to 7.5 GHz receiver on IHP SG13G2. It runs from one 1.2 V rail (1.08 to 1.32 V) over -40 to 85 C, has a high-gain and a low-gain range set by the `low_gain` pin and a power-down mode set by the `enable` pin, and is untrimmed. Each input device carries an added cap_cmim from gate to source, sized so that the optimum noise impedance sits on the conjugate of the input impedance, and a constant-overdrive bias holds that point over process and temperature. The noise figure stays within 0.5 dB of the amplifier's own NFmin across the band.
 
 ```
             vdd ──┬──────────────────────┬──────── cascode_bias ── cascode
@@ -17,7 +17,7 @@ SAIDA is a differential, inductively source-degenerated cascode LNA for a 4.5 to
                  vss
 ```
 
-The circuit is hand-written ngspice SPICE on the kit's sg13_lv MOS, rppd and cap_cmim, one block a file in `cells/`. The input pair (with its cascodes and Cex), the gain switch and the bias mirror are drawn from the kit's PCells by short KLayout scripts in `layout/`, with the input devices in a two-dimensional common centroid, the out buses on TopMetal1 for current density and the gain switch as a mirror image about the line between its halves. Lg, Ls and the load coils are lumped models (`cells/coil.sp`, Q of 15 for Lg and 10 for the others at 6 GHz) outside the drawn core. The inputs are DC-coupled and need a DC-floating source such as a balun secondary without a grounded centre tap.
+The circuit is hand-written ngspice SPICE on the kit's sg13_lv MOS, rppd and cap_cmim, one block a file in `cells/`. All five blocks (the input pair with its cascodes and Cex, the bias mirror with its power-down switch, the gain switch, the tuned load and the cascode bias) are drawn from the kit's PCells by short KLayout scripts in `layout/`, with the input devices in a two-dimensional common centroid, the out buses on TopMetal1 for current density and the gain switch as a mirror image about the line between its halves. The wires between the blocks follow a floorplan (`layout/floorplan.py`) and stay as capacitive loads in the top cell, each from its length and a straight wire of its layer and width extracted by Magic. Lg, Ls and the load coils are lumped models (`cells/coil.sp`, Q of 15 for Lg and 10 for the others at 6 GHz) outside the drawn core. The inputs are DC-coupled and need a DC-floating source such as a balun secondary without a grounded centre tap.
 
 ## Results
 
@@ -65,7 +65,7 @@ make tt      # the whole LNA at the typical corner, every bench, printing its fi
 make test    # the tests of the measurement code and the model (python3 -m pytest -q tests)
 ```
 
-`make layout` draws the three blocks into build/layout, `make rules` runs the rule script of our own on each, `make signoff` draws them and runs the whole sign-off, `make device CORNER=ss_hot` the input-device bench at any corner, `make model CORNER=tt` the model bench (block runs, the model's parameters, the model in Icarus and its comparison with the transistors), `make model-linearity` and `make model-modestep` the model's long records at the four corners (`sweeps/model_linearity.csv`, `sweeps/model_modestep.csv`; both first run the model bench at each corner), `make bench BENCH=noise CORNER=ff_cold` any bench at any corner, `make cex-sweep` the Cex and Ls sweep on the drawn pair (`sweeps/cex.csv`), `make standin` the finger-by-finger stand-in of the input pair (`sweeps/standin.csv`), `make crossings` the crossings run (`sweeps/crossings.csv`), `make plots` the datasheet plots and `make layout-plots` the layout pictures. Benches and configurations take the drawn blocks from build/layout, so run `make layout` before `make tt` or `make bench`.
+`make layout` draws the five blocks into build/layout, `make floorplan` places them and writes the floorplan's tables and picture, `make wire-cap` extracts the straight wires that give the floorplan's capacitance per um, `make rules` runs the rule script of our own on each, `make signoff` draws them and runs the whole sign-off, `make device CORNER=ss_hot` the input-device bench at any corner, `make model CORNER=tt` the model bench (block runs, the model's parameters, the model in Icarus and its comparison with the transistors), `make model-linearity` and `make model-modestep` the model's long records at the four corners (`sweeps/model_linearity.csv`, `sweeps/model_modestep.csv`; both first run the model bench at each corner), `make bench BENCH=noise CORNER=ff_cold` any bench at any corner, `make cex-sweep` the Cex and Ls sweep on the drawn pair (`sweeps/cex.csv`), `make standin` the finger-by-finger stand-in of the input pair (`sweeps/standin.csv`), `make crossings` the crossings run (`sweeps/crossings.csv`), `make plots` the datasheet plots and `make layout-plots` the layout pictures. Benches and configurations take the drawn blocks from build/layout, so run `make layout` before `make tt` or `make bench`.
 
 The project needs:
 - `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off, and every configuration in `signoff/` ends so.
@@ -81,14 +81,14 @@ The project needs:
 | folder | contents |
 |---|---|
 | cells/ | one block a file: input_pair, bias_mirror, cascode_bias, gain_switch, tuned_load, coil and the top, saida |
-| layout/ | one KLayout script a drawn block (input_pair, gain_switch, bias_mirror), the kit's PCell loader and the rule script (rules.py) |
-| benches/ | ngspice decks: sparam, noise, tran, power, supply, stability, device, rb_noise, the drawn blocks' own benches, the bench parts (balun, mixer load, reference), and in benches/model/ the model bench's block runs |
+| layout/ | one KLayout script a drawn block (input_pair, bias_mirror, gain_switch, tuned_load, cascode_bias), the kit's PCell loader, the rule script (rules.py), the floorplan and the straight-wire extraction |
+| benches/ | ngspice decks: sparam, noise, tran, power, supply, stability, power_off, wake, device, rb_noise, the drawn blocks' own benches, the bench parts (balun, mixer load, reference), and in benches/model/ the model bench's block runs |
 | model/ | the real-number SystemVerilog model and its testbench, the Icarus runner, and the model bench (characterise.py) |
 | measure/ | post scripts that turn the decks' tables into figures, including the noise-parameter extraction, and the current-density and coupling benches |
 | tests/ | pytest tests of every measurement and script, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole LNA and each drawn block), the copy of the locked limits and the pending list |
 | sweeps/ | the Cex sweep, stand-in, crossings and model record scripts with their configurations and generated tables |
-| doc/ | datasheet, design review, failures, plots and their generator |
+| doc/ | datasheet, design review, failures, the floorplan's generated tables, plots and their generators |
 
 ## Checks of our own
 
@@ -98,8 +98,8 @@ The sign-off checks no current density, and the kit's DRC deck runs LU.b and the
 - `measure/current_density.py` holds every full-current path of the drawn blocks to the kit's maximum current densities at 105 C (SG13G2 Process Specification, Maximum Current Densities). Each layout script records a cut line across every such path, or a box around its cuts, with the share of a branch current that it carries. The bench reads the drawn width or cut count there from the GDS and the branch currents from a transient of the extracted circuit at the corner. Metals strapped along their length share the current by their sheet conductance.
 - `measure/couplings.py` reads the gain switch's extracted netlist and holds the couplings from its drive line, vdd and vss to its two halves equal within 10%.
 
-The gain switch carries no DC current at rest (the shunt sits between two outputs at one DC level, and the inverter draws none), so it has no path for the current-density bench.
+The gain switch carries no DC current at rest (the shunt sits between two outputs at one DC level, and the inverter draws none), so it has no path for the current-density bench. The tuned load and the cascode bias carry signal and leakage current only. Their resistor paths are recorded all the same, with the current taken from the voltage across each resistor in the whole circuit's transient, and they run at about 1e-5 of the kit's allowance. The bias mirror's power-down switch carries the whole reference current only with enable low, and its path is held to that current.
 
 ## Not built
 
-The IP has no clocked or synthesised logic, so the specification's logic checks (self-checking bench, Icarus reset test, OpenROAD flow, logic fault) have nothing to judge and are not built. The model's mode pin is the only logic, and the model's own tests (`tests/test_model.py`) run it in Icarus. `signoff/pending`, which CI prints, is empty.
+The IP has no clocked or synthesised logic, so the specification's logic checks (self-checking bench, Icarus reset test, OpenROAD flow, logic fault) have nothing to judge and are not built. The model's mode and enable pins are the only logic, and the model's own tests (`tests/test_model.py`, `tests/test_model_enable.py`) run them in Icarus. `signoff/pending`, which CI prints, is empty.

@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 RECORD_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_RUNS := build/signoff/saida.sim.model/spec/model
 
-.PHONY: test tt bench device signoff layout rules layout-plots standin crossings cex-sweep model model-params model-linearity model-modestep plots clean
+.PHONY: test tt bench device signoff layout rules layout-plots standin crossings cex-sweep model model-params model-linearity model-modestep wake-tone wake-toggles wake-plot plots clean
 
 test:
 	python3 -m pytest -q tests
@@ -62,6 +62,18 @@ model-linearity: model-params
 
 model-modestep: model-params
 	python3 sweeps/model_records.py modestep
+
+# Tone runs through power-down, once and outside CI, two at a time (each about 15 minutes);
+# a run that fails or does not settle is recorded in the table and fails the target
+wake-tone: layout
+	python3 sweeps/wake_tone.py tone
+
+wake-toggles: layout
+	python3 sweeps/wake_tone.py toggles
+
+# From the records above and the wake bench runs that wake-tone leaves in build/records
+wake-plot:
+	python3 doc/wake_plot.py
 
 layout-plots: layout
 	$(PYTHON_EXE) doc/layout_plots.py

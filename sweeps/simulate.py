@@ -12,10 +12,15 @@ def figures(root, config, bench, corner):
     return run(root, config, bench, corner)[0]
 
 
-def run(root, config, bench, corner):
-    """The bench's figures, and each row's verdict as the sign-off words it."""
-    result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner],
-                            cwd=root, capture_output=True, text=True)
+def run(root, config, bench, corner, out=None):
+    """The bench's figures, and each row's verdict as the sign-off words it.
+
+    OUT keeps the run in a folder of its own, so that runs of one bench can go side by side.
+    """
+    command = ["signoff", "sim", str(config), bench, "--corner", corner]
+    if out is not None:
+        command += ["--out", str(out)]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     lines = result.stdout.splitlines()
     first = lines[0] if lines else ""
     match = re.match(rf"{bench} {corner}: (.*)$", first)

@@ -205,8 +205,10 @@ def measure_reference(time, signals, centres, gains, band_db, final_span, path):
     if abs(at_edge - running) > REFERENCE_RESTARTED * running:
         raise MeasureError(f"{path}: the reference carries {1e6 * at_edge:.4g} uA at the edge, "
                            f"against {1e6 * running:.4g} uA at the start")
+    # The middle half of the stop, clear of the source's own ramps
+    quarter = (ends[0] - starts[0]) // 4
     figures = {"reference_ua": running * 1e6,
-               "reference_stopped_ua": float(np.max(current[starts[0]:ends[0]])) * 1e6,
+               "reference_stopped_ua": float(np.max(current[starts[0] + quarter:ends[0] - quarter])) * 1e6,
                "reference_at_edge_ua": at_edge * 1e6}
     figures["gain_off_running_db"], _ = level(centres, gains, time[0] + 1e-9, stop, path, "off, reference running")
     figures["gain_off_stopped_db"], _ = level(centres, gains, stop + 1e-9, restart, path, "off, reference stopped")

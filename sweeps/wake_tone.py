@@ -33,9 +33,16 @@ NOTES = {
     "trace": "; time_ns is counted from enable's last rising edge",
 }
 
+TONE_FIELDS = ("corner", "t_gain_1db_ns", "t_wake_ns", "gain_at_t_wake_db", "gain_final_db", "gain_final_spread_db",
+               "gain_off_db", "run_after_edge_ns", "ngspice_minutes", "error")
+TOGGLE_FIELDS = ("run", "corner", "phase", "gain_db", "tran_gain_db", "difference_db", "t_gain_1db_ns", "reference_ua",
+                 "ngspice_minutes", "error")
+TRACE_FIELDS = ("run", "corner", "time_ns", "gain_db")
+
 
 # RUNS
 DATA = {"wake": "wake.dat", "tran": "tran.dat"}
+SEQUENCES = {"wake_tone": "wake", "wake_modes": "modes", "wake_reference": "reference"}
 
 
 def run_folder(bench, corner):
@@ -76,7 +83,13 @@ def one_line(error):
 
 
 def figures(bench, corner):
-    """What the bench's post script printed in the run folder, as the sign-off read it."""
+    """The figures of one finished run.
+
+    A tone run's are measured again from its table with the bench's own post script code, so that
+    a record made with --reuse follows that code; the others are read as their post script printed them.
+    """
+    if bench in SEQUENCES:
+        return wake_tone.measure(data_folder(bench, corner), SEQUENCES[bench])
     path = data_folder(bench, corner) / "post.log"
     if not path.is_file():
         raise MeasureError(f"{path}: no such file, so the run did not finish")
@@ -164,8 +177,8 @@ def tone(arguments):
         row["error"] = " ".join(problems)
         rows.append(row)
 
-    write(arguments.output, "tone", jobs, rows, NOTES["tone"])
-    write(arguments.trace, "tone", jobs[:len(TONE_CORNERS)], traces, NOTES["trace"])
+    write(arguments.output, "tone", jobs, rows, NOTES["tone"], TONE_FIELDS)
+    write(arguments.trace, "tone", jobs[:len(TONE_CORNERS)], traces, NOTES["trace"], TRACE_FIELDS)
     return 1 if any(row["error"] for row in rows) else 0
 
 
@@ -191,6 +204,9 @@ PHASES = {
     ),
 }
 
+REFERENCE_CURRENTS = {"off, reference running": "reference_ua", "off, reference stopped": "reference_stopped_ua",
+                      "off, reference restarted": "reference_at_edge_ua"}
+
 
 def toggle_rows(run, tran):
     values = figures(run, TOGGLE_CORNER)
@@ -203,9 +219,8 @@ def toggle_rows(run, tran):
             row |= {"tran_gain_db": f"{against:.3f}", "difference_db": f"{gain - against:.3f}"}
         if settle:
             row["t_gain_1db_ns"] = f"{figure(values, settle, run, TOGGLE_CORNER):.2f}"
-        if run == "wake_reference":
-            current = "reference_stopped_ua" if "stopped" in phase else "reference_ua"
-            row["reference_ua"] = f"{figure(values, current, run, TOGGLE_CORNER):.4g}"
+        if phase in REFERENCE_CURRENTS:
+            row["reference_ua"] = f"{figure(values, REFERENCE_CURRENTS[phase], run, TOGGLE_CORNER):.3f}"
         rows.append(row)
     rows[-1]["ngspice_minutes"] = f"{simulation_minutes(run, TOGGLE_CORNER):.1f}"
     return rows, trace_rows(run, TOGGLE_CORNER, figure(values, "edge_ns", run, TOGGLE_CORNER))
@@ -228,16 +243,13 @@ def toggles(arguments):
         rows.append({"run": run, "corner": TOGGLE_CORNER, "error": " ".join(problems)})
         failed = True
 
-    write(arguments.output, "toggles", jobs, rows, NOTES["toggles"])
-    write(arguments.trace, "toggles", jobs[:len(PHASES)], traces, NOTES["trace"])
+    write(arguments.output, "toggles", jobs, rows, NOTES["toggles"], TOGGLE_FIELDS)
+    write(arguments.trace, "toggles", jobs[:len(PHASES)], traces, NOTES["trace"], TRACE_FIELDS)
     return 1 if failed else 0
 
 
 # RECORDS
-def write(path, command, jobs, rows, note):
-    fields = []
-    for row in rows:
-        fields += [name for name in row if name not in fields]
+def write(path, command, jobs, rows, note, fields):
     benches = " ".join(dict.fromkeys(bench for bench, _ in jobs))
     with path.open("w", newline="") as handle:
         handle.write(GENERATED.format(command=command, benches=benches, config=CONFIG,

@@ -1,7 +1,7 @@
 SAIDA datasheet
 ===============
 
-SAIDA is a pseudo-differential cascode LNA with inductive source degeneration for 4.5 to 7.5 GHz on IHP SG13G2. Each side has an sg13_lv input device with a cap_cmim from gate to source, a cascode of about two thirds its width, and a de-Q'd load coil. A constant-overdrive mirror biases both gates through rppd, and a PMOS-switched rppd shunt across the outputs sets the low-gain range. A real-number SystemVerilog model covers gain per mode, noise, compression, the supply path and the mode pin.
+SAIDA is a pseudo-differential cascode LNA with inductive source degeneration for 4.5 to 7.5 GHz on IHP SG13G2. Each side has an sg13_lv input device with a cap_cmim from gate to source, a cascode of about two thirds its width, and a de-Q'd load coil. A constant-overdrive mirror biases both gates through rppd, a PMOS-switched rppd shunt across the outputs sets the low-gain range, and a power-down switch in the mirror pulls both gates to ground with enable low. A real-number SystemVerilog model covers gain per mode, noise, compression, the supply path, the mode pin and the enable pin.
 
 Where the figures come from
 ---------------------------
@@ -14,7 +14,7 @@ Every figure carries one of three tags and names its run.
      - what was simulated
      - runs
    * - extracted
-     - the whole LNA in ngspice with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance), and the tuned load and cascode bias as schematics with estimated wire loads; the sign-off's table words these rows "met on the schematic", because those two small blocks are not drawn
+     - the whole LNA in ngspice with all five blocks extracted from their layouts (the input pair, gain switch and tuned load with wire resistance), and the wires between the blocks as capacitive loads from the floorplan's lengths and a straight wire of each layer and width extracted by Magic
      - the sign-off in ``.ci/run`` (``signoff run signoff/saida.toml``, also ``make signoff``), ``make crossings``, ``make cex-sweep``
    * - schematic
      - the input device alone, or the whole LNA from its schematics
@@ -23,7 +23,7 @@ Every figure carries one of three tags and names its run.
      - the real-number model (model/saida.sv) in Icarus, with parameters that the model bench takes from block runs on the extracted core at the same corner
      - the model bench in the sign-off, ``make model-linearity``, ``make model-modestep``
 
-Unless a figure names another run, the figures and plots below come from one run of ``.ci/run`` in a fresh clone, whose sign-off ended SIGNOFF PASS on every configuration. Three earlier sign-off runs of one set of sources differed by up to 0.01 dB on the RF rows and 0.2 dB on the worst supply-rejection sample, because the extractions named and split the resistance pieces differently while the GDS compared equal by geometry.
+Unless a figure names another run, the figures and plots below come from one run of ``.ci/run`` in a fresh clone, whose sign-off ended SIGNOFF PASS on every configuration. The records that are run once outside CI (crossings, the Cex sweep, the stand-in and the model's long records) were made on the core before the tuned load and cascode bias were drawn and the floorplan's wire loads replaced the estimates, and were not run again. The tone runs through power-down were made on the core as it stands. Three earlier sign-off runs of one set of sources differed by up to 0.01 dB on the RF rows and 0.2 dB on the worst supply-rejection sample, because the extractions named and split the resistance pieces differently while the GDS compared equal by geometry.
 
 Gain is V(out_p, out_n)/V(in_p, in_n) at the IP's pins in every bench and in the model. The source is 50 ohm single-ended behind an ideal balun, and dBm is the power available from it. NF is referred to a 290 K source.
 
@@ -89,18 +89,18 @@ Blocks
      - cells/gain_switch.sp, layout/gain_switch.py
      - 240 um PMOS between two 7.5 um rppd halves, drawn as two mirrored 60-finger units, one inverter
    * - tuned_load
-     - cells/tuned_load.sp
+     - cells/tuned_load.sp, layout/tuned_load.py
      - de-Q rppd of 5.2 kohm across the outputs
    * - cascode_bias
-     - cells/cascode_bias.sp
-     - RC-filtered cascode gate bias
+     - cells/cascode_bias.sp, layout/cascode_bias.py
+     - cascode gate held at vdd through a 23.5 kohm rppd and 1.13 pF cap_cmim low-pass
    * - coils
      - cells/coil.sp, cells/saida.sp
      - Lg 1.26 nH (Q 15), Ls 0.47 nH and Lload 1.05 nH (Q 10), lumped, outside the drawn core
 
 Input match and noise
 ---------------------
-The source is 50 ohm a side (Rs), and the pins present 65.6 ohm across them at 6 GHz at tt, 33 ohm a side (extracted, sparam at tt). Lg and Ls resonate the input loop a little below 6 GHz, toward the 4.5 GHz edge where S11 is worst.
+The source is 50 ohm a side (Rs), and the pins present 66.2 ohm across them at 6 GHz at tt, 33 ohm a side (extracted, sparam at tt). Lg and Ls resonate the input loop a little below 6 GHz, toward the 4.5 GHz edge where S11 is worst.
 
 The device bench (``make device``) first runs the whole extracted LNA at the corner and reads the terminal voltages of all 150 extracted fingers of the input device on side p. It then biases one sized device (300 um by 0.13 um in 150 fingers, schematic) at their mean VGS, VDS and VSB, fits its two-port noise parameters from six source networks, and turns them into the admittance-form noise currents. The standalone device's current matches the circuit's current in Ls within 0.001% at every corner (row device_current).
 
@@ -160,7 +160,7 @@ The classical coincidence condition, Cgs/Ct = abs(c)/(alpha sqrt(delta/5 gamma))
 
 What the added capacitance buys and costs was swept on the extracted pair (``make cex-sweep``, sweeps/cex.csv, Lg retuned at each point for a real Zin at 6 GHz). The sweep was run on the redrawn pair with today's load (Lload 1.05 nH, de-Q 5.2 kohm). At ss_hot with Ls of 0.5 nH, going from 5.4 to 7.4 um raises the worst in-band NF from 3.69 to 3.82 dB and moves the worst in-band S11 only from -8.83 to -8.87 dB. On the drawn pair the cap costs about 0.07 dB of NF for each 20 fF and buys little match, because the wiring already adds as much. Ls is the stronger knob for Rin, but from 0.45 to 0.55 nH it costs 0.9 dB of band-edge gain, which binds first. The sweep tunes Lg for a real Zin at 6 GHz, while the design's 1.26 nH puts the input resonance lower, toward the 4.5 GHz edge, where S11 is worst.
 
-At 6 GHz and tt, Zopt is 79.6 - j14.3 ohm and Zin is 65.6 + j7.0 ohm across the pins (extracted, noise and sparam). The worst in-band NF is 3.79 dB at ss_hot and 3.09 dB at tt, and NF - NFmin stays at 0.31 dB or less in band at every corner.
+At 6 GHz and tt, Zopt is 80.6 - j14.1 ohm and Zin is 66.2 + j6.4 ohm across the pins (extracted, noise and sparam). The worst in-band NF is 3.78 dB at ss_hot and 3.08 dB at tt, and NF - NFmin stays at 0.30 dB or less in band at every corner.
 
 .. image:: img/noise.png
 
@@ -170,7 +170,7 @@ Gain and modes
 --------------
 Each output has a 1.05 nH load coil to vdd. The tank is de-Q'd by 5.2 kohm of rppd across the outputs and by the off switch behind its shunt halves: the switch's off capacitance between the halves sits in series with them and loads the outputs with a conductance that grows with the square of frequency (doc/failures.rst). Low gain closes the PMOS between the two rppd halves (about 40 ohm each at ss_hot). One inverter of low_gain drives its gate, because the outputs sit near vdd, where only a PMOS can turn on.
 
-The high-gain gain at 6 GHz is 17.3 to 18.1 dB over the corners and the lowest in band 11.6 dB (ss_hot), 1.6 dB above the limit. The step between the modes is 9.3 to 10.2 dB (extracted, sparam).
+The high-gain gain at 6 GHz is 17.2 to 18.0 dB over the corners and the lowest in band 11.7 dB (ss_hot), 1.7 dB above the limit. The step between the modes is 9.3 to 10.2 dB (extracted, sparam).
 
 .. image:: img/sparam.png
 
@@ -178,23 +178,97 @@ S11 and gain in both modes at the four corners (extracted, sparam).
 
 .. image:: img/tran.png
 
-The main-function transient at tt: -40 dBm at 6 GHz through the balun while low_gain steps high and back (extracted, tran). The gain in the transient is 17.2 to 18.1 dB in high gain over the corners, and the output common mode settles to within 5 mV in at most 0.26 ns after each mode edge.
+The main-function transient at tt: -40 dBm at 6 GHz through the balun while low_gain steps high and back (extracted, tran). The gain in the transient is 17.1 to 18.0 dB in high gain over the corners, and the output common mode settles to within 5 mV in at most 0.27 ns after each mode edge.
 
 Supply rejection
 ----------------
-The supply bench drives the bench supply (0.1 ohm and 0.5 nH) with an AC source and reads the differential output in both modes from 10 MHz to 2 GHz, with 20 fixed-seed mismatch samples at each corner. The worst sample is -61.9 dB (ff_cold), against the limit of -25 dB, and the worst at the other corners is -62.1 to -62.5 dB (extracted, supply).
+The supply bench drives the bench supply (0.1 ohm and 0.5 nH) with an AC source and reads the differential output in both modes from 10 MHz to 2 GHz, with 20 fixed-seed mismatch samples at each corner. The worst sample is -63.1 dB (ff_cold), against the limit of -25 dB, and the worst at the other corners is -63.2 to -63.6 dB (extracted, supply).
 
-The same deck also runs without mismatch (bench supply_nominal, row psr_nominal). The two halves then do not cancel exactly, because the drawn core is not perfectly symmetric. The figure is -70.4 dB at tt and -69.8 dB at worst (ff_cold), at 2 GHz in high gain, so the worst mismatch samples are about 8 dB above it and mismatch sets them. The first drawing of the gain switch was one-sided and gave -59.5 dB at tt. Drawn as a mirror image it gave -80.8 dB with the earlier input pair. On the redrawn input pair each TopMetal1 out bus faces its own side's gate lane over a different length (2.44 fF from out_p to gate_p, 2.80 fF from out_n to gate_n), which takes the figure to -70.4 dB. With those two couplings made equal in the extracted netlist, the same run gives -84.6 dB (one run at tt on a copy).
+The same deck also runs without mismatch (bench supply_nominal, row psr_nominal). The two halves then do not cancel exactly, because the drawn core is not perfectly symmetric. The figure is -68.5 dB at tt and -68.0 dB at worst (ff_cold), at 2 GHz in high gain, so the worst mismatch samples are about 5 dB above it and mismatch sets them. The first drawing of the gain switch was one-sided and gave -59.5 dB at tt. Drawn as a mirror image it gave -80.8 dB with the earlier input pair. On the redrawn input pair each TopMetal1 out bus faces its own side's gate lane over a different length (2.44 fF from out_p to gate_p, 2.80 fF from out_n to gate_n), which takes the figure to -70.4 dB. With those two couplings made equal in the extracted netlist, the same run gives -84.6 dB (one run at tt on a copy). The floorplan's out_n line is 6 um longer than out_p's, because the out_n bus lies lower, and its 0.41 fF more to ground takes the figure from -70.4 to -68.5 dB (with the two set equal on a copy, -70.6 dB).
 
-The output common mode follows the supply with a gain of 0.97 at 10 MHz (model bench at tt).
+The output common mode follows the supply with a gain of 0.98 at 10 MHz (model bench at tt).
 
 Stability
 ---------
-The stability bench forms the Edwards-Sinsky mu of the differential two-port and of the common-mode two-port, in both modes, with the bench supply inductance in place. The lowest mu from 0.1 to 20 GHz is 1.064, the common-mode two-port's at 17.9 GHz at ff_cold. The differential mu stays at 1.15 or more (extracted, stability). The bench sweeps on to 100 GHz, where mu falls slowly to 1.020 at every corner. The lumped coils have a fixed series loss and no self-resonance, so far above the band the network becomes nearly lossless and mu approaches 1 from above. That says little about the real circuit up there.
+The stability bench forms the Edwards-Sinsky mu of the differential two-port and of the common-mode two-port, in both modes, with the bench supply inductance in place. The lowest mu from 0.1 to 20 GHz is 1.058, the common-mode two-port's at 17.0 GHz at ff_cold. The differential mu stays at 1.15 or more (extracted, stability). The bench sweeps on to 100 GHz, where mu falls slowly to 1.023 at every corner. The lumped coils have a fixed series loss and no self-resonance, so far above the band the network becomes nearly lossless and mu approaches 1 from above. That says little about the real circuit up there.
 
 Power
 -----
 In high gain at 1.2 V and 27 C the bench supply delivers 13.24 mA, 15.9 mW with the 100 uA reference included (extracted, power bench, limit 24 mW).
+
+Power-down
+----------
+With enable low, an inverter in the bias mirror turns on a 10 um NMOS from the lifted node to vss, and both input gates follow the node down through R_B. A reference that the SoC leaves running then flows to vss through the switch (90 to 112 uA over the corners), and it is not drawn from vdd. The switch is sized at ss_hot and 1.08 V, where its resistance is highest, for 11 mV at 120 uA. Off, the cascode gate stays at vdd through its filter, the gain switch and both inverters are static, and the current from vdd is the input devices' leakage with about 1 V across each. Power-down changes no figure with enable high. With only the switch added, the sparam bench at ss_hot moved by 0.005 dB or less (one run before the tuned load and cascode bias were drawn).
+
+The power_off bench holds enable low from the operating point and reads the current in the IP's own vdd pin, with the reference copy on a supply of its own, and both gate voltages after a 30 ns transient shows them settled. Every corner's process is run at -40 and 85 C and at 1.08 and 1.32 V, since fast process at 85 C and 1.32 V leaks most and no corner holds it. The worst off current is 1.33 uA there, against 10 uA, so the cascode gate is not pulled down. The gates sit at 4.8 to 10.1 mV, against 50 mV. With the switch slipped onto the replica's gate (the planted fault switch_on_replica), they sit at 140 to 146 mV at every corner and extreme.
+
+.. list-table:: current from the vdd pin with enable low, uA (extracted, power_off in ``.ci/run``)
+   :header-rows: 1
+
+   * - process of the corner
+     - -40 C, 1.08 V
+     - -40 C, 1.32 V
+     - 85 C, 1.08 V
+     - 85 C, 1.32 V
+   * - tt
+     - 5.4e-04
+     - 9.7e-04
+     - 0.256
+     - 0.286
+   * - ss_hot
+     - 5.5e-05
+     - 1.6e-04
+     - 0.0256
+     - 0.0282
+   * - ss_cold
+     - 5.5e-05
+     - 1.6e-04
+     - 0.0245
+     - 0.0272
+   * - ff_cold
+     - 0.00421
+     - 0.00615
+     - 1.17
+     - 1.33
+
+.. list-table:: input gate voltage with enable low, higher of the two gates, mV (extracted, power_off in ``.ci/run``)
+   :header-rows: 1
+
+   * - process of the corner
+     - -40 C, 1.08 V
+     - -40 C, 1.32 V
+     - 85 C, 1.08 V
+     - 85 C, 1.32 V
+   * - tt
+     - 7.2
+     - 5.2
+     - 8.4
+     - 6.4
+   * - ss_hot
+     - 8.7
+     - 5.9
+     - 10.1
+     - 7.4
+   * - ss_cold
+     - 7.1
+     - 4.9
+     - 8.2
+     - 6.0
+   * - ff_cold
+     - 6.2
+     - 4.8
+     - 7.4
+     - 5.9
+
+The wake bench holds enable low from the operating point, raises it with a 100 ps edge and reads the time from the edge's 50% point until both input drain currents (read in each side's Ls) stay within 10% of their final value. No tone runs, so the step is coarse. The reference first charges Cdec and the switch's drain, and the gates follow through R_B. The wake time is 42.8 ns at tt, 38.7 ns at ss_hot, 51.4 ns at ss_cold and 47.5 ns at ff_cold, against 100 ns (extracted, wake in ``.ci/run``).
+
+A tone run with -40 dBm at 6 GHz through the same wake (``make wake-tone``, sweeps/wake_tone.csv, extracted, once outside CI, about 19 minutes of ngspice a corner) puts the gain within 1 dB of its final value 32.0 ns after the edge at tt and 38.9 ns at ss_cold. At the wake bench's time the gain is 0.3 dB short of its final value at both corners. While off, the tone still reaches the output at -8.2 dB (tt), 26 dB below the on gain, through the input devices' and cascodes' capacitances. The gain passes through a null near -11 dB 10 to 15 ns after the edge, where that feedthrough and the amplified signal cancel as the devices turn on.
+
+.. image:: img/wake.png
+
+Input drain current (wake bench) and gain at 6 GHz (tone runs) against time from enable's edge at tt and ss_cold. The dotted lines mark t_wake and the 1 dB point (extracted, wake and ``make wake-tone``, plot by doc/wake_plot.py).
+
+Two more tone runs at tt check that nothing sticks (``make wake-toggles``, sweeps/wake_toggles.csv, extracted, once outside CI). With low gain selected while the IP is off, it wakes at 7.69 dB against 7.70 dB in the tran bench, and high gain after it reads 17.56 dB against 17.55 dB. With the reference stopped while off and restarted before enable rises, the off state holds at -8.2 dB and the IP wakes to 17.56 dB, within 1 dB after 32.1 ns, as in the plain wake.
 
 Linearity
 ---------
@@ -233,8 +307,9 @@ model/saida.sv is one module with real ports. It samples at 1 ps and realises ea
 - The impedance into the outputs in each mode, Z(s) = (n0 + n1 s)/(1 + d1 s + d2 s^2), is loaded by the mixer, and V(out_p, out_n) = Gm Z/(1 + Z Y_L) vin. Both modes' tanks run all the time, and low_gain blends them after a delay with one time constant.
 - White noise referred to the pins, from a seeded generator, adds to vin when the plusarg +noise is given.
 - The output common mode follows vdd with a flat gain, and the differential output with a biquad fitted over 10 MHz to 2 GHz.
+- With enable low the transconductance is scaled by the complex ratio of the transistors' off-state gain to the model's own on gain at 6 GHz. On a rising edge the scale holds for the wake delay and then rises to 1 with the wake time constant. On a falling edge it holds for a short delay and falls with its own time constant. Gain is taken as proportional to drain current, which settles no sooner than a square-root law and puts the 1 dB point near the 10% point of the current.
 
-The model bench (``signoff sim signoff/saida.toml model``, model/characterise.py) takes every parameter from block runs at the corner on the extracted core (benches/model/). The Norton pair comes from one run with the outputs shorted and one that drives a current into the outputs in each mode with the input terminated by the bench source. The noise run gives the amplifier's own output noise, referred to the pins. The supply run, the six tone levels and a mode step give the rest. The model's gain is then compared with a whole-circuit AC gain at 6 GHz from the same bench, which the model's parameters never read.
+The model bench (``signoff sim signoff/saida.toml model``, model/characterise.py) takes every parameter from block runs at the corner on the extracted core (benches/model/). The Norton pair comes from one run with the outputs shorted and one that drives a current into the outputs in each mode with the input terminated by the bench source. The noise run gives the amplifier's own output noise, referred to the pins. The supply run, the six tone levels and a mode step give the rest. Two AC runs with enable low give the off-state gain in each mode, and a bias transient of its own (enable low from the operating point, then high, then low, no tone) gives the wake and sleep delays and time constants. The wake delay is set so that the model's gain enters its 1 dB band when both drain currents enter their 10% band. The model's gain is then compared with a whole-circuit AC gain at 6 GHz from the same bench, which the model's parameters never read.
 
 .. list-table:: the model against the transistors (model and extracted, model bench)
    :header-rows: 1
@@ -245,60 +320,95 @@ The model bench (``signoff sim signoff/saida.toml model``, model/characterise.py
      - ss_cold
      - ff_cold
    * - model, high gain at 6 GHz (dB)
-     - 17.60
-     - 17.22
-     - 17.53
-     - 17.94
+     - 17.44
+     - 17.06
+     - 17.37
+     - 17.77
    * - transistors in AC, high gain at 6 GHz (dB)
-     - 17.73
-     - 17.27
-     - 17.70
-     - 18.14
+     - 17.62
+     - 17.17
+     - 17.57
+     - 18.01
    * - difference, high gain (dB, at most 0.5)
-     - 0.13
-     - 0.05
-     - 0.16
+     - 0.18
+     - 0.11
      - 0.20
+     - 0.25
    * - model, low gain at 6 GHz (dB)
-     - 7.93
-     - 7.20
-     - 8.45
-     - 8.62
+     - 7.82
+     - 7.10
+     - 8.34
+     - 8.51
    * - transistors in AC, low gain at 6 GHz (dB)
-     - 7.84
-     - 7.09
-     - 8.36
-     - 8.55
+     - 7.74
+     - 7.00
+     - 8.27
+     - 8.45
    * - worst fit error of Gm from 4.5 to 7.5 GHz (dB)
-     - 0.40
      - 0.38
-     - 0.40
-     - 0.43
+     - 0.36
+     - 0.38
+     - 0.41
    * - worst fit error of Z, high gain (dB)
      - 0.21
      - 0.22
      - 0.22
      - 0.21
    * - NF from the model's noise at 6 GHz (dB)
-     - 2.29
-     - 2.85
+     - 2.28
+     - 2.84
      - 1.88
-     - 1.73
+     - 1.72
    * - supply to differential output at 2 GHz, transistors without mismatch (dB)
-     - -69.9
-     - -70.7
-     - -70.0
-     - -69.3
+     - -68.0
+     - -68.6
+     - -68.1
+     - -67.6
    * - the same, model (dB)
-     - -69.1
-     - -69.8
-     - -69.1
+     - -68.0
      - -68.5
+     - -67.9
+     - -67.5
    * - difference (dB, at most 3)
-     - 0.82
-     - 0.83
-     - 0.94
-     - 0.79
+     - 0.07
+     - 0.08
+     - 0.17
+     - 0.04
+   * - transistors with enable low, high gain at 6 GHz (dB)
+     - -8.5
+     - -9.2
+     - -8.5
+     - -8.2
+   * - model with enable low, high gain / low gain at 6 GHz (dB)
+     - -8.5 / -18.1
+     - -9.2 / -19.2
+     - -8.5 / -17.6
+     - -8.2 / -17.5
+   * - transistors with enable low, low gain at 6 GHz (dB)
+     - -18.8
+     - -19.9
+     - -18.1
+     - -18.1
+   * - wake delay and time constant, fitted (ns)
+     - 20.9 and 10.1
+     - 18.6 and 9.3
+     - 26.8 and 11.3
+     - 23.4 and 11.1
+   * - wake, drain currents within 10% (ns)
+     - 42.9
+     - 38.7
+     - 51.4
+     - 47.5
+   * - wake, model's gain within 1 dB (ns)
+     - 43.1
+     - 38.9
+     - 51.6
+     - 47.7
+   * - sleep, fall to 10% (ns)
+     - 2.8
+     - 2.6
+     - 2.5
+     - 3.1
 
 The high-gain comparison is the row model_gain, and the supply comparison the row model_supply. The model bench reads the transistors' supply gain against the supply source, ahead of the bench's 0.5 nH, so it sits about 0.5 dB above the supply bench's figure. The biquad of the supply path misses the transistors by up to 4.7 dB below 200 MHz (worst fit error over 10 MHz to 2 GHz, ss_cold), where the differential supply gain is some 20 dB lower than at 2 GHz. The sign-off also holds the model's own high-gain gain at 6 GHz to 13 dB (row model_gain_hg), so that a slip which swaps the modes moves a figure of the model. The switch_polarity fault fails that row.
 
@@ -309,6 +419,7 @@ Limits of the model:
 - The fits hold over 4.5 to 7.5 GHz only. Outside the band the model's gain has no meaning.
 - The noise is white at the 6 GHz density, so the model's NF at 6 GHz is the transistors' by construction. Elsewhere in the band the circuit's noise differs.
 - The compression is a memoryless cubic placed at the transconductor. It matches the transistors' 1 dB point at 6 GHz and does not follow their clipping above it.
+- Enable scales the signal path only. The output common mode, the supply path and the noise keep their on-state models, so the model's output noise with enable low is too low. The off-state gain is exact at 6 GHz in high gain and within 0.7 dB in low gain, where the high-gain scale is applied to the low-gain tank.
 - The supply path's differential term is a biquad fitted to the circuit without mismatch from 10 MHz to 2 GHz. It follows the transistors at 2 GHz, which the row model_supply holds to 3 dB, but not a notch and bump below 200 MHz that a biquad cannot follow. The supply bench's mismatch samples give the real supply rejection.
 
 Figures at each corner
@@ -328,101 +439,101 @@ From the sign-off in ``.ci/run``, extracted unless tagged model. The first suppl
    * - gain in transient, high gain (dB)
      - 13 or more
      - extracted
-     - 17.65
-     - 17.17
-     - 17.63
-     - 18.08
+     - 17.55
+     - 17.08
+     - 17.51
+     - 17.96
    * - NF, worst in band (dB)
      - 4.5 or less
      - extracted
-     - 3.09
-     - 3.79
-     - 2.60
-     - 2.39
+     - 3.08
+     - 3.78
+     - 2.59
+     - 2.38
    * - NF - NFmin, worst in band (dB)
      - 0.5 or less
      - extracted
-     - 0.27
-     - 0.31
+     - 0.26
+     - 0.30
      - 0.24
-     - 0.23
+     - 0.22
    * - NFmin at 6 GHz (dB)
      - 
      - extracted
-     - 2.24
+     - 2.23
      - 2.79
-     - 1.84
+     - 1.83
      - 1.69
    * - S11 high gain, worst in band (dB)
      - -8 or less
      - extracted
-     - -9.2
-     - -9.0
-     - -9.5
-     - -9.5
+     - -9.29
+     - -9.09
+     - -9.55
+     - -9.54
    * - S11 high gain at 6 GHz (dB)
      - -10 or less
      - extracted
-     - -13.5
-     - -13.1
-     - -13.4
-     - -13.8
+     - -13.69
+     - -13.31
+     - -13.69
+     - -14.05
    * - S11 low gain, worst in band (dB)
      - -8 or less
      - extracted
-     - -9.6
-     - -9.4
-     - -9.8
-     - -9.9
+     - -9.70
+     - -9.49
+     - -9.91
+     - -9.94
    * - S11 low gain at 6 GHz (dB)
      - -10 or less
      - extracted
-     - -14.0
-     - -13.7
-     - -14.1
-     - -14.4
+     - -14.38
+     - -13.98
+     - -14.39
+     - -14.70
    * - gain at 6 GHz, high gain (dB)
      - 13 or more
      - extracted
-     - 17.73
-     - 17.27
-     - 17.70
-     - 18.14
+     - 17.62
+     - 17.17
+     - 17.57
+     - 18.01
    * - gain, lowest in band, high gain (dB)
      - 10 or more
      - extracted
-     - 12.24
-     - 11.63
-     - 12.19
-     - 12.57
+     - 12.08
+     - 11.68
+     - 12.04
+     - 12.41
    * - gain step at 6 GHz (dB)
      - 8 to 12
      - extracted
-     - 9.90
-     - 10.18
-     - 9.33
-     - 9.59
+     - 9.88
+     - 10.16
+     - 9.30
+     - 9.57
    * - Rin at 6 GHz across the pins (ohm)
      - 
      - extracted
-     - 65.6
-     - 64.7
-     - 65.4
-     - 66.4
+     - 66.2
+     - 65.3
+     - 66.1
+     - 67.1
    * - supply to differential output, 20 mismatch samples (dB)
      - -25 or less
      - extracted
-     - -62.1
-     - -62.5
-     - -62.3
-     - -61.9
+     - -69.3
+     - -69.9
+     - -69.3
+     - -68.9
    * - supply to differential output without mismatch (dB)
      - -25 or less (own row)
      - extracted
-     - -70.4
-     - -71.1
-     - -70.5
-     - -69.8
+     - -68.5
+     - -69.1
+     - -68.6
+     - -68.0
    * - power at 1.2 V and 27 C (mW)
      - 24 or less
      - extracted
@@ -433,10 +544,10 @@ From the sign-off in ``.ci/run``, extracted unless tagged model. The first suppl
    * - lowest mu, 0.1 to 20 GHz, differential and common mode
      - 1 or more
      - extracted
-     - 1.071
-     - 1.080
-     - 1.069
      - 1.064
+     - 1.072
+     - 1.061
+     - 1.058
    * - current over the kit's allowance, worst drawn path
      - 1 or less (own row)
      - extracted
@@ -451,40 +562,61 @@ From the sign-off in ``.ci/run``, extracted unless tagged model. The first suppl
      - 0.0005
      - 0.0006
      - 0.0008
+   * - off current from vdd, worst of -40/85 C and 1.08/1.32 V (uA)
+     - 10 or less (own row)
+     - extracted
+     - 0.286
+     - 0.0282
+     - 0.0272
+     - 1.33
+   * - input gate voltage off, worst of the four (mV)
+     - 50 or less (own row)
+     - extracted
+     - 8.4
+     - 10.1
+     - 8.2
+     - 7.4
+   * - wake time, both drain currents within 10% (ns)
+     - 100 or less (own row)
+     - extracted
+     - 42.8
+     - 38.7
+     - 51.4
+     - 47.5
    * - model against transistors, high-gain gain at 6 GHz (dB)
      - 0.5 or less
      - model
-     - 0.13
-     - 0.05
-     - 0.16
+     - 0.18
+     - 0.11
      - 0.20
+     - 0.25
    * - model's high-gain gain at 6 GHz (dB)
      - 13 or more (own row)
      - model
-     - 17.60
-     - 17.22
-     - 17.53
-     - 17.94
+     - 17.44
+     - 17.06
+     - 17.37
+     - 17.77
    * - model against transistors, supply gain at 2 GHz (dB)
      - 3 or less (own row)
      - model
-     - 0.82
-     - 0.83
-     - 0.94
-     - 0.79
+     - 0.07
+     - 0.08
+     - 0.17
+     - 0.04
    * - input P1dB at 6 GHz (dBm)
      - -20 or more
      - model
-     - -7.75
-     - -7.01
-     - -6.01
-     - -8.42
+     - -7.68
+     - -6.97
+     - -5.94
+     - -8.35
 
 The crossings that CI leaves out (slow and cold with the other passive corner, fast and hot at 1.08 V with both passive corners, typical process with both passive corners, ss_hot with wcs and ff_cold with bcs) were run once with sparam, noise and stability (``make crossings``, sweeps/crossings.csv, extracted). Every binding row holds at each. The worst of them is ss_hot with wcs passives: lowest in-band gain 11.07 dB, NF 4.08 dB and gain step 9.06 dB. The worst S11 in band is -8.99 dB, at ff with 1.08 V and 85 C and bcs passives, and the largest NF - NFmin 0.37 dB at the same crossing with wcs passives. The lowest mu is 1.064 (ff_cold with bcs passives).
 
 Layout
 ------
-The input pair, gain switch and bias mirror are drawn from the kit's PCells by the scripts in layout/ (``make layout``) and pass the kit's DRC and an LVS match in their own sign-off configurations (signoff/input_pair.toml, signoff/gain_switch.toml, signoff/bias_mirror.toml). Each of those holds its own rows on the extracted block at tt, ss_hot and ff_cold, and our own rule script on its GDS (sign-off run in ``.ci/run``).
+All five blocks are drawn from the kit's PCells by the scripts in layout/ (``make layout``) and pass the kit's DRC and an LVS match in their own sign-off configurations (signoff/input_pair.toml, signoff/bias_mirror.toml, signoff/gain_switch.toml, signoff/tuned_load.toml, signoff/cascode_bias.toml). The tuned load and cascode bias follow below. Each of those holds its own rows on the extracted block at tt, ss_hot and ff_cold, and our own rule script on its GDS (sign-off run in ``.ci/run``).
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +637,7 @@ The input pair, gain switch and bias mirror are drawn from the kit's PCells by t
      - 1.10 um
      - 0
    * - bias_mirror
-     - 38.3 by 24.4
+     - 38.3 by 24.9
      - lift from the replica's gate to the input gates, 0.134 to 0.135 V (0.10 to 0.15 V)
      - 2.98 um
      - 0
@@ -516,7 +648,7 @@ The gain switch is a mirror image about the line between its halves: two 60-fing
 
 Current density
 ~~~~~~~~~~~~~~~
-Every full-current path of the drawn blocks is held to the kit's maximum current densities at 105 C (SG13G2 Process Specification, Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1 cut. The layout scripts record a cut line across each path, or a box around its cuts, and the share of a branch current that it carries. The current-density bench reads the drawn width or cut count there from the GDS and the branch currents from a transient of the extracted circuit at the corner, and metals strapped along their length share the current by their sheet conductance. The gain switch carries no DC current at rest and has no such path.
+Every full-current path of the drawn blocks is held to the kit's maximum current densities at 105 C (SG13G2 Process Specification, Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1 cut. The layout scripts record a cut line across each path, or a box around its cuts, and the share of a branch current that it carries. The current-density bench reads the drawn width or cut count there from the GDS and the branch currents from a transient of the extracted circuit at the corner, and metals strapped along their length share the current by their sheet conductance. The gain switch carries no DC current at rest and has no such path. The tuned load and the cascode bias carry signal and leakage current only, and their resistor paths are recorded with the current across each resistor in the same transient. The bias mirror's power-down switch carries the whole reference current only with enable low, and its path is held to the reference current of the corner.
 
 .. list-table:: highest current over its allowance (extracted, current_density in ``.ci/run``)
    :header-rows: 1
@@ -541,6 +673,16 @@ Every full-current path of the drawn blocks is held to the kit's maximum current
      - 0.42
      - 0.35
      - 0.35
+   * - tuned load, de-Q resistor (signal current only)
+     - 1.4e-5
+     - 1.1e-5
+     - 1.3e-5
+     - 1.7e-5
+   * - cascode bias, filter resistor (leakage only)
+     - 7e-7
+     - 2e-7
+     - 2e-7
+     - 2e-6
 
 .. image:: img/layout_input_pair.png
 

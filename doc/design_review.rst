@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked cases by hand and with small Python models, so their figures were estimates. A second set of cases came later from a reading of the plan and the specification. Each finding below names the test or run that now covers it. Figures come from the sign-off in ``.ci/run`` unless stated, with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance) and the tuned load and cascode bias as schematics.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked cases by hand and with small Python models, so their figures were estimates. A second set of cases came later from a reading of the plan and the specification. Each finding below names the test or run that now covers it. Figures come from the sign-off in ``.ci/run`` unless stated. Up to the review of the drawn core they were taken with the input pair, gain switch and bias mirror extracted and the tuned load and cascode bias as schematics. The power-down review's figures come from the whole LNA with all five blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -186,9 +186,9 @@ The plan for the power-down mode was read before it was built, with hand estimat
      - With the switch on the replica's gate instead of the lifted node, the input gates sit at I_ref (R_OD + R_switch), still below threshold, so the off current alone would pass the slip at most corners.
      - blocks the fault check
      - The power_off bench also reads both input gate voltages with enable low, an own row of 50 mV or less.
-     - Own row v_gate_off at every corner and extreme: 10.1 mV at worst (ss_hot, 85 C, 1.08 V). The planted fault switch_on_replica (schematic and layout patched together, GDS rebuilt) fails it.
+     - Own row v_gate_off at every corner and extreme: 10.1 mV at worst (ss_hot, 85 C, 1.08 V). The planted fault switch_on_replica (schematic and layout patched together, GDS rebuilt) fails it at all 16 points, 140 to 146 mV. In the same patched copy the off current exceeds 10 uA only at ff_cold's process at 85 C (27.5 uA) and stays at 6.4 uA or less elsewhere, as the review expected.
    * - PD-5
      - A wake run with a 6 GHz tone needs steps of a few ps, over 10 minutes a corner on the extracted circuit, and the model bench would need the same run.
      - risks the CI time
      - The wake bench runs the bias alone with a coarse step and reads when both input drain currents stay within 10% of their final value. The tone runs at tt and ss_cold are a make target outside CI, and the model bench runs its own short bias transient.
-     - Own row t_wake at every corner (41.0 ns at tt). The recorded tone runs (``make wake-tone``, sweeps/wake_tone.csv) and CI's time on a fresh clone.
+     - Own row t_wake at every corner: 42.8 ns at tt and 51.4 ns at ss_cold at worst. The tone runs (``make wake-tone``, sweeps/wake_tone.csv) put the gain within 1 dB at 32.0 and 38.9 ns, so the bench's figure is the later of the two. Each tone run took about 19 minutes of ngspice, about 9 s a simulated ns rather than the 5.5 s estimated. The model bench's own wake transient adds about 18 s of CPU a corner. CI's time on a fresh clone is stated with each landing.

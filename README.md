@@ -21,27 +21,30 @@ The circuit is hand-written ngspice SPICE on the kit's sg13_lv MOS, rppd and cap
 
 ## Results
 
-Every figure below comes from the sign-off in `.ci/run` (`signoff run` on each configuration in `signoff/`) in a fresh clone, at the four corners of the specification. "Extracted" means the whole LNA with the input pair, gain switch and bias mirror extracted from their layouts (the input pair and switch with wire resistance) and the tuned load and cascode bias as schematics with estimated wire loads; the sign-off words these rows "met on the schematic" because those two small blocks are not drawn. "Model" means the real-number model (`model/saida.sv`) in Icarus, with its parameters taken by the model bench from block runs on the extracted core at the same corner. Gain is pin to pin, V(out_p, out_n)/V(in_p, in_n) after the balun, and NF is referred to a 290 K source.
+Every figure below comes from the sign-off in `.ci/run` (`signoff run` on each configuration in `signoff/`) in a fresh clone, at the four corners of the specification. "Extracted" means the whole LNA with all five blocks extracted from their layouts (the input pair, gain switch and tuned load with wire resistance) and the wires between the blocks as capacitive loads from the floorplan. "Model" means the real-number model (`model/saida.sv`) in Icarus, with its parameters taken by the model bench from block runs on the extracted core at the same corner. Gain is pin to pin, V(out_p, out_n)/V(in_p, in_n) after the balun, and NF is referred to a 290 K source.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| main function on transistors, high-gain gain in transient | 13 dB or more | 17.2 dB | ss_hot | extracted |
-| high-gain NF, 4.5 to 7.5 GHz | 4.5 dB or less | 3.79 dB | ss_hot | extracted |
-| NF - NFmin, 4.5 to 7.5 GHz | 0.5 dB or less | 0.31 dB | ss_hot | extracted |
-| S11 high gain, band / 6 GHz | -8 / -10 dB or less | -9.0 / -13.1 dB | ss_hot | extracted |
-| S11 low gain, band / 6 GHz | -8 / -10 dB or less | -9.4 / -13.7 dB | ss_hot | extracted |
-| high-gain gain, 6 GHz / band | 13 / 10 dB or more | 17.3 / 11.6 dB | ss_hot | extracted |
+| main function on transistors, high-gain gain in transient | 13 dB or more | 17.1 dB | ss_hot | extracted |
+| high-gain NF, 4.5 to 7.5 GHz | 4.5 dB or less | 3.78 dB | ss_hot | extracted |
+| NF - NFmin, 4.5 to 7.5 GHz | 0.5 dB or less | 0.30 dB | ss_hot | extracted |
+| S11 high gain, band / 6 GHz | -8 / -10 dB or less | -9.1 / -13.3 dB | ss_hot | extracted |
+| S11 low gain, band / 6 GHz | -8 / -10 dB or less | -9.5 / -14.0 dB | ss_hot | extracted |
+| high-gain gain, 6 GHz / band | 13 / 10 dB or more | 17.2 / 11.7 dB | ss_hot | extracted |
 | gain step at 6 GHz | 8 to 12 dB | 9.3 to 10.2 dB | ss_cold, ss_hot | extracted |
-| supply to differential output, 10 MHz to 2 GHz, 20 mismatch samples | -25 dB or less | -61.9 dB | ff_cold | extracted |
+| supply to differential output, 10 MHz to 2 GHz, 20 mismatch samples | -25 dB or less | -63.1 dB | ff_cold | extracted |
 | high-gain power at 1.2 V, 27 C (reference included) | 24 mW or less | 15.9 mW | tt | extracted |
-| stability, lowest mu of differential and common mode | 1 or more | 1.064 | ff_cold | extracted |
-| model against transistors, high-gain gain at 6 GHz | 0.5 dB or less | 0.20 dB | ff_cold | model and extracted |
-| own row: the model's high-gain gain at 6 GHz | 13 dB or more | 17.2 dB | ss_hot | model |
-| own row: the model's supply gain at 2 GHz against the transistors' | 3 dB or less | 0.94 dB | ss_cold | model and extracted |
-| own row: supply to differential output without mismatch | -25 dB or less | -69.8 dB | ff_cold | extracted |
+| stability, lowest mu of differential and common mode | 1 or more | 1.058 | ff_cold | extracted |
+| model against transistors, high-gain gain at 6 GHz | 0.5 dB or less | 0.25 dB | ff_cold | model and extracted |
+| own row: the model's high-gain gain at 6 GHz | 13 dB or more | 17.1 dB | ss_hot | model |
+| own row: the model's supply gain at 2 GHz against the transistors' | 3 dB or less | 0.17 dB | ss_cold | model and extracted |
+| own row: supply to differential output without mismatch | -25 dB or less | -68.0 dB | ff_cold | extracted |
 | own row: highest current over the kit's maximum current density, drawn paths | 1 or less | 0.88 | ff_cold | extracted |
 | own row: device bench current against the circuit's | 2% or less | 0.0008% | ff_cold | extracted bias |
-| stretch: NF at typical | 3.5 dB or less | 3.09 dB | tt | extracted |
+| own row: current from vdd with enable low, each corner at -40/85 C and 1.08/1.32 V | 10 uA or less | 1.33 uA | ff_cold's process, 85 C, 1.32 V | extracted |
+| own row: input gate voltage with enable low, same extremes | 50 mV or less | 10.1 mV | ss_hot, 85 C, 1.08 V | extracted |
+| own row: wake time, enable edge to both drain currents within 10% | 100 ns or less | 51.4 ns | ss_cold | extracted |
+| stretch: NF at typical | 3.5 dB or less | 3.08 dB | tt | extracted |
 | stretch: input P1dB at 6 GHz | -20 dBm or more | -8.4 dBm | ff_cold | model |
 
 Each drawn block also passes the kit's DRC and an LVS match in its own configuration, with rows of its own at tt, ss_hot and ff_cold:
@@ -49,10 +52,12 @@ Each drawn block also passes the kit's DRC and an LVS match in its own configura
 | block | own rows, worst | LU.b distance (at most 20 um) | wide-metal places (none allowed) |
 |---|---|---|---|
 | input_pair (`signoff/input_pair.toml`) | transconductance balance 0.048% (at most 1%) | 10.67 um | 0 |
-| gain_switch (`signoff/gain_switch.toml`) | switch share of the shunt 13.9% (at most 15%), couplings of the two halves 1.1% apart (at most 10%) | 1.10 um | 0 |
 | bias_mirror (`signoff/bias_mirror.toml`) | lift 0.134 to 0.135 V (0.10 to 0.15 V) | 2.98 um | 0 |
+| gain_switch (`signoff/gain_switch.toml`) | switch share of the shunt 13.9% (at most 15%), couplings of the two halves 1.1% apart (at most 10%) | 1.10 um | 0 |
+| tuned_load (`signoff/tuned_load.toml`) | de-Q resistance 5.208 kohm at tt (4.68 to 5.72 kohm) | 0 um (no N+) | 0 |
+| cascode_bias (`signoff/cascode_bias.toml`) | rejection of vdd at the cascode gate at 100 MHz, -22.8 dB (at most -20 dB) | 0 um (no N+) | 0 |
 
-The four planted faults (R_B feeds from the replica, the switch gate without its inverter, checked once on the whole LNA's gain and once on the model's, and swapped centroid gate straps) are caught by the sign-off's faults check. The crossings that CI leaves out were run once (`make crossings`, `sweeps/crossings.csv`), and every binding row holds at each. The model's long records are in `sweeps/model_linearity.csv` and `sweeps/model_modestep.csv`.
+The five planted faults (R_B feeds from the replica, the switch gate without its inverter, checked once on the whole LNA's gain and once on the model's, the power-down switch on the replica's gate, and swapped centroid gate straps) are caught by the sign-off's faults check. With enable low the gain at 6 GHz is -8.2 to -9.2 dB, and a tone run through the wake at tt and ss_cold (`make wake-tone`, `sweeps/wake_tone.csv`) puts the gain within 1 dB of its final value at 32.0 and 38.9 ns, before the wake bench's 42.8 and 51.4 ns. Enable toggled across a gain step and a reference stopped while off leave nothing stuck (`make wake-toggles`, `sweeps/wake_toggles.csv`). The crossings that CI leaves out were run once (`make crossings`, `sweeps/crossings.csv`) on the core before the tuned load and cascode bias were drawn, and every binding row held at each. The model's long records are in `sweeps/model_linearity.csv` and `sweeps/model_modestep.csv`, from the same earlier core.
 
 The datasheet (`doc/datasheet.rst`) has the figures per corner, the device figures, the model, the layouts and the plots.
 
@@ -65,7 +70,7 @@ make tt      # the whole LNA at the typical corner, every bench, printing its fi
 make test    # the tests of the measurement code and the model (python3 -m pytest -q tests)
 ```
 
-`make layout` draws the five blocks into build/layout, `make floorplan` places them and writes the floorplan's tables and picture, `make wire-cap` extracts the straight wires that give the floorplan's capacitance per um, `make rules` runs the rule script of our own on each, `make signoff` draws them and runs the whole sign-off, `make device CORNER=ss_hot` the input-device bench at any corner, `make model CORNER=tt` the model bench (block runs, the model's parameters, the model in Icarus and its comparison with the transistors), `make model-linearity` and `make model-modestep` the model's long records at the four corners (`sweeps/model_linearity.csv`, `sweeps/model_modestep.csv`; both first run the model bench at each corner), `make bench BENCH=noise CORNER=ff_cold` any bench at any corner, `make cex-sweep` the Cex and Ls sweep on the drawn pair (`sweeps/cex.csv`), `make standin` the finger-by-finger stand-in of the input pair (`sweeps/standin.csv`), `make crossings` the crossings run (`sweeps/crossings.csv`), `make plots` the datasheet plots and `make layout-plots` the layout pictures. Benches and configurations take the drawn blocks from build/layout, so run `make layout` before `make tt` or `make bench`.
+`make layout` draws the five blocks into build/layout, `make floorplan` places them and writes the floorplan's tables and picture, `make wire-cap` extracts the straight wires that give the floorplan's capacitance per um, `make rules` runs the rule script of our own on each, `make signoff` draws them and runs the whole sign-off, `make device CORNER=ss_hot` the input-device bench at any corner, `make model CORNER=tt` the model bench (block runs, the model's parameters, the model in Icarus and its comparison with the transistors), `make model-linearity` and `make model-modestep` the model's long records at the four corners (`sweeps/model_linearity.csv`, `sweeps/model_modestep.csv`; both first run the model bench at each corner), `make bench BENCH=noise CORNER=ff_cold` any bench at any corner, `make cex-sweep` the Cex and Ls sweep on the drawn pair (`sweeps/cex.csv`), `make standin` the finger-by-finger stand-in of the input pair (`sweeps/standin.csv`), `make crossings` the crossings run (`sweeps/crossings.csv`), `make wake-tone` and `make wake-toggles` the tone runs through power-down at tt and ss_cold (`sweeps/wake_tone.csv`, `sweeps/wake_toggles.csv`, about 20 and 35 minutes, outside CI), `make wake-plot` the wake plot, `make plots` the datasheet plots and `make layout-plots` the layout pictures. Benches and configurations take the drawn blocks from build/layout, so run `make layout` before `make tt` or `make bench`.
 
 The project needs:
 - `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off, and every configuration in `signoff/` ends so.

@@ -11,7 +11,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import post
-from measure.spicedata import MeasureError, frequency_axis, read_table
+from measure.spicedata import MeasureError, read_transient
 
 COLUMNS = ("time", "ivdd", "vdd")
 MINIMUM_POINTS = 10
@@ -30,23 +30,7 @@ def time_average(times, samples):
     return area / (times[-1] - times[0])
 
 
-# FIGURES
-def measure(directory, start=20e-9, stop=30e-9, ripple=0.02):
-    path = Path(directory) / "power.dat"
-    if not (math.isfinite(ripple) and ripple > 0):
-        raise MeasureError(f"ripple limit {ripple:g} is not positive")
-    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
-        raise MeasureError(f"window {start * 1e9:g} to {stop * 1e9:g} ns is empty or reversed")
-
-    table = read_table(path, COLUMNS)
-    for name in COLUMNS:
-        if np.iscomplexobj(table[name]):
-            raise MeasureError(f"{path}: {name} is written as two columns, a transient signal must be real")
-    time = frequency_axis(table, path, name="time")
-    current = table["ivdd"]
-    voltage = table["vdd"]
-
-    # Window checks
+def check_window(time, start, stop, path):
     if start < time[0] or stop > time[-1]:
         raise MeasureError(
             f"{path}: window {start * 1e9:g} to {stop * 1e9:g} ns is not inside the data, "
@@ -57,6 +41,20 @@ def measure(directory, start=20e-9, stop=30e-9, ripple=0.02):
         raise MeasureError(
             f"{path}: window {start * 1e9:g} to {stop * 1e9:g} ns holds {count} points, at least {MINIMUM_POINTS} are needed"
         )
+
+
+# FIGURES
+def measure(directory, start=20e-9, stop=30e-9, ripple=0.02):
+    path = Path(directory) / "power.dat"
+    if not (math.isfinite(ripple) and ripple > 0):
+        raise MeasureError(f"ripple limit {ripple:g} is not positive")
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise MeasureError(f"window {start * 1e9:g} to {stop * 1e9:g} ns is empty or reversed")
+
+    time, table = read_transient(path, COLUMNS)
+    check_window(time, start, stop, path)
+    current = table["ivdd"]
+    voltage = table["vdd"]
 
     times, currents = window_samples(time, current, start, stop)
     mean_current = time_average(times, currents)

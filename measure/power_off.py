@@ -9,11 +9,10 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import post
-from measure.power import time_average, window_samples
-from measure.spicedata import MeasureError, frequency_axis, read_table
+from measure.power import check_window, time_average, window_samples
+from measure.spicedata import MeasureError, read_transient
 
 COLUMNS = ("time", "ivdd", "reference", "gate_p", "gate_n", "lifted")
-MINIMUM_POINTS = 10
 
 
 def settled_mean(time, values, start, stop, tolerance, name, path):
@@ -29,17 +28,8 @@ def measure(directory, start=20e-9, stop=30e-9, current_drift=0.02, voltage_drif
     path = Path(directory) / "power_off.dat"
     if not (start < stop):
         raise MeasureError(f"window {start * 1e9:g} to {stop * 1e9:g} ns is empty or reversed")
-    table = read_table(path, COLUMNS)
-    for name in COLUMNS:
-        if np.iscomplexobj(table[name]):
-            raise MeasureError(f"{path}: {name} is written as two columns, a transient signal must be real")
-    time = frequency_axis(table, path, name="time")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"{path}: window {start * 1e9:g} to {stop * 1e9:g} ns is not inside the data, "
-                           f"{time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
-    count = int(np.count_nonzero((time >= start) & (time <= stop)))
-    if count < MINIMUM_POINTS:
-        raise MeasureError(f"{path}: window holds {count} points, at least {MINIMUM_POINTS} are needed")
+    time, table = read_transient(path, COLUMNS)
+    check_window(time, start, stop, path)
 
     # Leakage is a few nA at typical, so the current may drift by its own fraction or 1 nA
     current = table["ivdd"]

@@ -68,3 +68,15 @@ def frequency_axis(table, path, name="frequency"):
     if len(frequency) > 1 and not np.all(np.diff(frequency) > 0):
         raise MeasureError(f"{path}: {name} is repeated or not increasing")
     return frequency
+
+
+def read_transient(path, columns):
+    """A transient table: its time axis and each of the other COLUMNS, all real."""
+    table = read_table(path, columns)
+    for name in columns:
+        if np.iscomplexobj(table[name]):
+            raise MeasureError(f"{path}: {name} is written as two columns, a transient signal must be real")
+    time = frequency_axis(table, path, name="time")
+    if len(time) < 2:
+        raise MeasureError(f"{path}: a single time point")
+    return time, {name: table[name] for name in columns if name != "time"}

@@ -12,7 +12,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import post
-from measure.spicedata import MeasureError, frequency_axis, read_table
+from measure.spicedata import MeasureError, read_transient
 
 COLUMNS = ("time", "vin", "vout", "vmode", "vcm")
 POINTS_PER_PERIOD = 64
@@ -39,17 +39,6 @@ def supply_voltage(argument):
     if not (math.isfinite(argument) and argument > 0):
         raise MeasureError(f"supply voltage {argument:g} V is not positive")
     return argument
-
-
-def read_transient(path):
-    table = read_table(path, COLUMNS)
-    for name in COLUMNS:
-        if np.iscomplexobj(table[name]):
-            raise MeasureError(f"{path}: {name} is written as two columns, a transient signal must be real")
-    time = frequency_axis(table, path, name="time")
-    if len(time) < 2:
-        raise MeasureError(f"{path}: a single time point")
-    return time, {name: table[name] for name in COLUMNS[1:]}
 
 
 # MODE EDGES
@@ -157,7 +146,7 @@ def measure(directory, vdd, frequency=6e9, periods=24, margin=1e-9, tolerance=5e
     if not (math.isfinite(tolerance) and tolerance > 0):
         raise MeasureError(f"settling tolerance {tolerance:g} V is not positive")
 
-    time, signals = read_transient(path)
+    time, signals = read_transient(path, COLUMNS)
     rising, falling = mode_edges(time, signals["vmode"], vdd, path)
 
     # Segments

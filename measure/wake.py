@@ -9,25 +9,41 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import post
-from measure.spicedata import MeasureError, frequency_axis, read_table
+from measure.spicedata import MeasureError, read_transient
 
 COLUMNS = ("time", "enable", "drain_p", "drain_n")
+
+# A swing below this on enable or mode is no edge, only coupling from a tone
+EDGE_SWING = 0.5
+
+
+def edges(time, signal):
+    """Each crossing of half the signal's swing, as (time, "rising" or "falling"); none for a flat signal."""
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if high - low < EDGE_SWING:
+        return []
+    middle = (low + high) / 2
+    above = signal >= middle
+    found = []
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        pair = signal[index:index + 2]
+        order = np.argsort(pair)
+        when = float(np.interp(middle, pair[order], time[index:index + 2][order]))
+        found.append((when, "rising" if above[index + 1] else "falling"))
+    return found
 
 
 def rising_edge(time, enable, path):
     """Time of enable's single rising crossing of half its swing."""
-    low, high = float(enable[0]), float(np.max(enable))
-    if high - low < 0.5:
-        raise MeasureError(f"{path}: enable swings only {high - low:.3g} V, so no edge was driven")
-    middle = (low + high) / 2
-    above = enable >= middle
-    rises = np.flatnonzero(~above[:-1] & above[1:])
-    falls = np.flatnonzero(above[:-1] & ~above[1:])
-    if len(rises) != 1 or len(falls):
-        raise MeasureError(f"{path}: enable crosses its 50% point {len(rises)} times up and {len(falls)} down, "
-                           "one rising edge is needed")
-    index = rises[0]
-    return float(np.interp(middle, enable[index:index + 2], time[index:index + 2]))
+    found = edges(time, enable)
+    if not found:
+        swing = float(np.max(enable) - np.min(enable))
+        raise MeasureError(f"{path}: enable swings only {swing:.3g} V, so no edge was driven")
+    kinds = [kind for _, kind in found]
+    if kinds != ["rising"]:
+        raise MeasureError(f"{path}: enable crosses its 50% point {kinds.count('rising')} times up and "
+                           f"{kinds.count('falling')} down, one rising edge is needed")
+    return found[0][0]
 
 
 def settling_time(time, current, edge, band, final_span, path, name):
@@ -66,11 +82,7 @@ def measure(directory, band=0.1, final_span=20e-9):
     path = Path(directory) / "wake.dat"
     if not 0 < band < 1:
         raise MeasureError(f"band {band:g} is not a fraction between 0 and 1")
-    table = read_table(path, COLUMNS)
-    for name in COLUMNS:
-        if np.iscomplexobj(table[name]):
-            raise MeasureError(f"{path}: {name} is written as two columns, a transient signal must be real")
-    time = frequency_axis(table, path, name="time")
+    time, table = read_transient(path, COLUMNS)
     edge = rising_edge(time, table["enable"], path)
     figures = {}
     for side in ("p", "n"):

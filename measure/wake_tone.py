@@ -10,7 +10,8 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import post
-from measure.spicedata import MeasureError, frequency_axis, read_table
+from measure.spicedata import MeasureError, read_transient
+from measure.wake import edges
 
 COLUMNS = ("time", "vin", "vout", "enable", "mode", "reference")
 SEQUENCES = ("wake", "modes", "reference")
@@ -18,43 +19,12 @@ POINTS_PER_PERIOD = 64
 STEPS_PER_PERIOD = 8
 VIN_RESIDUAL_LIMIT = 0.1
 
-# A swing below this on enable or mode is no edge, only coupling from the tone
-EDGE_SWING = 0.5
-
 # A stopped reference carries under 1% of its running current, and a restarted one is back within 1%
 REFERENCE_STOPPED = 0.01
 REFERENCE_RESTARTED = 0.01
 
 
-# INPUTS
-def read_transient(path):
-    table = read_table(path, COLUMNS)
-    for name in COLUMNS:
-        if np.iscomplexobj(table[name]):
-            raise MeasureError(f"{path}: {name} is written as two columns, a transient signal must be real")
-    time = frequency_axis(table, path, name="time")
-    if len(time) < 2:
-        raise MeasureError(f"{path}: a single time point")
-    return time, {name: table[name] for name in COLUMNS[1:]}
-
-
 # EDGES
-def edges(time, signal):
-    """Each crossing of half the signal's swing, as (time, "rising" or "falling"); none for a flat signal."""
-    low, high = float(np.min(signal)), float(np.max(signal))
-    if high - low < EDGE_SWING:
-        return []
-    middle = (low + high) / 2
-    above = signal >= middle
-    found = []
-    for index in np.flatnonzero(above[:-1] != above[1:]):
-        pair = signal[index:index + 2]
-        order = np.argsort(pair)
-        when = float(np.interp(middle, pair[order], time[index:index + 2][order]))
-        found.append((when, "rising" if above[index + 1] else "falling"))
-    return found
-
-
 def expect_edges(found, kinds, name, path):
     seen = [kind for _, kind in found]
     if seen != list(kinds):
@@ -227,7 +197,7 @@ def measure(directory, sequence="wake", frequency=6e9, periods=3, band_db=1.0, f
     if not (math.isfinite(final_span) and final_span > 0):
         raise MeasureError(f"final span {final_span:g} s is not positive")
     path = Path(directory) / "wake_tone.dat"
-    time, signals = read_transient(path)
+    time, signals = read_transient(path, COLUMNS)
     centres, gains = gain_trace(time, signals["vin"], signals["vout"], frequency, periods, path)
     return MEASURES[sequence](time, signals, centres, gains, band_db, final_span, path)
 
@@ -235,7 +205,7 @@ def measure(directory, sequence="wake", frequency=6e9, periods=3, band_db=1.0, f
 def trace(directory, edge, step=1e-9, frequency=6e9, periods=3):
     """Gain at every STEP from the first window's centre to the last, with time from EDGE."""
     path = Path(directory) / "wake_tone.dat"
-    time, signals = read_transient(path)
+    time, signals = read_transient(path, COLUMNS)
     centres, gains = gain_trace(time, signals["vin"], signals["vout"], frequency, periods, path)
     first = edge + step * math.ceil((centres[0] - edge) / step - 1e-9)
     points = np.arange(first, centres[-1] + step * 1e-6, step)

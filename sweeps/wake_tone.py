@@ -16,7 +16,7 @@ for folder in (ROOT, ROOT / "sweeps"):
 
 import simulate  # noqa: E402
 from measure import wake_tone  # noqa: E402
-from measure.spicedata import MeasureError  # noqa: E402
+from measure.spicedata import MeasureError, read_transient  # noqa: E402
 
 CONFIG = "sweeps/wake_tone.toml"
 RUNS = ROOT / "build" / "records" / "wake_tone"
@@ -143,7 +143,7 @@ def trace_rows(run, corner, edge_ns):
 def gain_at(run, corner, edge_ns, after_ns):
     """Gain at AFTER_NS from the edge, from the run's own windows."""
     directory = data_folder(run, corner)
-    time_axis, signals = wake_tone.read_transient(directory / "wake_tone.dat")
+    time_axis, signals = read_transient(directory / "wake_tone.dat", wake_tone.COLUMNS)
     centres, gains = wake_tone.gain_trace(time_axis, signals["vin"], signals["vout"], 6e9, 3,
                                           directory / "wake_tone.dat")
     return float(np.interp((edge_ns + after_ns) * 1e-9, centres, gains))

@@ -26,13 +26,17 @@ PAD_WIDTH = 0.29           # Metal1 under a Via1 on a 0.16 um strip
 RISER_WIDTH = 0.5          # Metal2 from the switch drains to the iref bus
 
 
+def check_fingers(name, width, fingers):
+    finger_nm = width * 1000 / fingers
+    if finger_nm < 150 or abs(finger_nm - round(finger_nm / 10) * 10) > 1e-6:
+        raise kit.LayoutError(f"{name} = {width} over {fingers} fingers gives "
+                              f"{finger_nm:g} nm a finger: it must be at least 150 nm and a multiple of 10 nm")
+
+
 def check_sizes():
     if not isinstance(REPLICA_FINGERS, int) or REPLICA_FINGERS < 1:
         raise kit.LayoutError(f"REPLICA_FINGERS = {REPLICA_FINGERS}: give a whole number of at least 1")
-    finger_nm = REPLICA_WIDTH * 1000 / REPLICA_FINGERS
-    if finger_nm < 150 or abs(finger_nm - round(finger_nm / 10) * 10) > 1e-6:
-        raise kit.LayoutError(f"REPLICA_WIDTH = {REPLICA_WIDTH} over {REPLICA_FINGERS} fingers gives "
-                              f"{finger_nm:g} nm a finger: it must be at least 150 nm and a multiple of 10 nm")
+    check_fingers("REPLICA_WIDTH", REPLICA_WIDTH, REPLICA_FINGERS)
     if REPLICA_LENGTH < 0.13:
         raise kit.LayoutError(f"REPLICA_LENGTH = {REPLICA_LENGTH}: the kit's minimum is 0.13 um")
     for name, value in (("LIFT_WIDTH", LIFT_WIDTH), ("LIFT_LENGTH", LIFT_LENGTH),
@@ -42,10 +46,7 @@ def check_sizes():
     if not isinstance(SWITCH_FINGERS, int) or SWITCH_FINGERS < 2 or SWITCH_FINGERS % 2:
         raise kit.LayoutError(f"SWITCH_FINGERS = {SWITCH_FINGERS}: give an even number of at least 2, "
                               "so that both outer strips are sources")
-    finger_nm = SWITCH_WIDTH * 1000 / SWITCH_FINGERS
-    if finger_nm < 150 or abs(finger_nm - round(finger_nm / 10) * 10) > 1e-6:
-        raise kit.LayoutError(f"SWITCH_WIDTH = {SWITCH_WIDTH} over {SWITCH_FINGERS} fingers gives "
-                              f"{finger_nm:g} nm a finger: it must be at least 150 nm and a multiple of 10 nm")
+    check_fingers("SWITCH_WIDTH", SWITCH_WIDTH, SWITCH_FINGERS)
     for name, value in (("INVERTER_P_WIDTH", INVERTER_P_WIDTH), ("INVERTER_N_WIDTH", INVERTER_N_WIDTH)):
         if value < 0.15 or abs(value * 100 - round(value * 100)) > 1e-6:
             raise kit.LayoutError(f"{name} = {value}: give at least 0.15 um on the 10 nm grid")
@@ -80,20 +81,6 @@ def via_column(cell, x, y1, y2):
     kit.box(cell, kit.METAL1, x - PAD_WIDTH / 2, y1, x + PAD_WIDTH / 2, y2)
     kit.box(cell, kit.METAL2, x - PAD_WIDTH / 2, y1, x + PAD_WIDTH / 2, y2)
     return kit.cuts(cell, kit.VIA1, x - PAD_WIDTH / 2, y1, x + PAD_WIDTH / 2, y2, margin=0.05)
-
-
-def strap_under(cell, centres, y):
-    """A poly bar from y down, a contact under each finger and Metal1 over the contacts.
-
-    The mirror image of kit.gate_strap; returns the Metal1 box (x1, y1, x2, y2).
-    """
-    left, right = min(centres), max(centres)
-    kit.box(cell, kit.GATPOLY, left - 0.15, y - 0.40, right + 0.15, y)
-    for centre in centres:
-        kit.box(cell, kit.CONT, centre - 0.08, y - 0.33, centre + 0.08, y - 0.17)
-    metal = (left - 0.13, y - 0.38, right + 0.13, y - 0.12)
-    kit.box(cell, kit.METAL1, *metal)
-    return metal
 
 
 def draw():
@@ -176,7 +163,7 @@ def draw():
     riser_cuts = kit.cuts(top, kit.VIA1, riser_x - RISER_WIDTH / 2, bus_y, riser_x + RISER_WIDTH / 2,
                           bus_y + BUS_HEIGHT, margin=0.05)
     switch_centres = [(g[0] + g[2]) / 2 + switch_x for g in boxes(switch, kit.GATPOLY)]
-    sleep = strap_under(top, sorted(set(switch_centres)), switch_y - 0.10)
+    sleep = kit.gate_strap(top, sorted(set(switch_centres)), switch_y - 0.10, below=True)
 
     # INVERTER
     # nmos under its own tie, pmos under it in a well over an ntap, drains joined in the gap

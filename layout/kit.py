@@ -106,16 +106,22 @@ def place(top, cell, x, y):
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
 
 
-def gate_strap(cell, centres, y):
-    """A poly bar from y up, a contact over each finger centre and Metal1 over the contacts.
+def gate_strap(cell, centres, y, below=False):
+    """A poly bar from y up (down with below), a contact over each finger centre and Metal1 over the contacts.
 
-    The bar is 0.40 um high, so Metal1 starts 0.12 um above y. Returns the Metal1 box (x1, y1, x2, y2).
+    The bar is 0.40 um high, so Metal1 starts 0.12 um from y. Returns the Metal1 box (x1, y1, x2, y2).
     """
+    side = -1 if below else 1
+
+    def span(near, far):
+        return tuple(sorted((y + side * near, y + side * far)))
+
     left, right = min(centres), max(centres)
-    box(cell, GATPOLY, left - 0.15, y, right + 0.15, y + 0.40)
+    box(cell, GATPOLY, left - 0.15, span(0, 0.40)[0], right + 0.15, span(0, 0.40)[1])
     for centre in centres:
-        box(cell, CONT, centre - 0.08, y + 0.17, centre + 0.08, y + 0.33)
-    metal = (left - 0.13, y + 0.12, right + 0.13, y + 0.38)
+        box(cell, CONT, centre - 0.08, span(0.17, 0.33)[0], centre + 0.08, span(0.17, 0.33)[1])
+    bottom, top = span(0.12, 0.38)
+    metal = (left - 0.13, bottom, right + 0.13, top)
     box(cell, METAL1, *metal)
     return metal
 

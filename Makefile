@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 RECORD_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_RUNS := build/signoff/saida.sim.model/spec/model
 
-.PHONY: test tt bench device signoff layout rules floorplan wire-cap layout-plots standin crossings cex-sweep model model-params model-linearity model-modestep wake-tone wake-toggles wake-plot plots clean
+.PHONY: test tt bench device signoff layout core rules floorplan wire-cap layout-plots standin crossings cex-sweep model model-params model-linearity model-modestep wake-tone wake-toggles wake-plot plots clean
 
 test:
 	python3 -m pytest -q tests
@@ -27,11 +27,19 @@ model:
 signoff: layout
 	signoff run $(CONFIG)
 
-# Every script redraws its block, so a patched copy never keeps an old GDS
-layout: $(addprefix layout_,$(LAYOUTS))
+# Every script redraws its block, so a patched copy never keeps an old GDS. The core is
+# assembled from the blocks' GDS, and its abstract is written from the core's GDS.
+layout: $(addprefix layout_,$(LAYOUTS)) core
 
 layout_%:
 	$(PYTHON_EXE) layout/$*.py
+
+core: $(addprefix layout_,$(LAYOUTS))
+	$(PYTHON_EXE) layout/saida_core.py
+	rm -f build/layout/saida_core.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/saida_core_lef.tcl > build/layout/saida_core.lef.log 2>&1 || { cat build/layout/saida_core.lef.log; exit 1; }
+	@test -s build/layout/saida_core.lef || { echo "no LEF written, see build/layout/saida_core.lef.log"; exit 1; }
 
 # The rule script of our own on every drawn block
 rules: layout

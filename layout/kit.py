@@ -90,11 +90,12 @@ def device(layout, name, **parameters):
     return cell
 
 
-def via_stack(layout, bottom, top, columns=2, rows=2, top_columns=1, top_rows=1):
+def via_stack(layout, bottom, top, columns=2, rows=2, top_columns=1, top_rows=1, top2_columns=1, top2_rows=1):
     """The kit's via stack from BOTTOM to TOP (names such as 'Metal1'), centred on its origin."""
     # The PCell compares its counts as integers, so they skip the string form of device()
     parameters = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
-                  "vt1_columns": top_columns, "vt1_rows": top_rows}
+                  "vt1_columns": top_columns, "vt1_rows": top_rows, "vt2_columns": top2_columns,
+                  "vt2_rows": top2_rows}
     cell = layout.create_cell("via_stack", LIBRARY, parameters)
     if cell is None:
         raise LayoutError(f"the kit has no via_stack in {LIBRARY}")

@@ -50,7 +50,7 @@ floorplan: layout
 	python3 layout/floorplan.py --plot doc/img/floorplan.png
 
 # Capacitance per um of every wire layer and width that the floorplan draws
-WIRES := "TopMetal2 2" "Metal5 0.5" "Metal5 5" "Metal2 0.5"
+WIRES := "TopMetal2 2" "TopMetal2 4" "TopMetal2 6" "Metal5 0.5" "Metal5 8" "Metal2 0.5"
 wire-cap:
 	@for wire in $(WIRES); do python3 layout/wire_cap.py $$wire --record doc/wire_cap.csv || exit 1; done
 

@@ -40,6 +40,8 @@ LOW_GAIN_X = 0.0         # on the centre line, so that it crosses both sides' la
 STATIC_LINE = ("Metal5", 0.5)
 
 PATHS = []
+# Blocks whose scripts record full-current paths; the gain switch carries none
+RECORDED = ("input_pair", "bias_mirror", "tuned_load", "cascode_bias")
 
 
 class Core:
@@ -88,10 +90,11 @@ def place_blocks(core, blocks):
 def block_paths(blocks):
     """Every block's current-density records, moved into the core's frame."""
     records = []
-    for name, block in blocks.items():
+    for name in RECORDED:
+        block = blocks[name]
         path = FOLDER / f"{name}.paths.json"
         if not path.is_file():
-            continue
+            raise LayoutError(f"{path}: no path records; run the block's layout script")
         for record in json.loads(path.read_text())["paths"]:
             moved = dict(record, name=f"{name}: {record['name']}")
             if "line" in record:
@@ -320,7 +323,21 @@ def draw_supplies(core, blocks, outline, ring):
     vdd_ring_sides(core, ring, strap - VDD_STRAP / 2)
 
 
+MINIMUM_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64,
+                 "TopMetal2": 2.0}
+
+
+def check_sizes():
+    for side, (layer, width) in OUT_TOP.items():
+        if layer not in LAYER:
+            raise LayoutError(f"OUT_TOP[{side!r}] = {layer}: not one of {', '.join(ORDER)}")
+        if width < MINIMUM_WIDTH[layer]:
+            raise LayoutError(f"OUT_TOP[{side!r}]: {width} um is under {layer}'s minimum width of "
+                              f"{MINIMUM_WIDTH[layer]} um")
+
+
 def main():
+    check_sizes()
     blocks = floorplan.read_blocks(FOLDER)
     outline = floorplan.plan(blocks)
     wires = {}

@@ -12,6 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import post
+from measure.decks import run_deck, write_deck
 from measure.spicedata import MeasureError, read_table
 
 # SG13G2 Process Specification, Maximum Current Densities, at 105 C: mA per um of width for
@@ -149,8 +150,7 @@ def branch_currents(directory):
 
 
 def simulate(directory, header, netlist):
-    from model.characterise import run_deck, write_deck
-    run_deck(write_deck("currents", directory, header, netlist, folder="current_density"))
+    run_deck(write_deck("currents", directory, header, netlist, "current_density"))
 
 
 # COMMAND LINE

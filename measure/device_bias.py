@@ -11,9 +11,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import device, post
+from measure.decks import run_deck, write_deck
 from measure.netlist import logical_lines, net_name
 from measure.spicedata import MeasureError, read_table
-from model.characterise import run_deck, write_deck
 
 DEVICE_MODEL = "sg13_lv_nmos"
 PAIR = "input_pair"
@@ -181,7 +181,7 @@ def run_bench(directory, header, netlist, temperature):
     top_text = (ROOT / "cells" / "saida.sp").read_text()
 
     # Whole circuit, with every finger terminal of side p probed
-    deck = write_deck("circuit", directory, header, netlist, folder="device")
+    deck = write_deck("circuit", directory, header, netlist, "device")
     deck_text = deck.read_text()
     fingers = finger_nodes(netlist_text, top_text, deck_text, "p")
     saves, tables = probe_lines(probe_names(fingers))
@@ -197,7 +197,7 @@ def run_bench(directory, header, netlist, temperature):
     circuit = device.read_circuit_point(directory / "circuit_op.dat")
 
     # Sized device at the fingers' mean bias
-    deck = write_deck("device", directory, header, netlist, folder="device")
+    deck = write_deck("device", directory, header, netlist, "device")
     bias = {"{vgs}": circuit["vgs"], "{vsb}": circuit["vsb"], "{vds}": circuit["vds"]}
     text = deck.read_text()
     for key, value in bias.items():

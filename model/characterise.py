@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import post, tran
+from measure.decks import run_deck, write_deck
 from measure.noise_params import T0, reference_factor
 from measure.spicedata import MeasureError, read_table
 from model import icarus
@@ -60,25 +60,6 @@ class CharacteriseError(MeasureError):
 
 
 # SIMULATIONS
-def write_deck(name, directory, header, netlist, folder="model"):
-    template = (ROOT / "benches" / folder / f"{name}.sp").read_text()
-    deck = template.replace("{header}", str(header)).replace("{netlist}", str(netlist)).replace("{root}", str(ROOT))
-    path = directory / f"{name}.sp"
-    path.write_text(deck)
-    return path
-
-
-def run_deck(path):
-    log = path.with_suffix(".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
-    if result.returncode != 0 or failed:
-        detail = failed[0] if failed else f"exit {result.returncode}"
-        raise CharacteriseError(f"{path.name}: ngspice failed ({detail}), see {log}")
-
-
 def table(directory, name, columns):
     try:
         return read_table(directory / name, columns)
@@ -592,7 +573,7 @@ def model_supply_db(compiled, parameter_file, vdd, frequency):
 # FIGURES
 def characterise(directory, header, netlist, vdd, kelvin, corner):
     # Two at once, the long tone levels beside the rest, each ngspice on one thread
-    decks = [write_deck(name, directory, header, netlist) for name in DECKS]
+    decks = [write_deck(name, directory, header, netlist, "model") for name in DECKS]
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(run_deck, sorted(decks, key=lambda path: path.stem != "tones")))
 

@@ -153,20 +153,6 @@ def test_bench_without_signoff_environment_fails_and_prints_no_figure():
     assert result.stdout == ""
 
 
-def test_failed_simulation_stops_the_bench(tmp_path):
-    deck = tmp_path / "broken.sp"
-    deck.write_text("broken deck\nR1 a 0 nomodel_xyz\nV1 a 0 1\n.control\nset num_threads=1\nop\n.endc\n.end\n")
-    with pytest.raises(CharacteriseError, match="broken.sp: ngspice failed"):
-        characterise.run_deck(deck)
-
-
-def test_good_simulation_passes(tmp_path):
-    deck = tmp_path / "divider.sp"
-    deck.write_text("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nset num_threads=1\nop\nprint v(b)\n.endc\n.end\n")
-    characterise.run_deck(deck)
-    assert "v(b) = 5.0" in (tmp_path / "divider.log").read_text()
-
-
 # SUPPLY PATH
 # The model bench's supply run, 20 points a decade from 10 MHz with 2 GHz added at the top
 SUPPLY_GRID = np.r_[1e7 * 10 ** (np.arange(46) / 20), 2e9]

@@ -16,10 +16,10 @@ from measure.netlist import logical_lines, net_name
 from measure.spicedata import MeasureError, read_table
 
 DEVICE_MODEL = "sg13_lv_nmos"
-PAIR = "input_pair"
+CORE = "saida_core"
 TOP = "saida"
 TOP_INSTANCE = "xdut"       # the LNA in the circuit deck
-PAIR_INSTANCE = "xpair"     # the input pair inside the LNA
+CORE_INSTANCE = "xcore"     # the drawn core inside the LNA
 GROUND = {"0", "gnd"}
 PROBES_PER_TABLE = 20       # nodes to one wrdata file, to keep its lines short
 
@@ -58,10 +58,10 @@ def instance_nets(lines, instance, cell, where):
 
 
 def input_fingers(text, side, where="netlist"):
-    # Every device of the pair whose gate is a piece of gate_<side>; drain and source are
+    # Every device of the flat core whose gate is a piece of gate_<side>; drain and source are
     # told apart by net, because the extraction writes a finger either way round
     gate_net, source_net = f"gate_{side}", f"source_{side}"
-    _, body = subcircuit(text, PAIR, where)
+    _, body = subcircuit(text, CORE, where)
     fingers = []
     for line in body:
         fields = line.split()
@@ -79,15 +79,15 @@ def input_fingers(text, side, where="netlist"):
             raise MeasureError(f"{where}: {fields[0]} has no single terminal on {source_net}: {first} and {second}")
         fingers.append({"name": fields[0], "drain": drain, "gate": gate, "source": source, "bulk": bulk})
     if not fingers:
-        raise MeasureError(f"{where}: no {DEVICE_MODEL} finger in {PAIR} with its gate on {gate_net}")
+        raise MeasureError(f"{where}: no {DEVICE_MODEL} finger in {CORE} with its gate on {gate_net}")
     return fingers
 
 
-def top_node(node, pair_ports, pair_nets, top_ports, top_nets):
-    # Name of an input pair node in the circuit deck, through the pair's and the LNA's ports
-    if node not in pair_ports:
-        return f"{TOP_INSTANCE}.{PAIR_INSTANCE}.{node}"
-    net = pair_nets[pair_ports.index(node)]
+def top_node(node, core_ports, core_nets, top_ports, top_nets):
+    # Name of a core node in the circuit deck, through the core's and the LNA's ports
+    if node not in core_ports:
+        return f"{TOP_INSTANCE}.{CORE_INSTANCE}.{node}"
+    net = core_nets[core_ports.index(node)]
     if net not in top_ports:
         return f"{TOP_INSTANCE}.{net}"
     return top_nets[top_ports.index(net)]
@@ -96,15 +96,15 @@ def top_node(node, pair_ports, pair_nets, top_ports, top_nets):
 def finger_nodes(netlist_text, top_text, deck_text, side):
     # Each finger's terminals named as the circuit deck's vectors
     fingers = input_fingers(netlist_text, side, "netlist")
-    pair_ports, _ = subcircuit(netlist_text, PAIR, "netlist")
+    core_ports, _ = subcircuit(netlist_text, CORE, "netlist")
     top_ports, top_body = subcircuit(top_text, TOP, "LNA netlist")
-    pair_nets = instance_nets(top_body, PAIR_INSTANCE, PAIR, "LNA netlist")
+    core_nets = instance_nets(top_body, CORE_INSTANCE, CORE, "LNA netlist")
     top_nets = instance_nets(logical_lines(deck_text, "circuit deck"), TOP_INSTANCE, TOP, "circuit deck")
-    if len(pair_nets) != len(pair_ports) or len(top_nets) != len(top_ports):
+    if len(core_nets) != len(core_ports) or len(top_nets) != len(top_ports):
         raise MeasureError("an instance's nets and its subcircuit's ports differ in number")
     return [
         {
-            terminal: top_node(finger[terminal], pair_ports, pair_nets, top_ports, top_nets)
+            terminal: top_node(finger[terminal], core_ports, core_nets, top_ports, top_nets)
             for terminal in ("drain", "gate", "source", "bulk")
         }
         for finger in fingers

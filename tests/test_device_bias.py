@@ -16,8 +16,8 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def fingers(pair=None):
-    return device_bias.finger_nodes(pair or case("pair.sp"), case("lna.sp"), case("deck.sp"), "p")
+def fingers(core=None, lna=None):
+    return device_bias.finger_nodes(core or case("core.sp"), lna or case("lna.sp"), case("deck.sp"), "p")
 
 
 # FINGERS
@@ -25,36 +25,74 @@ def test_fingers_of_side_p_with_terminals_in_the_deck():
     found = fingers()
     assert found == [
         {
-            "drain": "xdut.xpair.drain_p__a1",
-            "gate": "xdut.xpair.gate_p__g1",
-            "source": "xdut.xpair.source_p__s1",
-            "bulk": "xdut.xpair.vss__b1",
+            "drain": "xdut.xcore.xpair_drain_p__a1",
+            "gate": "xdut.xcore.gate_p__g1",
+            "source": "xdut.xcore.source_p__s1",
+            "bulk": "xdut.xcore.vss__b1",
         },
-        # written source first, gate on the port and bulk on the LNA's ground
-        {"drain": "xdut.xpair.drain_p__a2", "gate": "xdut.gate_dev_p", "source": "xdut.xpair.source_p__s2", "bulk": "0"},
+        # written source first, gate on the core's port and bulk on the LNA's ground
+        {"drain": "xdut.xcore.xpair_drain_p", "gate": "xdut.gate_dev_p", "source": "xdut.xcore.source_p__s2", "bulk": "0"},
     ]
 
 
+def test_fingers_through_the_lna_and_circuit_deck_as_drawn():
+    found = device_bias.finger_nodes(
+        case("core.sp"), (ROOT / "cells" / "saida.sp").read_text(), (ROOT / "benches" / "device" / "circuit.sp").read_text(), "p"
+    )
+    assert found[1] == {"drain": "xdut.xcore.xpair_drain_p", "gate": "xdut.gate_p", "source": "xdut.xcore.source_p__s2", "bulk": "0"}
+
+
 def test_side_n_takes_its_own_finger():
-    found = device_bias.input_fingers(case("pair.sp"), "n")
+    found = device_bias.input_fingers(case("core.sp"), "n")
     assert [finger["name"] for finger in found] == ["x3"]
 
 
+def test_devices_of_other_blocks_are_no_fingers():
+    found = device_bias.input_fingers(case("core.sp"), "p")
+    assert [finger["name"] for finger in found] == ["x1", "x2"]
+
+
 def test_no_finger_fails():
-    text = case("pair.sp").replace("gate_p__g1 source_p__s1", "cascode source_p__s1").replace(" gate_p drain_p__a2", " cascode drain_p__a2")
-    with pytest.raises(MeasureError, match="no sg13_lv_nmos finger"):
+    text = case("core.sp").replace("gate_p__g1 source_p__s1 vss", "cascode source_p__s1 vss").replace(" gate_p xpair", " cascode xpair")
+    with pytest.raises(MeasureError, match="no sg13_lv_nmos finger in saida_core"):
         fingers(text)
 
 
-def test_finger_without_a_source_piece_fails():
-    text = case("pair.sp").replace("X1 drain_p__a1", "X1 source_p__s3")
+def test_finger_with_both_terminals_on_the_source_fails():
+    text = case("core.sp").replace("X1 xpair_drain_p__a1", "X1 source_p__s3")
     with pytest.raises(MeasureError, match="x1 has no single terminal on source_p"):
         fingers(text)
 
 
-def test_missing_pair_fails():
-    with pytest.raises(MeasureError, match="no .subckt input_pair"):
+def test_finger_without_a_source_piece_fails():
+    text = case("core.sp").replace("X1 xpair_drain_p__a1 gate_p__g1 source_p__s1", "X1 xpair_drain_p__a1 gate_p__g1 xpair_drain_p")
+    with pytest.raises(MeasureError, match="x1 has no single terminal on source_p"):
+        fingers(text)
+
+
+def test_missing_core_fails():
+    with pytest.raises(MeasureError, match="no .subckt saida_core"):
         fingers(case("lna.sp"))
+
+
+def test_core_defined_twice_fails():
+    with pytest.raises(MeasureError, match=".subckt saida_core is defined twice"):
+        fingers(case("core.sp") + case("core.sp"))
+
+
+def test_core_without_ends_fails():
+    with pytest.raises(MeasureError, match=".subckt saida_core has no .ends"):
+        fingers(case("core.sp").replace(".ends saida_core", ""))
+
+
+def test_lna_without_the_core_instance_fails():
+    with pytest.raises(MeasureError, match="no instance xcore of saida_core"):
+        fingers(lna=case("lna.sp").replace("Xcore", "Xother"))
+
+
+def test_core_instance_with_a_port_missing_fails():
+    with pytest.raises(MeasureError, match="differ in number"):
+        fingers(lna=case("lna.sp").replace(" iref vdd vss saida_core", " vdd vss saida_core"))
 
 
 # MEAN BIAS
@@ -70,8 +108,8 @@ def test_mean_over_the_fingers_of_side_p():
 
 def test_missing_node_fails():
     time, nodes = device_bias.read_nodes([CASES / "nodes.dat"])
-    del nodes["xdut.xpair.source_p__s2"]
-    with pytest.raises(MeasureError, match="no voltage for node xdut.xpair.source_p__s2"):
+    del nodes["xdut.xcore.source_p__s2"]
+    with pytest.raises(MeasureError, match="no voltage for node xdut.xcore.source_p__s2"):
         device_bias.finger_means(fingers(), nodes)
 
 
@@ -84,7 +122,7 @@ def test_circuit_point_reads_back(tmp_path):
 
 
 def test_probe_lines_cover_every_node():
-    names = [f"xdut.xpair.node{index}" for index in range(45)]
+    names = [f"xdut.xcore.node{index}" for index in range(45)]
     saves, tables = device_bias.probe_lines(names)
     assert len(saves.splitlines()) == len(tables.splitlines()) == 3
     assert tables.count("v(") == 45 and saves.count("v(") == 45

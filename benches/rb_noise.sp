@@ -25,8 +25,8 @@ Xmixer out_p out_n mixer_load
 set num_threads=1
 noise v(out_p, out_n) Vsource lin 13 4.5e9 7.5e9 1
 setplot previous
-let rb_p = onoise_n.xdut.xbias.xrbp.nr1
-let rb_n = onoise_n.xdut.xbias.xrbn.nr1
+let rb_p = onoise_n.xdut.xcore.xbias.xrbp.nr1
+let rb_n = onoise_n.xdut.xcore.xbias.xrbn.nr1
 let rb_share_7g5_pct = 100*(rb_p[12]^2 + rb_n[12]^2)/onoise_spectrum[12]^2
 print rb_share_7g5_pct
 .endc

@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 * Each input device is split into its fingers by the extraction, so a side's drain current is
 * read in its source coil, outside the drawn core
-save l.xdut.xlsp.lcoil#branch l.xdut.xlsn.lcoil#branch v.xref.vsense#branch out_p out_n vdd xdut.cascode
+save l.xdut.xlsp.lcoil#branch l.xdut.xlsn.lcoil#branch v.xref.vsense#branch out_p out_n vdd xdut.xcore.cascode
 tran 20p 31n
 let drain_p = l.xdut.xlsp.lcoil#branch
 let drain_n = l.xdut.xlsn.lcoil#branch
@@ -34,7 +34,7 @@ let iref = v.xref.vsense#branch
 * The de-Q and filter resistors carry no DC current at rest, so their currents are taken from
 * the voltage across them over their typical values (5.2 and 23.5 kohm), which must follow the cells
 let deq = (v(out_p) - v(out_n)) / 5.2k
-let filter = (v(vdd) - v(xdut.cascode)) / 23.5k
+let filter = (v(vdd) - v(xdut.xcore.cascode)) / 23.5k
 wrdata currents.dat drain_p drain_n iref deq filter
 .endc
 .end

@@ -132,7 +132,14 @@ def block_ratios(gds, records, currents_ma):
     if not paths:
         raise DensityError(f"{records}: no path is recorded")
     drawing = Drawing(gds)
-    return {path["name"]: path_ratio(drawing, path, currents_ma) for path in paths}
+
+    # A name can stand for more than one record (both ends of a symmetric bar), so a repeated
+    # name keeps its worst ratio rather than its last
+    ratios = {}
+    for path in paths:
+        ratio = path_ratio(drawing, path, currents_ma)
+        ratios[path["name"]] = max(ratio, ratios.get(path["name"], ratio))
+    return ratios
 
 
 # SIMULATION

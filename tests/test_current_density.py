@@ -74,6 +74,25 @@ def test_worst_path_in_either_order(tmp_path, order):
     assert ratios["narrow"] == pytest.approx(0.5) and ratios["wide"] == pytest.approx(1 / 6)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_repeated_name_keeps_its_worst_record(tmp_path, order):
+    paths = [line("bar end", ["Metal2"], at=(-0.5, 1, 3.5, 1)), line("bar end", ["Metal2"], at=(4, 1, 6, 1))]
+    gds, records = drawing(tmp_path, {METAL2: [(0, 0, 3, 2), (4.5, 0, 5.5, 2)]}, [paths[index] for index in order])
+    assert block_ratios(gds, records, {"drain_p": 1.0}) == {"bar end": pytest.approx(0.5)}
+
+
+def test_core_records_of_several_blocks_and_branches(tmp_path):
+    # the core's one record file holds every block's paths, each on its own branch current
+    paths = [line("pair strip", ["Metal2"], at=(-0.5, 1, 1.5, 1)),
+             line("mirror head", ["Metal1"], current="iref", at=(4, 1, 6, 1)),
+             line("load head", ["Metal1"], current="deq", at=(4, 3, 6, 3)),
+             line("filter head", ["Metal1"], current="filter", at=(4, 5, 6, 5))]
+    shapes = {METAL2: [(0, 0, 1, 2)], METAL1: [(4.5, 0, 5.5, 2), (4.75, 2.5, 5.25, 3.5), (4.875, 4.5, 5.125, 5.5)]}
+    gds, records = drawing(tmp_path, shapes, paths)
+    ratios = block_ratios(gds, records, {"drain_p": 1.0, "drain_n": 1.0, "iref": 0.1, "deq": -1e-3, "filter": 4e-3})
+    assert ratios == pytest.approx({"pair strip": 0.5, "mirror head": 0.1, "load head": 2e-3, "filter head": 0.016})
+
+
 # INPUTS THAT MUST FAIL
 
 def test_line_that_misses_a_listed_layer(tmp_path):
@@ -164,5 +183,5 @@ def test_signal_branches_of_the_resistor_blocks(tmp_path):
 def test_command_outside_the_sign_off(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert current_density.main(["input_pair"]) == 1
+    assert current_density.main(["saida_core"]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err

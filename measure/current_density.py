@@ -12,6 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import post
+from measure.decks import run_deck, write_deck
 from measure.spicedata import MeasureError, read_table
 
 # SG13G2 Process Specification, Maximum Current Densities, at 105 C: mA per um of width for
@@ -131,7 +132,14 @@ def block_ratios(gds, records, currents_ma):
     if not paths:
         raise DensityError(f"{records}: no path is recorded")
     drawing = Drawing(gds)
-    return {path["name"]: path_ratio(drawing, path, currents_ma) for path in paths}
+
+    # A name can stand for more than one record (both ends of a symmetric bar), so a repeated
+    # name keeps its worst ratio rather than its last
+    ratios = {}
+    for path in paths:
+        ratio = path_ratio(drawing, path, currents_ma)
+        ratios[path["name"]] = max(ratio, ratios.get(path["name"], ratio))
+    return ratios
 
 
 # SIMULATION
@@ -149,8 +157,7 @@ def branch_currents(directory):
 
 
 def simulate(directory, header, netlist):
-    from model.characterise import run_deck, write_deck
-    run_deck(write_deck("currents", directory, header, netlist, folder="current_density"))
+    run_deck(write_deck("currents", directory, header, netlist, "current_density"))
 
 
 # COMMAND LINE

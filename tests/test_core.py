@@ -124,4 +124,4 @@ def test_planted_metal3_line_is_recorded_on_its_layer(tmp_path):
     records = json.loads((tmp_path / "build" / "layout" / "saida_core.paths.json").read_text())["paths"]
     line = next(record for record in records if record["name"] == "out_p line to its pin")
     assert line["layers"] == ["Metal3"]
-    assert any(record["name"] == "out_p junction stack Via2" for record in records)
+    assert any(record["name"] == "out_p junction stack Via3" for record in records)

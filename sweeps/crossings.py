@@ -13,12 +13,13 @@ sys.path.insert(0, str(ROOT / "sweeps"))
 import simulate  # noqa: E402
 
 CONFIG = "sweeps/crossings.toml"
-BENCHES = ("sparam", "noise", "stability")
+BENCHES = ("sparam", "noise", "stability", "current_density")
 FIELDS = {
     "sparam": ("gain_hg_6g_db", "gain_hg_min_db", "gain_step_6g_db", "s11_hg_max_db", "s11_lg_max_db",
                "s11_hg_6g_db", "s11_lg_6g_db"),
     "noise": ("nf_hg_max_db", "nf_excess_max_db"),
     "stability": ("mu_min",),
+    "current_density": ("em_ratio",),
 }
 
 

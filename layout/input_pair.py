@@ -38,6 +38,7 @@ UNIT_SPACE = 0.5        # active to active along a row, and to the dummies
 OUT_GAP = 4.0           # between the out_p and out_n buses
 OUT_BAR_GAP = 0.35      # out bar to the cascode active, away from the drain strip ends
 BUS_TO_BAR = 1.0        # widest out bus to the out bars
+JUMP_COVER = 0.6        # out buses past the centre of a far drain tap's jump
 DRAIN_GAP = 0.30        # drain bar to the ends of the input source strips
 OUT_STUB_OFFSET = 2.5   # p stubs left of a cascode's centre, n stubs right
 CASCODE_JOIN_GAP = 1.0  # dummy to the cascode join
@@ -254,7 +255,6 @@ def draw_half(pen, sides, devices, rows, edges):
     cascode_y, input_y = rows["cascode_y"], rows["input_y"]
     out_bottom = rows["out_bar"][0]
     half_stub = STUB_WIDTH / 2
-    cascode_span = []
     far_lane = rows["lanes"]["far"]
 
     for column, side in enumerate(sides["columns"]):
@@ -264,8 +264,7 @@ def draw_half(pen, sides, devices, rows, edges):
         # cascode: gate strap towards the drain bar, out strips down to the out bar
         cascode_pen = pen.moved(db.DTrans(x + inset, cascode_y))
         cascode_pen.place(cascode)
-        left, right = gate_strap(cascode_pen, cascode_geometry, CASCODE_STRAP)
-        cascode_span += [x + inset + left, x + inset + right]
+        gate_strap(cascode_pen, cascode_geometry, CASCODE_STRAP)
         crossing_strips(cascode_pen, cascode_geometry, CASCODE_STRAP)
         left, right = facing_strips(cascode_pen, cascode_geometry, out_bottom - cascode_y)
         bar = (out_bottom - cascode_y, rows["out_bar"][1] - cascode_y)
@@ -415,9 +414,10 @@ def draw_half(pen, sides, devices, rows, edges):
         record["band"] = band
         units.append(record)
 
-    # cascode line through every gate bar of the row, to the join at the right end
+    # cascode line through every gate bar of the row, to the joins at both ends
     line = (cascode_y + above(CASCODE_STRAP["bar"])[0], cascode_y + above(CASCODE_STRAP["bar"])[1])
-    pen.box(kit.METAL2, min(cascode_span), line[0], edges["cascode_join"] + CASCODE_WIDTH / 2, line[1])
+    reach = edges["cascode_join"] + CASCODE_WIDTH / 2
+    pen.box(kit.METAL2, -reach, line[0], reach, line[1])
 
     # DUMMIES, tied to the ring along their rows
     for sign in (-1, +1):
@@ -435,13 +435,15 @@ def draw_lanes(pen, units, rows, near_side, edges):
     for lane, side in (("near", near_side), ("far", SWAP[near_side])):
         low, high = rows["lanes"][lane]
         direction = JOIN_SIDE[side]
-        own = [unit for unit in units if unit["side"] == side]
-        # the lane runs through its join, whose own cuts it leaves alone
+        # Every lane runs from its join through the whole row, whichever unit is its last, so
+        # that the two sides' lanes mirror each other. It runs through its join, whose own cuts
+        # it leaves alone.
+        reach = edges["array"][1] + UNIT_SPACE / 2
         if direction < 0:
-            span = (-edges["join"][1], max(unit["span"][1] for unit in own) + UNIT_SPACE / 2)
+            span = (-edges["join"][1], reach)
             cut_span = (-edges["join"][0] + 0.3, span[1])
         else:
-            span = (min(unit["span"][0] for unit in own) - UNIT_SPACE / 2, edges["join"][1])
+            span = (-reach, edges["join"][1])
             cut_span = (span[0], edges["join"][0] - 0.3)
 
         # The far units' tongues cross the near source lane, which leaves out its Metal2 around
@@ -531,14 +533,19 @@ def main():
         draw_lanes(half_pen, units, rows, near, edges)
 
     # OUT BUSES on TopMetal1, p above the centre line and n below, the port at the side's own end
-    # Each bus reaches the kit's 0.42 um TopVia1 enclosure past its end landings.
+    # Both buses have the same extent. Each reaches the kit's 0.42 um TopVia1 enclosure past the
+    # outermost landing of either side, and runs JUMP_COVER past every far drain tap's Metal5
+    # jump, which crosses under both buses; a jump beyond one bus end would couple its drain to
+    # the other side's bus alone. The ports stay at the outermost landings.
     reach = LANDING[0] / 2 + 0.42
+    landings = [x for half in (+1, -1) for side in ("p", "n") for x, _ in stubs[half]["out"][side]]
+    jumps = [x for half in (+1, -1) for side in ("p", "n") for x, lane in stubs[half]["drain"][side] if lane == "far"]
+    ends = (kit.snap(min(min(landings) - reach, min(jumps) - JUMP_COVER)),
+            kit.snap(max(max(landings) + reach, max(jumps) + JUMP_COVER)))
     for side, sign in (("p", +1), ("n", -1)):
-        xs = sorted(x for half in (+1, -1) for x, _ in stubs[half]["out"][side])
         port = JOIN_SIDE[side]
-        end = (xs[0] if port < 0 else xs[-1]) + port * reach
-        far_end = (xs[-1] if port < 0 else xs[0]) - port * reach
-        bus(pen, kit.TOPMETAL1, rows["out_lane"], sign, [(end, far_end, FULL_WIDTH)])
+        end = (min(landings) if port < 0 else max(landings)) + port * reach
+        bus(pen, kit.TOPMETAL1, rows["out_lane"], sign, [(ends[0], ends[1], FULL_WIDTH)])
         pen.label(kit.TOPMETAL1_TEXT, f"out_{side}", end - port * 0.4, sign * (rows["out_lane"] + FULL_WIDTH / 2))
         across = end - port * 0.2
         pen.path_line(f"out_{side} bus at its port", f"drain_{side}", 1.0, ["TopMetal1"],
@@ -551,8 +558,9 @@ def main():
     pen.box(kit.METAL1, -ring_inner_x, -TIE_WIDTH / 2 + 0.14, ring_inner_x, TIE_WIDTH / 2 - 0.14)
 
     # DRAIN LANES on Metal3 over the cascode lines, p above the centre line and n below
+    # Both span the taps of either side, so that each lies over the same input gates as the other.
+    xs = [x for half in (+1, -1) for side in ("p", "n") for x, _ in stubs[half]["drain"][side]]
     for side, sign in (("p", +1), ("n", -1)):
-        xs = [x for half in (+1, -1) for x, _ in stubs[half]["drain"][side]]
         bus(pen, kit.METAL3, rows["drain_lane"][0], sign,
             [(min(xs) - 0.25, max(xs) + 0.25, rows["drain_lane"][1] - rows["drain_lane"][0])])
 
@@ -583,10 +591,11 @@ def main():
         end_pen.label(kit.TOPMETAL1_TEXT, f"gate_{side}", middle, 0)
         end_pen.label(kit.METAL3_TEXT, f"source_{side}", middle, 0)
 
-    # CASCODE JOIN at the right end
+    # CASCODE JOINS at both ends, the port on the right one
     line_top = rows["cascode_y"] + above(CASCODE_STRAP["bar"])[1]
     half_join = CASCODE_WIDTH / 2
-    pen.box(kit.METAL2, cascode_join - half_join, -line_top, cascode_join + half_join, line_top)
+    for x in (-cascode_join, cascode_join):
+        pen.box(kit.METAL2, x - half_join, -line_top, x + half_join, line_top)
     pen.label(kit.METAL2_TEXT, "cascode", cascode_join, 0)
 
     # RING

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from conftest import parse_figures, run_script
@@ -134,3 +136,74 @@ def test_script_reads_signoff_netlist(tmp_path):
     figures = parse_figures(run.stdout)
     assert list(figures)[0] == "coupling_imbalance_pct"
     assert figures["coupling_imbalance_pct"] == pytest.approx(40.0)
+
+
+# MIRROR MODE
+
+CASES = Path(__file__).resolve().parent / "cases" / "couplings"
+
+
+@pytest.mark.parametrize("net, image", [("gate_p", "gate_n"), ("xpair_drain_p", "xpair_drain_n"),
+                                        ("half_n", "half_p"), ("gate_p_feed", "gate_n_feed"),
+                                        ("xswitch_half_p", "xswitch_half_n"), ("x_p_n", "x_n_p"),
+                                        ("cascode", "cascode"), ("xbias_replica", "xbias_replica"),
+                                        ("p_bias", "p_bias"), ("xload_np", "xload_np"), ("p", "p")])
+def test_mirror_name(net, image):
+    assert couplings.mirror_name(net) == image
+
+
+def test_mirror_pair():
+    # The 40% of cascode to the gates counts because one of its values reaches 0.5 fF
+    figures = couplings.measure_mirror(CASES / "pair.spice", "input_pair")
+    assert figures == pytest.approx({"coupling_mirror_pct": 40.0, "c_cascode_gate_n_ff": 0.6,
+                                     "c_cascode_gate_p_ff": 0.4})
+
+
+def test_mirror_floor():
+    # Over 0.6 fF the gates' 20% to the other side's source is the worst, its pieces added
+    figures = couplings.measure_mirror(CASES / "pair.spice", "input_pair", floor_ff=0.7)
+    assert figures == pytest.approx({"coupling_mirror_pct": 20.0, "c_gate_n_source_p_ff": 0.9,
+                                     "c_gate_p_source_n_ff": 1.1})
+
+
+def test_mirror_flat_core():
+    figures = couplings.measure_mirror(CASES / "core.spice", "saida_core")
+    assert figures == pytest.approx({"coupling_mirror_pct": 100 * 0.1 / 0.55, "c_xbias_replica_xpair_drain_n_ff": 0.5,
+                                     "c_xbias_replica_xpair_drain_p_ff": 0.6})
+
+
+def test_mirror_reads_its_own_cell():
+    assert couplings.measure_mirror(CASES / "core.spice", "input_pair")["coupling_mirror_pct"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("no_image", "has bias_p but no net bias_n"),
+    ("made_up", r"unlabelled net a_123_n45#"),
+    ("made_up_flat", "unlabelled net xpair_a_n2_340"),
+    ("no_side", "no coupling of 0.5 fF or more from a net with a side"),
+    ("small", "no coupling of 0.5 fF or more")])
+def test_mirror_refuses(cell, message):
+    with pytest.raises(MeasureError, match=message):
+        couplings.measure_mirror(CASES / "faulty.spice", cell)
+
+
+def test_mirror_script():
+    run = run_script("couplings", "--mirror", "--cell", "saida_core", environment={"SIGNOFF_NETLIST": CASES / "core.spice"})
+    assert run.returncode == 0, run.stderr
+    figures = parse_figures(run.stdout)
+    assert list(figures)[0] == "coupling_mirror_pct"
+    assert figures["coupling_mirror_pct"] == pytest.approx(18.1818, abs=1e-3)
+
+
+def test_mirror_script_error():
+    run = run_script("couplings", "--mirror", "--cell", "made_up", "--netlist", CASES / "faulty.spice")
+    assert run.returncode != 0
+    assert "a_123_n45#" in run.stderr
+    assert run.stdout == ""
+
+
+@pytest.mark.parametrize("extra", [["--pair", "half_p", "half_n"], ["--nets", "vdd"], ["--floor", "0"]])
+def test_mirror_bad_options(extra):
+    run = run_script("couplings", "--mirror", "--cell", "input_pair", "--netlist", CASES / "pair.spice", *extra)
+    assert run.returncode != 0
+    assert run.stdout == ""

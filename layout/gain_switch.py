@@ -18,7 +18,7 @@ DRIVER_P_WIDTH = 2.0
 DRIVER_N_WIDTH = 1.0
 DRIVER_FINGERS = 2      # the drain lies on the centre line
 TAP_WIDTH = 1.0         # a narrower ntap1 draws nBuLay under the NBL.a width
-BUS_HEIGHT = 1.6
+BUS_HEIGHT = 2.4
 SHUNT_CLEARANCE = 2.0   # switch NWell to the resistor implant
 
 # PLACEMENT (um)
@@ -27,7 +27,9 @@ SHUNT_CLEARANCE = 2.0   # switch NWell to the resistor implant
 UNIT_GAP = 4.0          # active to active between the two switch units
 LINK_X = 1.1            # vertical half_p and half_n links, either side of the centre line
 LINK_WIDTH = 0.9
-CROSSING_HEIGHT = 0.7
+CROSSING_HEIGHT = 1.05
+LINK_SPACE = 0.3        # half_p's Metal4 below half_n's low crossing
+LINK_CUT_GAP = 0.2      # lower bus to the first cut up a link
 PLATE_BOTTOM = 0.5      # half_n link's Metal2, kept clear of the drive bar
 NWELL_MARGIN = 0.31
 STRIP_WIDTH = 0.16
@@ -196,23 +198,34 @@ def draw():
     # Half of each net's current crosses to the far unit, so every bus is Metal2 and Metal3 in parallel
     upper_end = up[-1] + 0.25
     link = (-LINK_X - LINK_WIDTH / 2, -LINK_X + LINK_WIDTH / 2)
-    for layer in (kit.METAL2, kit.METAL3):
+    for layer in (kit.METAL2, kit.METAL3, kit.METAL4):
         pair(top, layer, inner.left, upper[0], upper_end, upper[1])
         pair(top, layer, down[0] - 0.25, lower[0], link[1], lower[1])
-    cut_pairs(top, kit.VIA2, inner.right, upper[0], upper_end, upper[1])
-    cut_pairs(top, kit.VIA2, down[0] - 0.25, lower[0], link[1], lower[1])
+    for via in (kit.VIA2, kit.VIA3):
+        cut_pairs(top, via, inner.right, upper[0], upper_end, upper[1])
+        cut_pairs(top, via, down[0] - 0.25, lower[0], link[1], lower[1])
 
     # HALF LINKS
-    # Each lower bus rises on Metal3 beside the centre line to the other unit's upper bus. The
-    # two links must cross once: half_n crosses low on Metal2, half_p high on Metal3.
+    # Each lower bus rises on Metal3 and Metal4 beside the centre line to the other unit's upper
+    # bus. The two links must cross once: half_n crosses low on Metal2 and Metal4, half_p high
+    # on Metal3 and Metal4, so half_p's Metal4 stops short of the low crossing. The lower buses'
+    # cuts end where the links' own begin.
     low = (upper[0], upper[0] + CROSSING_HEIGHT)
     high = (upper[1] - CROSSING_HEIGHT, upper[1])
+    rise = lower[1] + LINK_CUT_GAP
     box(top, kit.METAL3, link[0], lower[0], link[1], upper[0])
+    box(top, kit.METAL4, link[0], lower[0], link[1], low[1])
+    kit.cuts(top, kit.VIA3, link[0], rise, link[1], upper[0])
     box(top, kit.METAL2, link[0], PLATE_BOTTOM, link[1], low[1])
     kit.cuts(top, kit.VIA2, link[0], PLATE_BOTTOM, link[1], upper[0])
-    box(top, kit.METAL2, link[0], low[0], -upper_end, low[1])
+    for layer in (kit.METAL2, kit.METAL4):
+        box(top, layer, link[0], low[0], -upper_end, low[1])
     box(top, kit.METAL3, -link[1], lower[0], -link[0], high[1])
-    box(top, kit.METAL3, upper_end, high[0], -link[0], high[1])
+    box(top, kit.METAL4, -link[1], lower[0], -link[0], low[0] - LINK_SPACE)
+    kit.cuts(top, kit.VIA3, -link[1], rise, -link[0], low[0] - LINK_SPACE)
+    for layer in (kit.METAL3, kit.METAL4):
+        box(top, layer, upper_end, high[0], -link[0], high[1])
+    kit.cuts(top, kit.VIA3, -link[1], high[0], -link[0], high[1])
 
     # NWELL TIE
     span = -2 * left_edge

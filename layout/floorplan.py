@@ -20,8 +20,9 @@ GAP = 4.0               # between blocks, room for the supply straps and the gat
 EDGE = 6.0              # outermost block to the core's edge, room for the tie ring and the vdd ring
 
 # ROUTES (um, core frame with the input pair's centre at the origin)
-# The cascode line rises clear of the gate_n join's TopMetal1 (1.64 um space) and of the out_n bus end.
-CASCODE_X = 42.0
+# The cascode line rises clear of the gate_n join's TopMetal1 and of the out buses' end (1.64 um
+# space either side of its 1.9 um TopMetal1 pad), the pad's Metal2 meeting the cascode join.
+CASCODE_X = 42.62
 # Both gate joins carry TopMetal1 from -18.47 to 18.47, so the feeds land at one height and stay equal.
 FEED_LAND_Y = -17.5
 # The source leaves its join sideways on Metal5 below the Cex and turns down outside the pair.
@@ -159,6 +160,12 @@ def route(blocks, core):
     wires.append(("Cw_cascode_jog", "cascode", "input_pair.cascode", "cascode stack", JOG, [join, (CASCODE_X, join[1])]))
     wires.append(("Cw_cascode_line", "cascode", "cascode stack", "cascode_bias.cascode", PIN_LINE,
                   [(CASCODE_X, join[1]), port]))
+    # Its image off the pair's left cascode join, to the same height, so that the gate, source
+    # and out nets of both sides see the same cascode wire
+    wires.append(("Cw_cascode_image_jog", "cascode", "input_pair.cascode left join", "cascode image stack", JOG,
+                  [(-join[0], join[1]), (-CASCODE_X, join[1])]))
+    wires.append(("Cw_cascode_image", "cascode", "cascode image stack", "open end", PIN_LINE,
+                  [(-CASCODE_X, join[1]), (-CASCODE_X, port[1])]))
     return wires
 
 

@@ -19,7 +19,7 @@ ORDER = list(LAYER)
 
 # EDGE RINGS (um in from the core's edge)
 TIE_WIDTH = 1.0          # ptap ring, vss
-VDD_RING = (1.5, 3.5)    # TopMetal1 vdd ring: a U open at the bottom, where the pins leave
+VDD_RING = (1.5, 3.5)    # TopMetal1 vdd ring; the pins leave the bottom over it on TopMetal2 and under it on Metal5
 VDD_STRAP = 1.9          # TopMetal1 straps from the ring to the blocks
 
 # SOURCE LINES (um)
@@ -33,6 +33,14 @@ kit.CUTS[TOPVIA2] = (0.90, 1.06, 1.06, 0.50)
 # its own. It turns back onto TopMetal2 this far below the vdd ring.
 OUT_TOP = {"p": ("TopMetal2", 2.0), "n": ("TopMetal2", 2.0)}
 OUT_TURN = 4.0
+# Both out lines cross the pair's two top gate lanes: gate_p's near lane, which is lower, and
+# gate_n's far lane, which out_p crosses near its end. Each line carries a pad over the near lane,
+# the same on both sides, from CROSSING_PAD_INNER out to the cascode lines' spacing; it makes each
+# line's coupling to the other side's gate match its image's (0.60 and 0.61 fF in the extraction,
+# against 0.59 and 0.46 without the pads).
+CROSSING_PAD_INNER = 30.0
+TOPMETAL2_SPACE = 2.0      # TM2.b
+BUS_CLEAR = 1.5          # the crossings are counted from this far above the out buses' centre lines
 SWITCH_HEAD = 2.5        # Metal1 pad on the switch's out head, um
 
 # STATIC PINS (x of each line at the bottom edge)
@@ -110,7 +118,7 @@ def block_paths(blocks):
 
 # RINGS
 def draw_rings(core, outline):
-    """The ptap tie ring at the edge and the vdd ring inside it, open at the bottom."""
+    """The ptap tie ring at the edge and the vdd ring's top; its sides and bottom follow the supplies."""
     left, bottom, right, top = outline.left, outline.bottom, outline.right, outline.top
     width, height = right - left, top - bottom
     vertical = kit.device(core.layout, "ptap1", w=f"{TIE_WIDTH}u", l=f"{height:.3f}u")
@@ -250,6 +258,34 @@ def draw_outs(core, blocks, wires, outline, ring):
                       x - width / 2 - 0.3, middle, x + width / 2 + 0.3, middle)
 
 
+def lane_crossings(pair, x, width):
+    """The pair's TopMetal1 pieces that an out line at X crosses above both out buses, as (bottom, top)."""
+    layout = db.Layout()
+    layout.read(str(FOLDER / "input_pair.gds"))
+    index = layout.find_layer(*kit.TOPMETAL1)
+    lanes = db.Region(layout.top_cell().begin_shapes_rec(index))
+    lanes.transform(pair.trans.to_itype(layout.dbu))
+    above = max(abs(pair.port(f"out_{side}")[1]) for side in ("p", "n")) + BUS_CLEAR
+    strip = db.DBox(x - width / 2, above, x + width / 2, pair.box().top).to_itype(layout.dbu)
+    pieces = (lanes & db.Region(strip)).merged()
+    return sorted((box.bottom * layout.dbu, box.top * layout.dbu) for box in (piece.bbox() for piece in pieces.each()))
+
+
+def draw_crossings(core, pair, wires):
+    """A TopMetal2 pad on each out line over the first gate lane it crosses, the same on both sides."""
+    outer = floorplan.CASCODE_X - floorplan.PIN_LINE[1] / 2 - TOPMETAL2_SPACE
+    for side in ("p", "n"):
+        x = wires[f"Cw_out_{side}_line"]["points"][0][0]
+        lanes = lane_crossings(pair, x, wires[f"Cw_out_{side}_line"]["width"])
+        if not lanes:
+            raise LayoutError(f"input_pair: the out_{side} line crosses no TopMetal1 above the out buses")
+        sign = 1 if x > 0 else -1
+        if not CROSSING_PAD_INNER < abs(x) < outer:
+            raise LayoutError(f"out_{side} line at x = {x:g} um lies outside its crossing pad")
+        bottom, top = lanes[0]
+        core.box("TopMetal2", sign * CROSSING_PAD_INNER, bottom, sign * outer, top)
+
+
 def stack_cuts(bottom, top):
     cuts = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4", "TopMetal1": "TopVia1",
             "TopMetal2": "TopVia2"}
@@ -262,6 +298,11 @@ def draw_cascode(core, blocks, wires):
     core.stack("Metal2", "TopMetal2", *jog["points"][-1])
     core.line("TopMetal2", line["width"], line["points"])
     core.stack("TopMetal1", "TopMetal2", *line["points"][-1])
+    # the line's image on the left, which ends open at the same height
+    jog, line = wires["Cw_cascode_image_jog"], wires["Cw_cascode_image"]
+    core.line("Metal2", jog["width"], jog["points"])
+    core.stack("Metal2", "TopMetal2", *jog["points"][-1])
+    core.line("TopMetal2", line["width"], line["points"])
 
 
 def draw_static_pins(core, blocks, outline):
@@ -303,7 +344,9 @@ def draw_supplies(core, blocks, outline, ring):
     core.stack("Metal1", "Metal3", tie[0], outline.bottom + TIE_WIDTH / 2)
 
     # vdd: straps from the ring's top down to the switch's n-well tie and the tuned load, a
-    # Metal1 riser from the cascode bias, and one strap across the mirror's top to both sides
+    # Metal1 riser from the cascode bias, and a riser from the mirror's tie down to the ring's
+    # bottom side. A strap along the mirror's top would lie beside the input pair's bottom gate
+    # lane, which is gate_p's alone, and couple vdd to one gate only.
     top = ring["top"][0]
     tie = switch.port("vdd")
     for x in (tie[0], -tie[0]):
@@ -318,9 +361,10 @@ def draw_supplies(core, blocks, outline, ring):
     core.stack("Metal1", "TopMetal1", tie[0], riser)
     tie = mirror.port("vdd")
     core.stack("Metal1", "TopMetal1", *tie)
-    strap = tie[1] - 1.3
-    core.box("TopMetal1", ring["left"][0], strap - VDD_STRAP / 2, ring["right"][1], strap + VDD_STRAP / 2)
-    vdd_ring_sides(core, ring, strap - VDD_STRAP / 2)
+    bottom = (outline.bottom + VDD_RING[0], outline.bottom + VDD_RING[1])
+    core.box("TopMetal1", ring["left"][0], bottom[0], ring["right"][1], bottom[1])
+    core.box("TopMetal1", tie[0] - VDD_STRAP / 2, bottom[1], tie[0] + VDD_STRAP / 2, tie[1])
+    vdd_ring_sides(core, ring, bottom[0])
 
 
 MINIMUM_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64,
@@ -350,6 +394,7 @@ def main():
     draw_gates(core, blocks, wires, outline)
     draw_sources(core, blocks, wires, outline, ring)
     draw_outs(core, blocks, wires, outline, ring)
+    draw_crossings(core, blocks["input_pair"], wires)
     draw_cascode(core, blocks, wires)
     draw_static_pins(core, blocks, outline)
     draw_supplies(core, blocks, outline, ring)

@@ -58,6 +58,10 @@ INPUT_STRAP = {"poly": (0.18, 0.91), "contacts": ((0.34, 0.50), (0.68, 0.84)), "
 CASCODE_STRAP = {"poly": (0.18, 0.48), "contacts": ((0.25, 0.41),), "island": (0.18, 0.54),
                  "vias": ((0.265, 0.455),), "bar": (0.17, 0.56), "strap": (0.72, 1.12), "width": 0.26}
 SOURCE_PLATE = (1.24, 1.98)  # Metal2 over the input source bar
+# An inner cascode strip carries two fingers' current out of the active. On the PCell's 0.16 um
+# Metal1 that read 0.96 of the kit's 1 mA/um at ff_cold with bcs passives (make crossings), so
+# the cascode's strips are drawn 0.24 um wide over their whole length (0.27 um between them).
+CASCODE_STRIP = 0.24
 LANE_START = 2.3             # the near source lane, well clear of the far units' gate bars
 
 SWAP = {"p": "n", "n": "p"}
@@ -169,22 +173,22 @@ def gate_strap(pen, geometry, strap):
     return left, right
 
 
-def crossing_strips(pen, geometry, strap):
+def crossing_strips(pen, geometry, strap, half=0.08):
     """The even strips up over the gate strap to their own Metal1 bar; returns the bar's ends."""
     strips = geometry[0]
     for x in strips[0::2]:
-        pen.box(kit.METAL1, x - 0.08, FINGER_WIDTH, x + 0.08, above(strap["strap"])[0])
-    left, right = strips[0] - 0.08, strips[-2 + len(strips) % 2] + 0.08
+        pen.box(kit.METAL1, x - half, FINGER_WIDTH, x + half, above(strap["strap"])[0])
+    left, right = strips[0] - half, strips[-2 + len(strips) % 2] + half
     pen.box(kit.METAL1, left, above(strap["strap"])[0], right, above(strap["strap"])[1])
     return left, right
 
 
-def facing_strips(pen, geometry, bottom):
+def facing_strips(pen, geometry, bottom, half=0.08):
     """The odd strips down to y = bottom, below the active."""
     for x in geometry[0][1::2]:
-        pen.box(kit.METAL1, x - 0.08, bottom, x + 0.08, 0)
+        pen.box(kit.METAL1, x - half, bottom, x + half, 0)
     odd = geometry[0][1::2]
-    return odd[0] - 0.08, odd[-1] + 0.08
+    return odd[0] - half, odd[-1] + half
 
 
 def dummy_metal_top():
@@ -265,8 +269,11 @@ def draw_half(pen, sides, devices, rows, edges):
         cascode_pen = pen.moved(db.DTrans(x + inset, cascode_y))
         cascode_pen.place(cascode)
         gate_strap(cascode_pen, cascode_geometry, CASCODE_STRAP)
-        crossing_strips(cascode_pen, cascode_geometry, CASCODE_STRAP)
-        left, right = facing_strips(cascode_pen, cascode_geometry, out_bottom - cascode_y)
+        half = CASCODE_STRIP / 2
+        for strip in cascode_geometry[0]:
+            cascode_pen.box(kit.METAL1, strip - half, 0, strip + half, FINGER_WIDTH)
+        crossing_strips(cascode_pen, cascode_geometry, CASCODE_STRAP, half)
+        left, right = facing_strips(cascode_pen, cascode_geometry, out_bottom - cascode_y, half)
         bar = (out_bottom - cascode_y, rows["out_bar"][1] - cascode_y)
         # The out bar is tripled on Metal3 so that its Metal1 share of the unit's current stays
         # under the kit's 1 mA/um beside the stub, which sits off the unit's centre.

@@ -14,7 +14,7 @@ Every figure carries one of three tags and names its run.
      - what was simulated
      - runs
    * - extracted
-     - the whole LNA in ngspice with all five blocks extracted from their layouts (the input pair, gain switch and tuned load with wire resistance), and the wires between the blocks as capacitive loads from the floorplan's lengths and a straight wire of each layer and width extracted by Magic
+     - the whole LNA in ngspice with the macro saida_core (the five drawn blocks and the wires between them) extracted whole from its GDS with wire resistance, and the coils and the gate-poly stand-in outside it
      - the sign-off in ``.ci/run`` (``signoff run signoff/saida.toml``, also ``make signoff``), ``make crossings``, ``make cex-sweep``
    * - schematic
      - the input device alone, or the whole LNA from its schematics
@@ -23,7 +23,7 @@ Every figure carries one of three tags and names its run.
      - the real-number model (model/saida.sv) in Icarus, with parameters that the model bench takes from block runs on the extracted core at the same corner
      - the model bench in the sign-off, ``make model-linearity``, ``make model-modestep``
 
-Unless a figure names another run, the figures and plots below come from one run of ``.ci/run`` in a fresh clone, whose sign-off ended SIGNOFF PASS on every configuration. The records that are run once outside CI (crossings, the Cex sweep, the stand-in and the model's long records) were made on the core before the tuned load and cascode bias were drawn and the floorplan's wire loads replaced the estimates, and were not run again. The tone runs through power-down were made on the core as it stands. Three earlier sign-off runs of one set of sources differed by up to 0.01 dB on the RF rows and 0.2 dB on the worst supply-rejection sample, because the extractions named and split the resistance pieces differently while the GDS compared equal by geometry.
+Unless a figure names another run, the figures and plots below come from ``signoff run signoff/saida.toml`` in the working tree on the sources that CI then ran in a fresh clone, where every configuration ended SIGNOFF PASS, and the plots from doc/plots.py on that run. The figures called "on the leaves" come from the last CI run before the core was assembled, when the five blocks were extracted one by one and the wires between them stood as the floorplan's capacitive estimates. The crossings (``make crossings``) were run again on the assembled core. The other records run once outside CI (the Cex sweep, the stand-in, the model's long records and the tone runs through power-down) were made on earlier cores, as each section says, and were not run again. Three earlier sign-off runs of one set of sources differed by up to 0.01 dB on the RF rows and 0.2 dB on the worst supply-rejection sample, because the extractions named and split the resistance pieces differently while the GDS compared equal by geometry.
 
 Gain is V(out_p, out_n)/V(in_p, in_n) at the IP's pins in every bench and in the model. The source is 50 ohm single-ended behind an ideal balun, and dBm is the power available from it. NF is referred to a 290 K source.
 
@@ -100,7 +100,7 @@ Blocks
 
 Input match and noise
 ---------------------
-The source is 50 ohm a side (Rs), and the pins present 66.2 ohm across them at 6 GHz at tt, 33 ohm a side (extracted, sparam at tt). Lg and Ls resonate the input loop a little below 6 GHz, toward the 4.5 GHz edge where S11 is worst.
+The source is 50 ohm a side (Rs), and the pins present 65.4 ohm across them at 6 GHz at tt, 32.7 ohm a side (extracted, sparam at tt). Lg and Ls resonate the input loop a little below 6 GHz, toward the 4.5 GHz edge where S11 is worst.
 
 The device bench (``make device``) first runs the whole extracted LNA at the corner and reads the terminal voltages of all 150 extracted fingers of the input device on side p. It then biases one sized device (300 um by 0.13 um in 150 fingers, schematic) at their mean VGS, VDS and VSB, fits its two-port noise parameters from six source networks, and turns them into the admittance-form noise currents. The standalone device's current matches the circuit's current in Ls within 0.001% at every corner (row device_current).
 
@@ -111,20 +111,20 @@ The device bench (``make device``) first runs the whole extracted LNA at the cor
      - tt
      - ss_hot
    * - VGS, VDS and VSB, mean of the extracted fingers
-     - 0.612, 0.488 and 0.014 V
-     - 0.641, 0.362 and 0.012 V
+     - 0.611, 0.488 and 0.016 V
+     - 0.640, 0.362 and 0.014 V
    * - drain current
-     - 6.57 mA
-     - 6.00 mA
+     - 6.47 mA
+     - 5.92 mA
    * - overdrive (PSP vgt)
-     - 0.160 V
-     - 0.163 V
+     - 0.159 V
+     - 0.162 V
    * - gm
-     - 65.6 mS
-     - 57.9 mS
+     - 64.9 mS
+     - 57.4 mS
    * - alpha = gm/gd0
      - 0.95
-     - 0.87
+     - 0.88
    * - intrinsic Cgs
      - 103 fF
      - 100 fF
@@ -137,30 +137,30 @@ The device bench (``make device``) first runs the whole extracted LNA at the cor
    * - added Cex (cap_cmim 6.4 um square)
      - 61 fF
      - 55 fF (bcs)
-   * - drawn wiring from gate to own source (extraction)
-     - 69 fF
-     - 69 fF
+   * - drawn wiring from gate to own source (extraction of the core)
+     - 71 fF
+     - 71 fF
    * - fT from gm and the three gate capacitances
-     - 29.2 GHz
-     - 26.6 GHz
+     - 28.9 GHz
+     - 26.5 GHz
    * - gamma
      - 0.78
      - 0.73
    * - delta
-     - 2.56
-     - 2.51
+     - 2.54
+     - 2.50
    * - c (gate current into the device, conjugate drain)
      - -0.018 + 0.403j
      - -0.019 + 0.391j
    * - device NFmin at 6 GHz
-     - 0.29 dB
+     - 0.30 dB
      - 0.37 dB
 
 The classical coincidence condition, Cgs/Ct = abs(c)/(alpha sqrt(delta/5 gamma)) (Wideband LNA Noise Matching, Section II), gives Ct of 195 fF at tt. The device already carries 233 fF from gate to source, so on that formula no Cex would be needed. The formula leaves out the 124 fF of Cgd, which the cascode's Miller gain roughly doubles and which hangs from the gate to a quiet node, and the loss of Lg. On the schematic, Re(Zopt) met Re(Zin) with 135 fF added from gate to source. The drawn pair brings 69 fF of that as wiring between each gate and its own source, so the cap itself is 6.4 um square (61 fF) and the total stays near 130 fF.
 
 What the added capacitance buys and costs was swept on the extracted pair (``make cex-sweep``, sweeps/cex.csv, Lg retuned at each point for a real Zin at 6 GHz). The sweep was run on the redrawn pair with today's load (Lload 1.05 nH, de-Q 5.2 kohm). At ss_hot with Ls of 0.5 nH, going from 5.4 to 7.4 um raises the worst in-band NF from 3.69 to 3.82 dB and moves the worst in-band S11 only from -8.83 to -8.87 dB. On the drawn pair the cap costs about 0.07 dB of NF for each 20 fF and buys little match, because the wiring already adds as much. Ls is the stronger knob for Rin, but from 0.45 to 0.55 nH it costs 0.9 dB of band-edge gain, which binds first. The sweep tunes Lg for a real Zin at 6 GHz, while the design's 1.26 nH puts the input resonance lower, toward the 4.5 GHz edge, where S11 is worst.
 
-At 6 GHz and tt, Zopt is 80.6 - j14.1 ohm and Zin is 66.2 + j6.4 ohm across the pins (extracted, noise and sparam). The worst in-band NF is 3.78 dB at ss_hot and 3.08 dB at tt, and NF - NFmin stays at 0.30 dB or less in band at every corner.
+At 6 GHz and tt, Zopt is 81.0 - j12.7 ohm and Zin is 65.4 + j6.3 ohm across the pins (extracted, noise and sparam). The worst in-band NF is 3.97 dB at ss_hot and 3.26 dB at tt, and NF - NFmin stays at 0.27 dB or less in band at every corner.
 
 .. image:: img/noise.png
 
@@ -170,7 +170,7 @@ Gain and modes
 --------------
 Each output has a 1.05 nH load coil to vdd. The tank is de-Q'd by 5.2 kohm of rppd across the outputs and by the off switch behind its shunt halves: the switch's off capacitance between the halves sits in series with them and loads the outputs with a conductance that grows with the square of frequency (doc/failures.rst). Low gain closes the PMOS between the two rppd halves (about 40 ohm each at ss_hot). One inverter of low_gain drives its gate, because the outputs sit near vdd, where only a PMOS can turn on.
 
-The high-gain gain at 6 GHz is 17.2 to 18.0 dB over the corners and the lowest in band 11.7 dB (ss_hot), 1.7 dB above the limit. The step between the modes is 9.3 to 10.2 dB (extracted, sparam).
+The high-gain gain at 6 GHz is 16.8 to 17.7 dB over the corners and the lowest in band 11.0 dB (ss_hot), 1.0 dB above the limit. The step between the modes is 8.9 to 9.7 dB (extracted, sparam).
 
 .. image:: img/sparam.png
 
@@ -178,31 +178,31 @@ S11 and gain in both modes at the four corners (extracted, sparam).
 
 .. image:: img/tran.png
 
-The main-function transient at tt: -40 dBm at 6 GHz through the balun while low_gain steps high and back (extracted, tran). The gain in the transient is 17.1 to 18.0 dB in high gain over the corners, and the output common mode settles to within 5 mV in at most 0.27 ns after each mode edge.
+The main-function transient at tt: -40 dBm at 6 GHz through the balun while low_gain steps high and back (extracted, tran). The gain in the transient is 16.6 to 17.6 dB in high gain over the corners, and the output common mode settles to within 5 mV in at most 0.28 ns after each mode edge.
 
 Supply rejection
 ----------------
-The supply bench drives the bench supply (0.1 ohm and 0.5 nH) with an AC source and reads the differential output in both modes from 10 MHz to 2 GHz, with 20 fixed-seed mismatch samples at each corner. The worst sample is -63.1 dB (ff_cold), against the limit of -25 dB, and the worst at the other corners is -63.2 to -63.6 dB (extracted, supply).
+The supply bench drives the bench supply (0.1 ohm and 0.5 nH) with an AC source and reads the differential output in both modes from 10 MHz to 2 GHz, with 20 fixed-seed mismatch samples at each corner. The worst sample is -67.3 dB (ff_cold), against the limit of -25 dB, and the worst at the other corners is -68.0 to -68.3 dB (extracted, supply).
 
-The same deck also runs without mismatch (bench supply_nominal, row psr_nominal). The two halves then do not cancel exactly, because the drawn core is not perfectly symmetric. The figure is -68.5 dB at tt and -68.0 dB at worst (ff_cold), at 2 GHz in high gain, so the worst mismatch samples are about 5 dB above it and mismatch sets them. The first drawing of the gain switch was one-sided and gave -59.5 dB at tt. Drawn as a mirror image it gave -80.8 dB with the earlier input pair. On the redrawn input pair each TopMetal1 out bus faces its own side's gate lane over a different length (2.44 fF from out_p to gate_p, 2.80 fF from out_n to gate_n), which takes the figure to -70.4 dB. With those two couplings made equal in the extracted netlist, the same run gives -84.6 dB (one run at tt on a copy). The floorplan's out_n line is 6 um longer than out_p's, because the out_n bus lies lower, and its 0.41 fF more to ground takes the figure from -70.4 to -68.5 dB (with the two set equal on a copy, -70.6 dB).
+The same deck also runs without mismatch (bench supply_nominal, row psr_nominal). The two halves then cancel only as far as the drawing is symmetric. On the whole core the figure is -73.5 dB at tt and -73.1 dB at worst (ff_cold), at 2 GHz in high gain, so mismatch sets the worst samples with about 6 dB to spare. On the leaves it was -68.5 dB at tt: each TopMetal1 out bus faced its own gate lane over a different length (2.44 against 2.80 fF), and the floorplan's out_n line was 6 um longer than out_p's. The input pair's lanes and buses now have one extent on both sides (KR-1, coupling row 4.99%), and every coupling of the core from a side net is within 9.5% of its image's (AC-4, Assembled core below).
 
 The output common mode follows the supply with a gain of 0.98 at 10 MHz (model bench at tt).
 
 Stability
 ---------
-The stability bench forms the Edwards-Sinsky mu of the differential two-port and of the common-mode two-port, in both modes, with the bench supply inductance in place. The lowest mu from 0.1 to 20 GHz is 1.058, the common-mode two-port's at 17.0 GHz at ff_cold. The differential mu stays at 1.15 or more (extracted, stability). The bench sweeps on to 100 GHz, where mu falls slowly to 1.023 at every corner. The lumped coils have a fixed series loss and no self-resonance, so far above the band the network becomes nearly lossless and mu approaches 1 from above. That says little about the real circuit up there.
+The stability bench forms the Edwards-Sinsky mu of the differential two-port and of the common-mode two-port, in both modes, with the bench supply inductance in place. The lowest mu from 0.1 to 20 GHz is 1.081, the common-mode two-port's at 11.3 GHz at ss_cold. The differential mu stays at 1.15 or more (extracted, stability). The bench sweeps on to 100 GHz, where mu falls slowly to 1.029 at every corner. The lumped coils have a fixed series loss and no self-resonance, so far above the band the network becomes nearly lossless and mu approaches 1 from above. That says little about the real circuit up there.
 
 Power
 -----
-In high gain at 1.2 V and 27 C the bench supply delivers 13.24 mA, 15.9 mW with the 100 uA reference included (extracted, power bench, limit 24 mW).
+In high gain at 1.2 V and 27 C the bench supply delivers 13.03 mA, 15.6 mW with the 100 uA reference included (extracted, power bench, limit 24 mW).
 
 Power-down
 ----------
 With enable low, an inverter in the bias mirror turns on a 10 um NMOS from the lifted node to vss, and both input gates follow the node down through R_B. A reference that the SoC leaves running then flows to vss through the switch (90 to 112 uA over the corners), and it is not drawn from vdd. The switch is sized at ss_hot and 1.08 V, where its resistance is highest, for 11 mV at 120 uA. Off, the cascode gate stays at vdd through its filter, the gain switch and both inverters are static, and the current from vdd is the input devices' leakage with about 1 V across each. Power-down changes no figure with enable high. With only the switch added, the sparam bench at ss_hot moved by 0.005 dB or less (one run before the tuned load and cascode bias were drawn).
 
-The power_off bench holds enable low from the operating point and reads the current in the IP's own vdd pin, with the reference copy on a supply of its own, and both gate voltages after a 30 ns transient shows them settled. Every corner's process is run at -40 and 85 C and at 1.08 and 1.32 V, since fast process at 85 C and 1.32 V leaks most and no corner holds it. The worst off current is 1.33 uA there, against 10 uA, so the cascode gate is not pulled down. The gates sit at 4.8 to 10.1 mV, against 50 mV. With the switch slipped onto the replica's gate (the planted fault switch_on_replica), they sit at 140 to 146 mV at every corner and extreme.
+The power_off bench holds enable low from the operating point and reads the current in the IP's own vdd pin, with the reference copy on a supply of its own, and both gate voltages after a 30 ns transient shows them settled. Every corner's process is run at -40 and 85 C and at 1.08 and 1.32 V, since fast process at 85 C and 1.32 V leaks most and no corner holds it. The worst off current is 1.37 uA there, against 10 uA, so the cascode gate is not pulled down. The gates sit at 6.4 to 12.0 mV, against 50 mV, against 4.8 to 10.1 mV on the leaves; what raised them on the core was not traced. With the switch slipped onto the replica's gate (the planted fault switch_on_replica), they sit at 141 to 148 mV at every corner and extreme.
 
-.. list-table:: current from the vdd pin with enable low, uA (extracted, power_off in ``.ci/run``)
+.. list-table:: current from the vdd pin with enable low, uA (extracted, power_off)
    :header-rows: 1
 
    * - process of the corner
@@ -211,27 +211,27 @@ The power_off bench holds enable low from the operating point and reads the curr
      - 85 C, 1.08 V
      - 85 C, 1.32 V
    * - tt
-     - 5.4e-04
-     - 9.7e-04
-     - 0.256
-     - 0.286
+     - 5.6e-04
+     - 9.9e-04
+     - 0.267
+     - 0.298
    * - ss_hot
-     - 5.5e-05
+     - 5.6e-05
      - 1.6e-04
-     - 0.0256
-     - 0.0282
+     - 0.0269
+     - 0.0295
    * - ss_cold
-     - 5.5e-05
+     - 5.6e-05
      - 1.6e-04
-     - 0.0245
-     - 0.0272
+     - 0.0255
+     - 0.0284
    * - ff_cold
-     - 0.00421
-     - 0.00615
-     - 1.17
-     - 1.33
+     - 0.00439
+     - 0.00635
+     - 1.22
+     - 1.37
 
-.. list-table:: input gate voltage with enable low, higher of the two gates, mV (extracted, power_off in ``.ci/run``)
+.. list-table:: input gate voltage with enable low, higher of the two gates, mV (extracted, power_off)
    :header-rows: 1
 
    * - process of the corner
@@ -240,35 +240,35 @@ The power_off bench holds enable low from the operating point and reads the curr
      - 85 C, 1.08 V
      - 85 C, 1.32 V
    * - tt
-     - 7.2
-     - 5.2
-     - 8.4
-     - 6.4
-   * - ss_hot
-     - 8.7
-     - 5.9
-     - 10.1
-     - 7.4
-   * - ss_cold
-     - 7.1
-     - 4.9
+     - 9.1
+     - 7.0
+     - 10.2
      - 8.2
-     - 6.0
+   * - ss_hot
+     - 10.7
+     - 7.9
+     - 12.0
+     - 9.3
+   * - ss_cold
+     - 8.7
+     - 6.5
+     - 9.8
+     - 7.6
    * - ff_cold
-     - 6.2
-     - 4.8
-     - 7.4
-     - 5.9
+     - 7.9
+     - 6.4
+     - 9.0
+     - 7.6
 
-The wake bench holds enable low from the operating point, raises it with a 100 ps edge and reads the time from the edge's 50% point until both input drain currents (read in each side's Ls) stay within 10% of their final value. No tone runs, so the step is coarse. The reference first charges Cdec and the switch's drain, and the gates follow through R_B. The wake time is 42.8 ns at tt, 38.7 ns at ss_hot, 51.4 ns at ss_cold and 47.5 ns at ff_cold, against 100 ns (extracted, wake in ``.ci/run``).
+The wake bench holds enable low from the operating point, raises it with a 100 ps edge and reads the time from the edge's 50% point until both input drain currents (read in each side's Ls) stay within 10% of their final value. No tone runs, so the step is coarse. The reference first charges Cdec and the switch's drain, and the gates follow through R_B. The wake time is 43.0 ns at tt, 39.0 ns at ss_hot, 51.6 ns at ss_cold and 47.6 ns at ff_cold, against 100 ns (extracted, wake).
 
-A tone run with -40 dBm at 6 GHz through the same wake (``make wake-tone``, sweeps/wake_tone.csv, extracted, once outside CI, about 19 minutes of ngspice a corner) puts the gain within 1 dB of its final value 32.0 ns after the edge at tt and 38.9 ns at ss_cold. At the wake bench's time the gain is 0.3 dB short of its final value at both corners. While off, the tone still reaches the output at -8.2 dB (tt), 26 dB below the on gain, through the input devices' and cascodes' capacitances. The gain passes through a null near -11 dB 10 to 15 ns after the edge, where that feedthrough and the amplified signal cancel as the devices turn on.
+A tone run with -40 dBm at 6 GHz through the same wake (``make wake-tone``, sweeps/wake_tone.csv, extracted on the leaves, once outside CI, about 19 minutes of ngspice a corner) puts the gain within 1 dB of its final value 32.0 ns after the edge at tt and 38.9 ns at ss_cold. At the wake bench's time the gain is 0.3 dB short of its final value at both corners. While off, the tone still reaches the output at -8.2 dB (tt), 26 dB below the on gain, through the input devices' and cascodes' capacitances. The gain passes through a null near -11 dB 10 to 15 ns after the edge, where that feedthrough and the amplified signal cancel as the devices turn on.
 
 .. image:: img/wake.png
 
 Input drain current (wake bench) and gain at 6 GHz (tone runs) against time from enable's edge at tt and ss_cold. The dotted lines mark t_wake and the 1 dB point (extracted, wake and ``make wake-tone``, plot by doc/wake_plot.py).
 
-Two more tone runs at tt check that nothing sticks (``make wake-toggles``, sweeps/wake_toggles.csv, extracted, once outside CI). With low gain selected while the IP is off, it wakes at 7.69 dB against 7.70 dB in the tran bench, and high gain after it reads 17.56 dB against 17.55 dB. With the reference stopped while off and restarted before enable rises, the off state holds at -8.2 dB and the IP wakes to 17.56 dB, within 1 dB after 32.1 ns, as in the plain wake.
+Two more tone runs at tt check that nothing sticks (``make wake-toggles``, sweeps/wake_toggles.csv, extracted on the leaves, once outside CI). With low gain selected while the IP is off, it wakes at 7.69 dB against 7.70 dB in the tran bench, and high gain after it reads 17.56 dB against 17.55 dB. With the reference stopped while off and restarted before enable rises, the off state holds at -8.2 dB and the IP wakes to 17.56 dB, within 1 dB after 32.1 ns, as in the plain wake.
 
 Linearity
 ---------
@@ -281,23 +281,23 @@ The input P1dB at 6 GHz comes from the model (model bench in the sign-off). The 
      - model (dBm)
      - transistor tone levels (dBm)
    * - tt
-     - -7.75
-     - -7.72
+     - -6.97
+     - -6.96
    * - ss_hot
-     - -7.01
-     - -7.01
+     - -6.38
+     - -6.36
    * - ss_cold
-     - -6.01
-     - -6.01
+     - -5.30
+     - -5.27
    * - ff_cold
-     - -8.42
-     - -8.40
+     - -7.53
+     - -7.50
 
 .. image:: img/compression.png
 
 High-gain gain against source power at 6 GHz, the model's curve against the transistors' tone levels (model and extracted, model bench). At the top tone level (-2.5 dBm) the transistors have compressed a little more than the cubic.
 
-Across the band (model, ``make model-linearity``, sweeps/model_linearity.csv) P1dB runs from -9.6 dBm (ff_cold, 4.5 GHz) to -4.6 dBm (ss_cold, 7.5 GHz), and IIP3 from two tones 20 MHz apart from +0.1 dBm (ff_cold, 4.5 GHz) to +5.0 dBm. IIP3 sits 9.6 dB above P1dB everywhere, as a cubic has it. The short transient runs catch the fast compression of the signal path only. A slow shift of the RC-filtered gate bias under a large signal is not in them.
+Across the band (model on an earlier core, ``make model-linearity``, sweeps/model_linearity.csv) P1dB runs from -9.6 dBm (ff_cold, 4.5 GHz) to -4.6 dBm (ss_cold, 7.5 GHz), and IIP3 from two tones 20 MHz apart from +0.1 dBm (ff_cold, 4.5 GHz) to +5.0 dBm. IIP3 sits 9.6 dB above P1dB everywhere, as a cubic has it. The short transient runs catch the fast compression of the signal path only. A slow shift of the RC-filtered gate bias under a large signal is not in them.
 
 Model
 -----
@@ -320,99 +320,99 @@ The model bench (``signoff sim signoff/saida.toml model``, model/characterise.py
      - ss_cold
      - ff_cold
    * - model, high gain at 6 GHz (dB)
-     - 17.44
-     - 17.06
-     - 17.37
-     - 17.77
+     - 17.14
+     - 16.74
+     - 17.08
+     - 17.49
    * - transistors in AC, high gain at 6 GHz (dB)
-     - 17.62
-     - 17.17
-     - 17.57
-     - 18.01
+     - 17.24
+     - 16.76
+     - 17.22
+     - 17.66
    * - difference, high gain (dB, at most 0.5)
-     - 0.18
-     - 0.11
-     - 0.20
-     - 0.25
-   * - model, low gain at 6 GHz (dB)
-     - 7.82
-     - 7.10
-     - 8.34
-     - 8.51
-   * - transistors in AC, low gain at 6 GHz (dB)
-     - 7.74
-     - 7.00
-     - 8.27
-     - 8.45
-   * - worst fit error of Gm from 4.5 to 7.5 GHz (dB)
-     - 0.38
-     - 0.36
-     - 0.38
-     - 0.41
-   * - worst fit error of Z, high gain (dB)
-     - 0.21
-     - 0.22
-     - 0.22
-     - 0.21
-   * - NF from the model's noise at 6 GHz (dB)
-     - 2.28
-     - 2.84
-     - 1.88
-     - 1.72
-   * - supply to differential output at 2 GHz, transistors without mismatch (dB)
-     - -68.0
-     - -68.6
-     - -68.1
-     - -67.6
-   * - the same, model (dB)
-     - -68.0
-     - -68.5
-     - -67.9
-     - -67.5
-   * - difference (dB, at most 3)
-     - 0.07
-     - 0.08
+     - 0.10
+     - 0.03
+     - 0.14
      - 0.17
-     - 0.04
+   * - model, low gain at 6 GHz (dB)
+     - 7.96
+     - 7.23
+     - 8.46
+     - 8.64
+   * - transistors in AC, low gain at 6 GHz (dB)
+     - 7.82
+     - 7.08
+     - 8.34
+     - 8.53
+   * - worst fit error of Gm from 4.5 to 7.5 GHz (dB)
+     - 0.44
+     - 0.41
+     - 0.44
+     - 0.47
+   * - worst fit error of Z, high gain (dB)
+     - 0.23
+     - 0.23
+     - 0.23
+     - 0.23
+   * - NF from the model's noise at 6 GHz (dB)
+     - 2.42
+     - 3.00
+     - 2.00
+     - 1.84
+   * - supply to differential output at 2 GHz, transistors without mismatch (dB)
+     - -72.9
+     - -73.4
+     - -73.0
+     - -72.5
+   * - the same, model (dB)
+     - -72.8
+     - -73.1
+     - -72.9
+     - -72.4
+   * - difference (dB, at most 3)
+     - 0.10
+     - 0.30
+     - 0.10
+     - 0.10
    * - transistors with enable low, high gain at 6 GHz (dB)
-     - -8.5
-     - -9.2
-     - -8.5
-     - -8.2
+     - -7.3
+     - -7.6
+     - -7.6
+     - -7.5
    * - model with enable low, high gain / low gain at 6 GHz (dB)
-     - -8.5 / -18.1
-     - -9.2 / -19.2
-     - -8.5 / -17.6
-     - -8.2 / -17.5
+     - -7.3 / -16.5
+     - -7.6 / -17.1
+     - -7.6 / -16.2
+     - -7.5 / -16.4
    * - transistors with enable low, low gain at 6 GHz (dB)
-     - -18.8
-     - -19.9
-     - -18.1
-     - -18.1
+     - -17.2
+     - -17.8
+     - -16.8
+     - -17.0
    * - wake delay and time constant, fitted (ns)
-     - 20.9 and 10.1
-     - 18.6 and 9.3
-     - 26.8 and 11.3
-     - 23.4 and 11.1
+     - 21.0 and 10.2
+     - 18.9 and 9.3
+     - 26.9 and 11.4
+     - 23.5 and 11.1
    * - wake, drain currents within 10% (ns)
-     - 42.9
-     - 38.7
-     - 51.4
-     - 47.5
-   * - wake, model's gain within 1 dB (ns)
      - 43.1
-     - 38.9
+     - 39.0
      - 51.6
      - 47.7
+   * - wake, model's gain within 1 dB (ns)
+     - 43.2
+     - 39.2
+     - 51.8
+     - 47.9
    * - sleep, fall to 10% (ns)
-     - 2.8
+     - 2.9
+     - 2.7
      - 2.6
-     - 2.5
      - 3.1
 
-The high-gain comparison is the row model_gain, and the supply comparison the row model_supply. The model bench reads the transistors' supply gain against the supply source, ahead of the bench's 0.5 nH, so it sits about 0.5 dB above the supply bench's figure. The biquad of the supply path misses the transistors by up to 4.7 dB below 200 MHz (worst fit error over 10 MHz to 2 GHz, ss_cold), where the differential supply gain is some 20 dB lower than at 2 GHz. The sign-off also holds the model's own high-gain gain at 6 GHz to 13 dB (row model_gain_hg), so that a slip which swaps the modes moves a figure of the model. The switch_polarity fault fails that row.
+The high-gain comparison is the row model_gain, and the supply comparison the row model_supply. The model bench reads the transistors' supply gain against the supply source, ahead of the bench's 0.5 nH, so it sits about 0.5 dB above the supply bench's figure. The biquad of the supply path misses the transistors by up to 1.4 dB (worst fit error over 10 MHz to 2 GHz, ss_cold). The sign-off also holds the model's own high-gain gain at 6 GHz to 13 dB (row model_gain_hg), so that a slip which swaps the modes moves a figure of the model. The switch_polarity fault fails that row.
 
-The model's mode pin was run over 199 edges at each corner, a -40 dBm tone at 6 GHz with noise on and low_gain toggled every 5 ns for 1 us (model, ``make model-modestep``, sweeps/model_modestep.csv). The settled gain stays within 0.17 dB across the edges in each mode, and the gain comes within 0.5 dB of its settled value at most 1.68 ns after an edge (ss_hot, to low gain). The mode delay and time constant come from the slower edge of the transistors' mode step, so the model settles no faster than the circuit.
+The model's mode pin was run over 199 edges at each corner, a -40 dBm tone at 6 GHz with noise on and low_gain toggled every 5 ns for 1 us (model on an earlier core, ``make model-modestep``, sweeps/model_modestep.csv). The settled gain stays within 0.17 dB across the edges in each mode, and the gain comes within 0.5 dB of its settled value at most 1.68 ns after an edge (ss_hot, to low gain). The mode delay and time constant come from the slower edge of the transistors' mode step, so the model settles no faster than the circuit.
 
 Limits of the model:
 
@@ -424,7 +424,7 @@ Limits of the model:
 
 Figures at each corner
 ----------------------
-From the sign-off in ``.ci/run``, extracted unless tagged model. The first supply row is the worst of 20 fixed-seed mismatch samples at each corner.
+From ``signoff run signoff/saida.toml`` on the whole core, extracted unless tagged model. The first supply row is the worst of 20 fixed-seed mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -439,184 +439,184 @@ From the sign-off in ``.ci/run``, extracted unless tagged model. The first suppl
    * - gain in transient, high gain (dB)
      - 13 or more
      - extracted
-     - 17.55
-     - 17.08
-     - 17.51
-     - 17.96
+     - 17.13
+     - 16.63
+     - 17.12
+     - 17.57
    * - NF, worst in band (dB)
      - 4.5 or less
      - extracted
-     - 3.08
-     - 3.78
-     - 2.59
-     - 2.38
+     - 3.26
+     - 3.97
+     - 2.74
+     - 2.53
    * - NF - NFmin, worst in band (dB)
      - 0.5 or less
      - extracted
-     - 0.26
-     - 0.30
      - 0.24
+     - 0.27
      - 0.22
+     - 0.21
    * - NFmin at 6 GHz (dB)
      - 
      - extracted
-     - 2.23
-     - 2.79
-     - 1.83
-     - 1.69
+     - 2.38
+     - 2.95
+     - 1.96
+     - 1.81
    * - S11 high gain, worst in band (dB)
      - -8 or less
      - extracted
+     - -9.06
+     - -8.89
+     - -9.31
      - -9.29
-     - -9.09
-     - -9.55
-     - -9.54
    * - S11 high gain at 6 GHz (dB)
      - -10 or less
      - extracted
-     - -13.69
-     - -13.31
-     - -13.69
-     - -14.05
+     - -13.45
+     - -13.16
+     - -13.37
+     - -13.71
    * - S11 low gain, worst in band (dB)
      - -8 or less
      - extracted
-     - -9.70
-     - -9.49
-     - -9.91
-     - -9.94
+     - -9.47
+     - -9.29
+     - -9.66
+     - -9.69
    * - S11 low gain at 6 GHz (dB)
      - -10 or less
      - extracted
-     - -14.38
-     - -13.98
-     - -14.39
-     - -14.70
+     - -13.80
+     - -13.51
+     - -13.81
+     - -14.03
    * - gain at 6 GHz, high gain (dB)
      - 13 or more
      - extracted
-     - 17.62
-     - 17.17
-     - 17.57
-     - 18.01
+     - 17.24
+     - 16.76
+     - 17.22
+     - 17.66
    * - gain, lowest in band, high gain (dB)
      - 10 or more
      - extracted
-     - 12.08
-     - 11.68
-     - 12.04
-     - 12.41
+     - 11.91
+     - 11.02
+     - 12.02
+     - 12.45
    * - gain step at 6 GHz (dB)
      - 8 to 12
      - extracted
-     - 9.88
-     - 10.16
-     - 9.30
-     - 9.57
+     - 9.42
+     - 9.68
+     - 8.88
+     - 9.13
    * - Rin at 6 GHz across the pins (ohm)
      - 
      - extracted
-     - 66.2
-     - 65.3
-     - 66.1
-     - 67.1
+     - 65.4
+     - 64.7
+     - 65.0
+     - 66.0
    * - supply to differential output, 20 mismatch samples (dB)
      - -25 or less
      - extracted
-     - -69.3
-     - -69.9
-     - -69.3
-     - -68.9
+     - -68.0
+     - -68.3
+     - -68.2
+     - -67.3
    * - supply to differential output without mismatch (dB)
      - -25 or less (own row)
      - extracted
-     - -68.5
-     - -69.1
-     - -68.6
-     - -68.0
+     - -73.5
+     - -74.0
+     - -73.7
+     - -73.1
    * - power at 1.2 V and 27 C (mW)
      - 24 or less
      - extracted
-     - 15.9
+     - 15.6
      - 
      - 
      - 
    * - lowest mu, 0.1 to 20 GHz, differential and common mode
      - 1 or more
      - extracted
-     - 1.064
-     - 1.072
-     - 1.061
-     - 1.058
+     - 1.090
+     - 1.099
+     - 1.081
+     - 1.082
    * - current over the kit's allowance, worst drawn path
      - 1 or less (own row)
      - extracted
-     - 0.81
-     - 0.73
+     - 0.67
+     - 0.62
+     - 0.62
      - 0.74
-     - 0.88
    * - device bench current against the circuit's (%)
      - 2 or less (own row)
      - extracted bias
+     - 0.0007
      - 0.0006
-     - 0.0005
-     - 0.0006
-     - 0.0008
+     - 0.0007
+     - 0.0009
    * - off current from vdd, worst of -40/85 C and 1.08/1.32 V (uA)
      - 10 or less (own row)
      - extracted
-     - 0.286
-     - 0.0282
-     - 0.0272
-     - 1.33
+     - 0.298
+     - 0.0295
+     - 0.0284
+     - 1.37
    * - input gate voltage off, worst of the four (mV)
      - 50 or less (own row)
      - extracted
-     - 8.4
-     - 10.1
-     - 8.2
-     - 7.4
+     - 10.2
+     - 12.0
+     - 9.8
+     - 9.0
    * - wake time, both drain currents within 10% (ns)
      - 100 or less (own row)
      - extracted
-     - 42.8
-     - 38.7
-     - 51.4
-     - 47.5
+     - 43.0
+     - 39.0
+     - 51.6
+     - 47.6
    * - model against transistors, high-gain gain at 6 GHz (dB)
      - 0.5 or less
      - model
-     - 0.18
-     - 0.11
-     - 0.20
-     - 0.25
+     - 0.10
+     - 0.03
+     - 0.14
+     - 0.17
    * - model's high-gain gain at 6 GHz (dB)
      - 13 or more (own row)
      - model
-     - 17.44
-     - 17.06
-     - 17.37
-     - 17.77
+     - 17.14
+     - 16.74
+     - 17.08
+     - 17.49
    * - model against transistors, supply gain at 2 GHz (dB)
      - 3 or less (own row)
      - model
-     - 0.07
-     - 0.08
-     - 0.17
-     - 0.04
+     - 0.10
+     - 0.30
+     - 0.10
+     - 0.10
    * - input P1dB at 6 GHz (dBm)
      - -20 or more
      - model
-     - -7.68
      - -6.97
-     - -5.94
-     - -8.35
+     - -6.38
+     - -5.30
+     - -7.53
 
-The crossings that CI leaves out (slow and cold with the other passive corner, fast and hot at 1.08 V with both passive corners, typical process with both passive corners, ss_hot with wcs and ff_cold with bcs) were run once with sparam, noise and stability (``make crossings``, sweeps/crossings.csv, extracted). Every binding row holds at each. The worst of them is ss_hot with wcs passives: lowest in-band gain 11.07 dB, NF 4.08 dB and gain step 9.06 dB. The worst S11 in band is -8.99 dB, at ff with 1.08 V and 85 C and bcs passives, and the largest NF - NFmin 0.37 dB at the same crossing with wcs passives. The lowest mu is 1.064 (ff_cold with bcs passives).
+The crossings that CI leaves out (slow and cold with the other passive corner, fast and hot at 1.08 V with both passive corners, typical process with both passive corners, ss_hot with wcs and ff_cold with bcs) were run once on the assembled core with sparam, noise, stability and the current-density bench (``make crossings``, sweeps/crossings.csv, extracted). Every binding row holds at each. The worst of them is ss_hot with wcs passives: lowest in-band gain 10.49 dB, NF 4.27 dB and gain step 8.61 dB. The worst S11 in band is -8.85 dB, at ff with 1.08 V and 85 C and bcs passives, and the largest NF - NFmin 0.34 dB at the same crossing with wcs passives. The lowest mu is 1.080 (ss_cold with bcs passives). The highest current density is 0.82 of the kit's allowance, in a unit's Metal2 out stub at ff_cold with bcs passives; before the cascode's strips were widened (KR-2) the same run read 0.96 there, in the PCell's 0.16 um strips.
 
 Layout
 ------
-All five blocks are drawn from the kit's PCells by the scripts in layout/ (``make layout``) and pass the kit's DRC and an LVS match in their own sign-off configurations (signoff/input_pair.toml, signoff/bias_mirror.toml, signoff/gain_switch.toml, signoff/tuned_load.toml, signoff/cascode_bias.toml). The tuned load and cascode bias follow below. Each of those holds its own rows on the extracted block at tt, ss_hot and ff_cold, and our own rule script on its GDS (sign-off run in ``.ci/run``).
+All five blocks are drawn from the kit's PCells by the scripts in layout/ (``make layout``) and pass the kit's DRC and an LVS match in their own sign-off configurations (signoff/input_pair.toml, signoff/bias_mirror.toml, signoff/gain_switch.toml, signoff/tuned_load.toml, signoff/cascode_bias.toml). The tuned load and cascode bias follow below, and the assembled core after them. Each block holds its own rows on the extracted block at tt, ss_hot and ff_cold, and our own rule script on its GDS (``signoff run`` on each configuration).
 
 .. list-table::
    :header-rows: 1
@@ -628,12 +628,12 @@ All five blocks are drawn from the kit's PCells by the scripts in layout/ (``mak
      - wide-metal places, none allowed
    * - input_pair
      - 118.9 by 56.8
-     - transconductance balance of the two sides, 0.048% at ss_hot (at most 1%)
+     - transconductance balance of the two sides, 0.010% at ss_hot (at most 1%); every extracted coupling of 0.5 fF or more from a side net within 4.99% of its image's (at most 10%)
      - 10.67 um
      - 0
    * - gain_switch
-     - 74.9 by 13.7
-     - switch's share of the low-gain shunt, 13.9% at ss_hot (at most 15%); couplings of the two halves to drive, vdd and vss, 1.1% apart (at most 10%)
+     - 74.9 by 14.6
+     - switch's share of the low-gain shunt, 14.0% at ss_hot, extracted with wire resistance (at most 15%); couplings of the two halves to drive, vdd and vss, 1.2% apart (at most 10%)
      - 1.10 um
      - 0
    * - bias_mirror
@@ -642,15 +642,15 @@ All five blocks are drawn from the kit's PCells by the scripts in layout/ (``mak
      - 2.98 um
      - 0
 
-The input devices are six units of 25 fingers a side in two rows (ABBAAB over BAABBA) with a two-finger dummy at each row end, each cascode unit above its own input unit. A ptap strip on the centre line, under the out buses, ties the substrate within 10.7 um of every N+ of the rows. The out buses are 2 um of TopMetal1, each stub landing on a Metal3 to Metal5 stack with two TopVia1 cuts, and the out bars are tripled on Metal3. The extraction gives each gate 62 fF of wiring to other nets and 69 fF to its own source, and each output 53 fF, of which about 24 fF is the cascode's own interleaved strips. The two facing TopMetal1 buses and the near gate lane account for most of the 8 fF that the output gained over the earlier Metal4 bus. The gate wiring's resistance is about 0.5 ohm and the source's about 0.3 ohm, read from Magic's resistance extraction with a unit current spread over the device pins.
+The input devices are six units of 25 fingers a side in two rows (ABBAAB over BAABBA) with a two-finger dummy at each row end, each cascode unit above its own input unit. A ptap strip on the centre line, under the out buses, ties the substrate within 10.7 um of every N+ of the rows. The out buses are 2 um of TopMetal1, each stub landing on a Metal3 to Metal5 stack with two TopVia1 cuts, and the out bars are tripled on Metal3. The cascode's strips are 0.24 um of Metal1 over their whole length, wider than the PCell's 0.16 um, for the current at the fast crossings (KR-2). Each side's gate lanes run from its join through the whole row, and the drain lanes and out buses have one extent on both sides (KR-1); the two sides map onto each other by a half turn about the centre. The extraction of the pair alone gives each gate 133 fF in all, 69 fF of it to its own source, and each output 62 fF (capacitance only, the input pair's coupling bench at tt). The gate wiring's resistance is about 0.5 ohm and the source's about 0.3 ohm, read from Magic's resistance extraction with a unit current spread over the device pins.
 
-The gain switch is a mirror image about the line between its halves: two 60-finger switch units, the shunt halves at the outer ends, and the drive line, the n-well tie and both supply straps on the centre line. The two halves cross once near the top of the gap, the only place where the drawing is not mirrored. The extracted couplings from drive, vdd and vss to half_p and half_n are 12.2 and 12.3 fF, 7.2 and 7.2 fF, and 7.7 and 7.7 fF.
+The gain switch is a mirror image about the line between its halves: two 60-finger switch units, the shunt halves at the outer ends, and the drive line, the n-well tie and both supply straps on the centre line. The two halves cross once near the top of the gap, the only place where the drawing is not mirrored. Its buses and links are doubled on Metal3 and Metal4 and 2.4 um high, so that the switch keeps 1% to its share's limit with wire resistance extracted (KR-3).
 
 Current density
 ~~~~~~~~~~~~~~~
-Every full-current path of the drawn blocks is held to the kit's maximum current densities at 105 C (SG13G2 Process Specification, Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1 cut. The layout scripts record a cut line across each path, or a box around its cuts, and the share of a branch current that it carries. The current-density bench reads the drawn width or cut count there from the GDS and the branch currents from a transient of the extracted circuit at the corner, and metals strapped along their length share the current by their sheet conductance. The gain switch carries no DC current at rest and has no such path. The tuned load and the cascode bias carry signal and leakage current only, and their resistor paths are recorded with the current across each resistor in the same transient. The bias mirror's power-down switch carries the whole reference current only with enable low, and its path is held to the reference current of the corner.
+Every full-current path of the drawn core is held to the kit's maximum current densities at 105 C (SG13G2 Process Specification, Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1 cut. The layout scripts record a cut line across each path, or a box around its cuts, and the share of a branch current that it carries. The current-density bench reads the drawn width or cut count there from the GDS and the branch currents from a transient of the extracted circuit at the corner, and metals strapped along their length share the current by their sheet conductance. The gain switch carries no DC current at rest and has no such path. The tuned load and the cascode bias carry signal and leakage current only, and their resistor paths are recorded with the current across each resistor in the same transient. The bias mirror's power-down switch carries the whole reference current only with enable low, and its path is held to the reference current of the corner.
 
-.. list-table:: highest current over its allowance (extracted, current_density in ``.ci/run``)
+.. list-table:: highest current over its allowance (extracted whole core, current_density)
    :header-rows: 1
 
    * - path
@@ -658,31 +658,43 @@ Every full-current path of the drawn blocks is held to the kit's maximum current
      - ss_hot
      - ss_cold
      - ff_cold
-   * - input pair, worst (an inner drain strip of a cascode unit, the PCell's 0.16 um Metal1, two fingers' current)
-     - 0.81
-     - 0.73
+   * - input pair, worst (a unit's Metal2 out stub, a sixth of its side's current)
+     - 0.67
+     - 0.62
+     - 0.62
      - 0.74
-     - 0.88
+   * - input pair, an inner cascode drain strip (0.24 um Metal1, two fingers' current)
+     - 0.53
+     - 0.48
+     - 0.49
+     - 0.58
    * - input pair, out bus at its port (TopMetal1)
      - 0.22
      - 0.20
      - 0.20
      - 0.24
+   * - core's own lines, worst (the source exit, 8 um of Metal5 doubled by TopMetal1)
+     - 0.40
+     - 0.37
+     - 0.37
+     - 0.44
    * - bias mirror, worst (the 0.26 um gate row from the lift to the replica's drains)
-     - 0.38
+     - 0.39
      - 0.42
      - 0.35
      - 0.35
-   * - tuned load, de-Q resistor (signal current only)
-     - 1.4e-5
-     - 1.1e-5
-     - 1.3e-5
+   * - tuned load, de-Q resistor's heads (signal current only)
      - 1.7e-5
-   * - cascode bias, filter resistor (leakage only)
+     - 1.4e-5
+     - 1.6e-5
+     - 2.1e-5
+   * - cascode bias, filter resistor's heads (leakage only)
      - 7e-7
      - 2e-7
      - 2e-7
      - 2e-6
+
+The core's own records cover each out line from its pin to the input pair's out bus, each source line to its pin and every via stack on them (layout/saida_core.py). The bench reads them with every block's records moved into the core's frame, from the core's GDS. The planted fault out_line_metal3 draws one out line above the tuned load's junction 1 um wide on Metal3, with its path record following, and reads 5.03 of the allowance at ff_cold.
 
 .. image:: img/layout_input_pair.png
 
@@ -717,15 +729,51 @@ The cascode bias is a column: the filter rppd (0.5 um by 46 um, 23.5 kohm) up it
      - 0 (no N+)
      - 0
 
-Neither block carries DC current at rest: the two outputs sit at the same level, and the filter feeds the cascode gates and a capacitor. Their scripts still record each resistor's heads and contacts, and the current-density bench takes each resistor's current from the voltage across it in the whole circuit's transient over its typical value. At tt the de-Q resistor carries 4.1 nA (21 uV between the outputs) and the filter 0.22 nA (leakage at the cascode node), 1.4e-5 and 7e-7 of the kit's allowance (extracted, ``signoff sim signoff/saida.toml current_density --corner tt``). Only signal and leakage currents flow in these blocks.
+Neither block carries DC current at rest: the two outputs sit at the same level, and the filter feeds the cascode gates and a capacitor. Their scripts still record each resistor's heads and contacts, and the current-density bench takes each resistor's current from the voltage across it in the whole circuit's transient over its typical value. At tt the de-Q resistor carries 4.1 nA (21 uV between the outputs) and the filter 0.22 nA (leakage at the cascode node), 1.4e-5 and 7e-7 of the kit's allowance (extracted on the leaves, ``signoff sim signoff/saida.toml current_density --corner tt``). Only signal and leakage currents flow in these blocks.
 
 .. image:: img/layout_tuned_load.png
 
 .. image:: img/layout_cascode_bias.png
 
-Floorplan
----------
-The core places the five drawn blocks around the input pair, whose centre is the origin of the plan. The gain switch and the tuned load lie above the pair on its centre line, between the two out lines, and the cascode bias stands in a column above the pair's cascode join, beside the out_n line. The bias mirror lies below, turned over so that its two feed pads sit either side of the centre line and the feeds to the two gate joins are of equal length. Its power-down switch and inverter are drawn inside it, under the replica. Blocks are 4 um apart, which leaves room for the supply straps and the gate feeds, and 3 um from the core's edge. The core is 130.9 um by 147.2 um (19,300 um2, against 25,000), and the cascode bias's column sets its height.
+Assembled core
+--------------
+saida_core is the hard macro: the five drawn blocks, the wires between them, a ptap tie ring at the edge, a TopMetal1 vdd ring inside it and eleven pins on the edge, drawn by layout/saida_core.py from the blocks' GDS (``make core``). Magic writes its abstract, build/layout/saida_core.lef, with ``lef write -hide`` after ``port makeall`` on the top cell. Its configuration (``signoff run signoff/saida_core.toml``) passes DRC with no violation, LVS against cells/saida_core.sp, the lef check (3 of 3), the rule script of our own (LU.b 10.67 um at most, no wide-metal place) and the coupling row below. The drawing is 140.86 um by 153.15 um, 21,573 um2 against 25,000 um2.
+
+.. image:: img/layout_saida_core.png
+
+The core drawn from build/layout/saida_core.gds by doc/layout_plots.py.
+
+.. list-table:: pins (the abstract's PIN shapes, um, with the input pair's centre at the origin)
+   :header-rows: 1
+
+   * - pin
+     - layer and width
+     - where
+   * - gate_p, gate_n
+     - TopMetal2, 4 um
+     - left and right edges at y = 0, each from its gate join
+   * - source_p, source_n
+     - TopMetal2, 6 um
+     - bottom edge at x = -61.43 and 61.43
+   * - out_p, out_n
+     - TopMetal2, 2 um
+     - top edge at x = -37.15 and 37.15
+   * - low_gain
+     - TopMetal2, 2 um
+     - bottom edge at x = 0, on the centre line so that it crosses both sides' lanes alike
+   * - iref, enable
+     - Metal5, 0.5 um
+     - bottom edge at x = 3.75 and 5.91, under the bias mirror
+   * - vdd
+     - TopMetal1
+     - the ring, all four sides
+   * - vss
+     - Metal1
+     - the tie ring, all four sides
+
+Placement
+~~~~~~~~~
+The core places the blocks around the input pair. The gain switch and the tuned load lie above the pair on its centre line, between the two out lines, and the cascode bias stands in a column above the pair's cascode join, beside the out_n line. The bias mirror lies below, turned over so that its two feed pads sit either side of the centre line and the feeds to the two gate joins are of equal length. Blocks are 4 um apart and 6 um from the core's edge, which holds the tie ring and the vdd ring.
 
 .. image:: img/floorplan.png
 
@@ -745,130 +793,179 @@ The core places the five drawn blocks around the input pair, whose centre is the
      - -1.45, -57.28
      - turned over
    * - gain_switch
-     - 74.9 by 13.7
+     - 74.9 by 14.6
      - -37.43, 32.38
      - on the centre line
    * - tuned_load
      - 21.2 by 4.9
-     - -10.61, 50.12
+     - -10.61, 51.02
      - on the centre line
    * - cascode_bias
      - 20.5 by 51.5
-     - 41.18, 32.38
-     - cascode port on the line at x = 42.0
+     - 41.80, 32.38
+     - cascode port on the line at x = 42.62
    * - core
-     - 130.9 by 147.2
-     - -65.43, -60.28
+     - 140.86 by 153.15
+     - -70.43, -63.28
      - outline
 
-Each out line leaves its TopMetal1 bus straight up on TopMetal2 over the gain switch's port to the top edge, and a Metal5 strap joins it to the tuned load. The out_n bus lies 6 um below the out_p bus, so its line is 6 um longer. Each source leaves its join sideways on 5 um of Metal5, under the join's TopMetal1 gate and below the Cex, and turns down on TopMetal2 outside the pair to the bottom edge. The gate feeds run on Metal5 along a lane 2 um under the pair and rise on TopMetal2 onto the gate joins at y = -17.5 um, where both joins carry TopMetal1, and a TopMetal2 line takes each gate from its join to the side edge. The cascode line jogs off the pair's cascode join on Metal2 to x = 42.0 um, clear of the gate_n join's TopMetal1, and rises on TopMetal2 to the cascode bias.
+Each out line leaves its TopMetal1 bus straight up on TopMetal2 through two TopVia2 cuts (AC-1), over the gain switch's port, where a Metal1 pad and a 5 by 6 stack take the switch's head, to the top edge; a Metal5 strap joins it to the tuned load. Each source leaves its join sideways on 8 um of Metal5, doubled by TopMetal1 with TopVia1 all along, and turns down on 6 um of TopMetal2 outside the pair to the bottom edge. The gate feeds run on Metal5 along a lane 2 um under the pair and rise on TopMetal2 onto the gate joins, and a 4 um TopMetal2 line takes each gate from its join, through four TopVia2 cuts, to the side edge. The cascode line jogs off the pair's right cascode join on Metal2 to x = 42.62 um and rises on TopMetal2 to the cascode bias; its image off the left join ends open at the same height. The mirror's vdd rises on TopMetal1 to the vdd ring's bottom side, clear of the pair. The floorplan's wire table (doc/floorplan_wires.csv) lists every wire with its layer, width and length.
 
-.. list-table:: wires between blocks (doc/floorplan_wires.csv); capacitance to substrate
+Wiring that the core adds
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The leaves' sign-off carried each wire between blocks as a capacitance to ground from its length and a straight wire of its layer and width (layout/wire_cap.py, doc/wire_cap.csv). The core is now extracted whole and those loads are gone. The table sets the whole core's extracted capacitance of each net beside the input pair's and gain switch's own, from the sign-off's coupling benches at tt (capacitance only, every coupling of the net summed). The difference is what the core adds: its wires, the couplings between blocks, and the mirror's and tuned load's own pieces of the net.
+
+.. list-table:: capacitance of each net, fF (extracted, couplings benches of saida_core, input_pair and gain_switch)
    :header-rows: 1
 
-   * - element
-     - net
-     - from, to
-     - layer, width (um)
-     - length (um)
-     - capacitance (fF)
-   * - Cw_gate_p_feed
-     - gate_p
-     - bias_mirror.gate_p, gate_p riser
-     - Metal5, 0.5
-     - 48.49
-     - 2.84
-   * - Cw_gate_p_riser
-     - gate_p
-     - gate_p feed, input_pair.gate_p
-     - TopMetal2, 2
-     - 12.88
-     - 0.89
-   * - Cw_gate_p_pin
-     - gate_p
-     - input_pair.gate_p, pin gate_p
-     - TopMetal2, 2
-     - 18.71
-     - 1.29
-   * - Cw_source_p_exit
-     - source_p
-     - input_pair.source_p, source_p stack
-     - Metal5, 5
-     - 12.21
-     - 1.11
-   * - Cw_source_p_pin
-     - source_p
-     - source_p stack, pin source_p
-     - TopMetal2, 2
-     - 48.28
-     - 3.32
-   * - Cw_out_p_line
-     - out_p
-     - input_pair.out_p, pin out_p
-     - TopMetal2, 2
-     - 83.87
-     - 5.77
-   * - Cw_out_p_deq
-     - out_p
-     - out_p line, tuned_load.out_p
-     - Metal5, 0.5
-     - 26.87
-     - 1.57
-   * - Cw_gate_n_feed
-     - gate_n
-     - bias_mirror.gate_n, gate_n riser
-     - Metal5, 0.5
-     - 48.49
-     - 2.84
-   * - Cw_gate_n_riser
-     - gate_n
-     - gate_n feed, input_pair.gate_n
-     - TopMetal2, 2
-     - 12.88
-     - 0.89
-   * - Cw_gate_n_pin
-     - gate_n
-     - input_pair.gate_n, pin gate_n
-     - TopMetal2, 2
-     - 18.71
-     - 1.29
-   * - Cw_source_n_exit
-     - source_n
-     - input_pair.source_n, source_n stack
-     - Metal5, 5
-     - 12.21
-     - 1.11
-   * - Cw_source_n_pin
-     - source_n
-     - source_n stack, pin source_n
-     - TopMetal2, 2
-     - 48.28
-     - 3.32
-   * - Cw_out_n_line
-     - out_n
-     - input_pair.out_n, pin out_n
-     - TopMetal2, 2
-     - 89.87
-     - 6.18
-   * - Cw_out_n_deq
-     - out_n
-     - out_n line, tuned_load.out_n
-     - Metal5, 0.5
-     - 26.87
-     - 1.57
-   * - Cw_cascode_jog
-     - cascode
-     - input_pair.cascode, cascode stack
-     - Metal2, 0.5
-     - 1.22
-     - 0.10
-   * - Cw_cascode_line
-     - cascode
-     - cascode stack, cascode_bias.cascode
-     - TopMetal2, 2
-     - 35.03
-     - 2.41
+   * - net
+     - whole core
+     - input pair and gain switch
+     - added by the core
+     - the leaves' wire estimate
+   * - gate_p, gate_n
+     - 143.7, 144.3
+     - 133.1, 133.1
+     - 10.6, 11.2
+     - 5.0 each
+   * - source_p, source_n
+     - 250.4, 249.3
+     - 237.8, 237.7
+     - 12.6, 11.7
+     - 4.4 each
+   * - out_p, out_n
+     - 78.0, 78.6
+     - 63.8, 63.8
+     - 14.2, 14.8
+     - 7.3, 7.8
 
-A wire's capacitance is its length times the capacitance per um of a straight wire of its layer and width, extracted by Magic with the kit's tech (layout/wire_cap.py, doc/wire_cap.csv). The figure per um is the difference between a 100 um and a 200 um wire over 100 um, so that the ends drop out: 0.0688 fF/um for TopMetal2 2 um wide, 0.0586 for Metal5 0.5 um, 0.0907 for Metal5 5 um and 0.0787 for Metal2 0.5 um. Coupling to neighbouring wires and to the blocks underneath is left out, and it comes with the extraction of the assembled core. The top cell carries each wire as a Cw element in place of the earlier estimates. Each gate gets 5.02 fF (estimated 10 fF), each source 4.43 fF (5 fF), out_p 7.34 fF and out_n 7.75 fF (15 fF) and the cascode 2.51 fF (5 fF).
+The estimates left out the couplings to the blocks underneath and the via stacks, which the extraction holds.
 
-With these loads and all five blocks extracted, the worst in-band S11 at ss_hot is -9.09 dB and the lowest in-band high-gain gain 11.68 dB, against -9.03 and 11.63 dB with the estimates (extracted, ``signoff sim signoff/saida.toml sparam --corner ss_hot``). Without mismatch the supply rejection at tt moves from -70.4 to -68.6 dB (extracted, supply_nominal at tt), and the 0.41 fF by which out_n's line outweighs out_p's accounts for it: with the two set equal, the same run gives -70.6 dB (one run at tt on a copy).
+Coupling balance
+~~~~~~~~~~~~~~~~
+A supply or common-mode signal reaches the differential output through the difference between a net's couplings to the two sides, and per-net totals would hide a wire drawn on one side only. The core's own row (coupling_balance in signoff/saida_core.toml, measure/couplings.py --mirror) compares every extracted coupling of 0.5 fF or more from a net with a side with the coupling between the two nets with their sides swapped. The worst is 9.5%, from the cascode to gate_n against gate_p (3.61 against 3.29 fF), within the row's 10%. The first drawing read 97.3%; doc/failures.rst records the three attempts that brought it down.
+
+Whole core against the leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each row's worst figure on the whole core (``signoff run signoff/saida.toml``) beside the figure on the leaves with the floorplan's wire estimates, from the last CI run before the core was assembled. Extracted unless tagged model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - leaves
+     - whole core
+     - change
+   * - main: high-gain gain in transient (dB)
+     - 13 or more
+     - 17.08 (ss_hot)
+     - 16.63 (ss_hot)
+     - -0.45
+   * - nf_hg: NF in band (dB)
+     - 4.5 or less
+     - 3.78 (ss_hot)
+     - 3.97 (ss_hot)
+     - +0.19
+   * - nf_excess: NF - NFmin in band (dB)
+     - 0.5 or less
+     - 0.30 (ss_hot)
+     - 0.27 (ss_hot)
+     - -0.03
+   * - nf_hg_typ: NF at tt (dB)
+     - 3.5 or less
+     - 3.08
+     - 3.26
+     - +0.18
+   * - s11_hg_band / s11_hg_6g (dB)
+     - -8 / -10 or less
+     - -9.09 / -13.31 (ss_hot)
+     - -8.89 / -13.16 (ss_hot)
+     - +0.20 / +0.15
+   * - s11_lg_band / s11_lg_6g (dB)
+     - -8 / -10 or less
+     - -9.49 / -13.98 (ss_hot)
+     - -9.29 / -13.51 (ss_hot)
+     - +0.20 / +0.47
+   * - gain_hg_6g (dB)
+     - 13 or more
+     - 17.17 (ss_hot)
+     - 16.76 (ss_hot)
+     - -0.41
+   * - gain_hg_band (dB)
+     - 10 or more
+     - 11.68 (ss_hot)
+     - 11.02 (ss_hot)
+     - -0.66
+   * - gain_step (dB)
+     - 8 to 12
+     - 9.30 to 10.16
+     - 8.88 to 9.68
+     - -0.42 at the least
+   * - psr: 20 mismatch samples (dB)
+     - -25 or less
+     - -63.1 (ff_cold)
+     - -67.3 (ff_cold)
+     - -4.2
+   * - psr_nominal: without mismatch (dB)
+     - -25 or less
+     - -68.0 (ff_cold)
+     - -73.1 (ff_cold)
+     - -5.1
+   * - power_hg (mW)
+     - 24 or less
+     - 15.9
+     - 15.6
+     - -0.3
+   * - stability: lowest mu
+     - 1 or more
+     - 1.058 (ff_cold)
+     - 1.081 (ss_cold)
+     - +0.023
+   * - model_gain (dB, model)
+     - 0.5 or less
+     - 0.25 (ff_cold)
+     - 0.17 (ff_cold)
+     - -0.08
+   * - model_gain_hg (dB, model)
+     - 13 or more
+     - 17.06 (ss_hot)
+     - 16.74 (ss_hot)
+     - -0.32
+   * - model_supply (dB, model)
+     - 3 or less
+     - 0.17 (ss_cold)
+     - 0.30 (ss_hot)
+     - +0.13
+   * - ip1db (dBm, model)
+     - -20 or more
+     - -8.35 (ff_cold)
+     - -7.53 (ff_cold)
+     - +0.82
+   * - em_ratio
+     - 1 or less
+     - 0.88 (ff_cold)
+     - 0.74 (ff_cold)
+     - -0.14
+   * - device_current (%)
+     - 2 or less
+     - 0.0008 (ff_cold)
+     - 0.0009 (ff_cold)
+     - 0
+   * - i_off (uA)
+     - 10 or less
+     - 1.33
+     - 1.37
+     - +0.04
+   * - v_gate_off (mV)
+     - 50 or less
+     - 10.1
+     - 12.0
+     - +1.9
+   * - t_wake (ns)
+     - 100 or less
+     - 51.4 (ss_cold)
+     - 51.6 (ss_cold)
+     - +0.2
+
+The high-gain gain rows and the step moved by more than 0.3 dB. The core's wiring adds about twice the leaves' estimates at each gate, source and output, each input finger's source sits 0.3 to 0.4 ohm further from its pin, and the gain switch's feeds, widened for KR-3, load the tank more through the off switch. doc/failures.rst (Band-edge gain and step on the whole core) gives each share from runs on copies. Every row holds, the lowest in-band gain with 1.0 dB and the step with 0.88 dB to spare. The other rows that moved by more than 0.3 dB (S11 in low gain at 6 GHz, the model's gain, P1dB and the supply rows) are explained in the same note.

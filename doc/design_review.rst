@@ -192,3 +192,78 @@ The plan for the power-down mode was read before it was built, with hand estimat
      - risks the CI time
      - The wake bench runs the bias alone with a coarse step and reads when both input drain currents stay within 10% of their final value. The tone runs at tt and ss_cold are a make target outside CI, and the model bench runs its own short bias transient.
      - Own row t_wake at every corner: 42.8 ns at tt and 51.4 ns at ss_cold at worst. The tone runs (``make wake-tone``, sweeps/wake_tone.csv) put the gain within 1 dB at 32.0 and 38.9 ns, so the bench's figure is the later of the two. Each tone run took about 19 minutes of ngspice, about 9 s a simulated ns rather than the 5.5 s estimated. The model bench's own wake transient adds about 18 s of CPU a corner. CI's time on a fresh clone is stated with each landing.
+
+Review of the core within the kit's rules
+-----------------------------------------
+
+The landing of the kit-rules work was read at a design review: the sign-off configurations, the pending list, the layout scripts and pictures, the current paths that the input pair records, the device and supply benches and the netlists. The findings below were settled on the assembled core, with figures from ``signoff run`` on each configuration unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - KR-1
+     - Each TopMetal1 out bus of the input pair faced its own side's gate lane over a different length (2.44 fF from out_p to gate_p, 2.80 fF from out_n to gate_n), so the supply rejection without mismatch read -70.4 dB at tt where the drawing's symmetry allows about -85 dB.
+     - minor
+     - The pair's gate lanes run from their join through the whole row on both sides, the drain lanes and out buses have one extent, which also covers every far drain tap's Metal5 jump, and the cascode line has a join at both ends. A coupling row on the pair's own configuration compares every extracted coupling of 0.5 fF or more from a side net with its image's (measure/couplings.py --mirror).
+     - Own row coupling_balance in signoff/input_pair.toml: 4.99% at worst (was 113% on the earlier drawing). tests/test_couplings.py holds the mirror reading to known-answer netlists. psr_nominal on the whole core: -73.5 dB at tt and -73.1 dB at worst (ff_cold), against -68.5 and -68.0 dB on the leaves.
+   * - KR-2
+     - The highest current density, 0.88 of the kit's allowance at ff_cold, sat in the cascode's inner drain strips, the PCell's own 0.16 um Metal1, and the crossings were not run through the bench.
+     - minor
+     - ``make crossings`` also runs the current-density bench and records em_ratio at each crossing. It read 0.961 at ff_cold with bcs passives, above the 0.95 at which a strap is due, so the cascode's strips are drawn 0.24 um wide over their whole length.
+     - The crossings' record (sweeps/crossings.csv): em_ratio 0.82 at worst after the wider strips (ff_cold with bcs passives, a unit's Metal2 out stub). Own row em_ratio at every CI corner.
+   * - KR-3
+     - The gain switch's own row was judged on a capacitance-only extraction while the whole LNA extracts the switch with resistance.
+     - minor
+     - signoff/gain_switch.toml extracts with resistance. The share then read 14.52% at ss_hot, within 0.5% of its 15%, so the switch's feeds were widened (Metal4 over both buses and the links, buses 2.4 um high). That cost 0.18 dB of gain at 6 GHz and 0.32 dB at the band edge at ss_hot (doc/failures.rst); the step and band-edge rows hold.
+     - Own row switch_share: 14.01% at ss_hot. gain_hg_band 11.02 dB at ss_hot and gain_step 8.88 dB at least (ss_cold) on the whole core.
+   * - KR-4
+     - measure/device_bias.py and measure/current_density.py imported the deck runner from model/, so the measurement layer depended on the model above it.
+     - style
+     - write_deck and run_deck moved to measure/decks.py with their own error, and model/ imports them from there.
+     - tests/test_decks.py, which also holds that nothing in measure/ imports from model/.
+   * - KR-5
+     - CI took 16 min on a fresh clone, and the assembled core adds a configuration, a fault and heavier extractions.
+     - CI time
+     - The new benches measure in their decks or read an extraction (the coupling row reads the sign-off's netlist and simulates nothing). The model bench runs its block decks two at a time within its corner.
+     - CI's time on a fresh clone: CI_TIME, stated in the closing note.
+
+Review of the assembled core
+----------------------------
+
+The plan's section on the assembled core was read by a fresh reviewer against the landed GDS and extraction. The findings below are settled on the core as drawn by layout/saida_core.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - AC-1
+     - Each out bus is boxed in on TopMetal1 by its side's gate join and lane; a straight TopMetal1 line up from either out port would short a gate lane, and the only TopMetal1 exit, a channel between the lanes, would cost each output about 20 fF.
+     - blocks LVS or risks the band rows
+     - Each out line leaves its bus straight up on TopMetal2 through two TopVia2 cuts, and the pins are on TopMetal2. The path records follow the drawn layer and width, and the planted Metal3 line (fault out_line_metal3) lies outside the input pair.
+     - LVS of signoff/saida_core.toml matches. The core adds 14.2 fF to out_p and 14.8 fF to out_n beyond the input pair and gain switch (datasheet, Assembled core). em_ratio on the core's own lines is 0.44 at worst (the source exit, ff_cold), and the out_line_metal3 fault fails em_ratio at 5.03 (ff_cold).
+   * - AC-2
+     - Labels read from a GDS are no ports in Magic, so ``lef write -hide`` writes obstructions only and the lef check finds no pin.
+     - blocks the lef check
+     - layout/saida_core_lef.tcl runs ``port makeall`` on the core's top cell before ``lef write -hide``; ``make core`` builds the LEF with the GDS and fails on an empty one, and .ci/run checks for Magic.
+     - The lef check of signoff/saida_core.toml (3 of 3). tests/test_core.py holds the LEF's pins to exactly the core's eleven ports.
+   * - AC-3
+     - The model, device and current-density benches named the leaf blocks, which the sign-off refuses once the core is listed alone, and the device bench looked for ``.subckt input_pair``, which the flat core does not hold.
+     - blocks model_gain and four own rows
+     - The three benches name saida_core. The device bench finds the input fingers in the flat core by their gate and source pieces (x1/n is x1_n there), and the current-density bench reads the core's GDS with every block's path records moved into its frame plus the core's own lines and via stacks.
+     - model_gain, model_gain_hg, model_supply, device_current and em_ratio on the whole core at every CI corner; tests/test_device_bias.py on a small flat core (tests/cases/device_bias/core.sp); the out_line_metal3 fault caught.
+   * - AC-4
+     - A balance row read per net total misses a one-sided wire, and read per coupling it failed on the landed pair.
+     - blocks the new row, or lets a fault pass
+     - The row compares each coupling of 0.5 fF or more from a side net with its mirror image, on the input pair after KR-1 and on the whole core. On the core it first read 97.3%; the mirror's vdd strap beside gate_p's lane became a riser to the ring's bottom side, the cascode line got an image on the left, and each out line a pad over the near gate lane (three recorded attempts, doc/failures.rst).
+     - Own row coupling_balance in signoff/saida_core.toml: 9.5% (cascode to gate_n 3.61 fF against cascode to gate_p 3.29 fF).

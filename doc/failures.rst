@@ -96,3 +96,35 @@ The model's testbench read its parameter file line by line and dropped a trailin
 Model wake fitted on an unsettled off state
 -------------------------------------------
 The model bench's first wake run started with enable high and held it low for 30 ns before the rising edge. The input devices had not settled to their off state by then, so the wake read 0.7 ns short at tt. The run now starts from the operating point with enable low, as the wake bench does.
+
+Series resistance in the first assembled core
+---------------------------------------------
+The first drawing of the core joined the blocks with single-cut via stacks and lines of the floorplan's estimate widths. Magic's resistance extraction gives about 2.2 ohm a TopVia1 cut, 1.1 ohm a TopVia2 cut and 9 ohm a Via1 to Via4 cut, so each source line came to about 1.7 ohm and each joint of the gain switch's head to about 12 ohm. At tt the high-gain gain at 6 GHz fell to 16.54 dB from 17.62 dB on the leaves, the step to 8.01 dB and the supply current to 12.22 mA, because the source resistance degenerates the input device. The source now leaves its join on 8 um of Metal5 doubled by TopMetal1 with TopVia1 all along and a field of TopVia2 cuts onto a 6 um TopMetal2 pin line, the gate line is 4 um of TopMetal2 on four TopVia2 cuts down its join, and the switch's head has a Metal1 pad with a 5 by 6 stack. At tt the gain at 6 GHz then read 17.33 dB and the step 9.46 dB, and each input finger's source sits 0.6 to 0.7 ohm from the pin against 0.2 to 0.37 ohm in the leaves (``signoff sim signoff/saida.toml sparam --corner tt``, extracted).
+
+DRC misses in the assembled core
+--------------------------------
+The core's first DRC runs found what each block alone could not: single-cut stacks under the minimum area of their pads, the source line's TopMetal1 within TM1.b of the vdd ring, TopVia2 cuts too close in TV2.d, the gate line's TopMetal2 within TM2.b of the cascode stack and the mirror's tie stack within M1.b of its strip. Each was moved or resized in layout/saida_core.py. Once the input pair's out buses were given one extent for KR-1, the out buses' end came within 1.07 um of the cascode line's TopMetal1 pad (TM1.b, 1.64 um), and with the pad moved its Metal2 left a 0.02 um notch to the pair's cascode join (M2.b). The cascode line now rises at x = 42.62 um, with its pad 1.67 and 1.65 um from the bus ends and the gate_n join and its Metal2 meeting the join. The first pads on the out lines lay 1.64 um from the cascode lines, where TM2.b asks 2.0 um. saida_core's configuration now runs DRC zero (``signoff run signoff/saida_core.toml``).
+
+Coupling balance of the assembled core
+--------------------------------------
+The first run of the core's coupling row read 97.3%, against 10%: 2.62 fF from gate_p to vdd and 0.91 fF from gate_n. Cutting the layout in a copy and extracting each piece showed it was the TopMetal1 strap along the bias mirror's top, which lay beside the input pair's bottom gate lane, gate_p's alone; the pair's two sides map onto each other by a half turn, while the core's do by a mirror about the vertical centre line. Three attempts were recorded (each a copy extracted with Magic, then ``signoff run signoff/saida_core.toml``):
+
+1. The mirror's vdd reaches a bottom side of the vdd ring through a TopMetal1 riser instead of the strap, and the cascode line gets an image on the left, ending open at the same height. The worst pair became 33.7% (0.59 fF from gate_n to out_p against 0.42 fF from gate_p to out_n): both out lines cross the pair's two top gate lanes, gate_p's near lane and gate_n's far lane, and out_p crosses gate_n's near its end.
+2. Each out line widened over a lane so that it overlapped every lane it crosses by the same area: 24.8%, since the fringe at the lane's end, not the overlap, set the difference.
+3. A TopMetal2 pad on each out line over the near lane, the same on both sides, from 30 um out to 2 um from the cascode lines: 0.60 and 0.61 fF. The worst pair is then cascode to gate_n against cascode to gate_p, 3.61 against 3.29 fF (9.5%). The right cascode line crosses gate_n's far lane and its image does not cross gate_p's, which lies below the pair; a line down from the left join, the half-turn image, was tried in a copy and overshot (4.07 against 3.65 fF, with cascode to out 8.3 against 6.3 fF).
+
+The row passes at 9.5%. Without mismatch the supply rejection improved from -68.0 dB on the leaves to -73.1 dB at worst on the core.
+
+Band-edge gain and step on the whole core
+-----------------------------------------
+On the whole core the high-gain rows fell by more than 0.3 dB from the leaves with the floorplan's wire estimates: the main transient at ss_hot from 17.08 to 16.63 dB, the gain at 6 GHz from 17.17 to 16.76 dB, the lowest in-band gain from 11.68 to 11.02 dB, and the least gain step from 9.30 to 8.88 dB (ss_cold). Two causes were measured with ``signoff sim signoff/saida.toml sparam --corner ss_hot`` on copies. The core's wiring adds 11 to 15 fF at each gate, source and output against the estimates' 4 to 8 fF, and each input finger's source sits 0.3 to 0.4 ohm further from its pin: with the earlier gain switch the core gave 16.86 dB at 6 GHz and 11.40 dB at the band edge. The gain switch's feeds were then widened for KR-3 (Metal4 over both buses and links, buses 2.4 um high), which adds capacitance on the two halves, and the off switch's series path loads the tank: 16.68 and 11.09 dB. The pads that balance the out lines' couplings cost 0.025 dB, and the wider cascode strips of KR-2 moved the gain at 6 GHz by +0.08 dB and at the band edge by -0.07 dB. Every row still holds, and the switch keeps 1.0% to its 15% share.
+
+The other rows that moved by more than 0.3 dB follow from these. The model's high-gain gain fell with the transistors' (17.06 to 16.74 dB at ss_hot), and the input P1dB rose by 0.82 dB at ff_cold with 0.4 dB less gain ahead of the output. S11 in low gain at 6 GHz went from -13.98 to -13.51 dB at ss_hot, with Rin across the pins at 6 GHz from 65.3 to 64.7 ohm; the added gate and source wiring was not separated from the rest by a run of its own. The supply rows improved by 4 to 5 dB, from the symmetry of KR-1 and of the core's couplings.
+
+Gain switch share within 0.5% of its limit with wire resistance
+---------------------------------------------------------------
+The gain switch's own configuration extracted capacitance only, and read a switch share of 13.9% at ss_hot. Extracted with wire resistance, as the whole LNA extracts it, it read 14.52%, within 0.5% of its 15%. Its feeds were widened: Metal4 doubles both buses and the links, with a third cut row, and the buses are 2.4 um high. It now reads 14.01% at ss_hot (``signoff run signoff/gain_switch.toml``, extracted with resistance).
+
+Cascode strips at 0.96 of the kit's allowance at a crossing
+-----------------------------------------------------------
+``make crossings`` now also runs the current-density bench. At ff_cold with bcs passives each inner strip of the cascode, the PCell's own 0.16 um Metal1, carried two fingers' current at 0.961 of the kit's 1 mA/um, above the 0.95 at which the review asked for a strap. The cascode's strips are now drawn 0.24 um wide over their whole length, with 0.27 um between them. The crossings then read 0.82 at worst, in a unit's Metal2 out stub at the same crossing, and the CI corners 0.74 at worst (ff_cold).

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("input_pair", "gain_switch", "bias_mirror", "tuned_load", "cascode_bias")
+CELLS = ("saida_core", "input_pair", "gain_switch", "bias_mirror", "tuned_load", "cascode_bias")
 WIDTH = 900
 HEIGHT = 600                # a tall block is drawn narrower
 

@@ -118,7 +118,11 @@ def test_every_recorded_path_is_measured(tmp_path, script):
     if script == "input_pair":
         assert widths["out_p bus at its port"] == pytest.approx(2.0, abs=1e-3)
         assert widths["out_n bus at its port"] == pytest.approx(2.0, abs=1e-3)
-        assert all(width == pytest.approx(0.16, abs=1e-3) for name, width in widths.items() if name.endswith("strip"))
+        # the input strips are the PCell's own; the cascode's are drawn wider over them
+        strips = {name: width for name, width in widths.items() if name.endswith("strip")}
+        assert any("cascode" in name for name in strips) and any("input" in name for name in strips)
+        for name, width in strips.items():
+            assert width == pytest.approx(0.24 if "cascode" in name else 0.16, abs=1e-3), name
     elif script == "bias_mirror":
         assert widths["replica drain strip"] == pytest.approx(0.16, abs=1e-3)
     elif script == "tuned_load":

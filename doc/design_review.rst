@@ -231,7 +231,7 @@ The landing of the kit-rules work was read at a design review: the sign-off conf
      - CI took 16 min on a fresh clone, and the assembled core adds a configuration, a fault and heavier extractions.
      - CI time
      - The new benches measure in their decks or read an extraction (the coupling row reads the sign-off's netlist and simulates nothing). The model bench runs its block decks two at a time within its corner.
-     - CI's time on a fresh clone: CI_TIME, stated in the closing note.
+     - CI's time on a fresh clone: 17 min 40 s on 8 cores with an empty HOME (commit 364cb34: 648 tests passed, all seven configurations SIGNOFF PASS), stated in the closing note.
 
 Review of the assembled core
 ----------------------------

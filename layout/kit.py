@@ -57,9 +57,13 @@ METAL4 = (50, 0)
 METAL4_TEXT = (50, 25)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
+METAL5_TEXT = (67, 25)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL1_TEXT = (126, 25)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_TEXT = (134, 25)
 NWELL = (31, 0)
 
 # CUT RULES (size, space, space inside arrays over 3 by 3, margin kept inside the given box)
@@ -71,6 +75,7 @@ CUTS = {
     VIA3: (0.19, 0.22, 0.29, 0.05),
     VIA4: (0.19, 0.22, 0.29, 0.05),
     TOPVIA1: (0.42, 0.42, 0.42, 0.42),
+    TOPVIA2: (0.90, 1.06, 1.06, 0.50),
 }
 VIA_SIZE = CUTS[VIA1][0]    # Via1 to Via4
 

@@ -12,9 +12,10 @@ from kit import db, LayoutError  # noqa: E402
 FOLDER = Path("build") / "layout"
 
 LAYER = {"Metal1": kit.METAL1, "Metal2": kit.METAL2, "Metal3": kit.METAL3, "Metal4": kit.METAL4,
-         "Metal5": kit.METAL5, "TopMetal1": kit.TOPMETAL1, "TopMetal2": (134, 0)}
+         "Metal5": kit.METAL5, "TopMetal1": kit.TOPMETAL1, "TopMetal2": kit.TOPMETAL2}
 TEXT = {"Metal1": kit.METAL1_TEXT, "Metal2": kit.METAL2_TEXT, "Metal3": kit.METAL3_TEXT,
-        "Metal4": kit.METAL4_TEXT, "Metal5": (67, 25), "TopMetal1": kit.TOPMETAL1_TEXT, "TopMetal2": (134, 25)}
+        "Metal4": kit.METAL4_TEXT, "Metal5": kit.METAL5_TEXT, "TopMetal1": kit.TOPMETAL1_TEXT,
+        "TopMetal2": kit.TOPMETAL2_TEXT}
 ORDER = list(LAYER)
 
 # EDGE RINGS (um in from the core's edge)
@@ -25,8 +26,6 @@ VDD_STRAP = 1.9          # TopMetal1 straps from the ring to the blocks
 # SOURCE LINES (um)
 SOURCE_TOP_GAP = 3.5     # the exit's TopMetal1 starts this far out of the join, clear of the gate join
 SOURCE_RING_SPACE = 1.7  # and stops this far short of the vdd ring
-TOPVIA2 = (133, 0)
-kit.CUTS[TOPVIA2] = (0.90, 1.06, 1.06, 0.50)
 
 # OUT LINES
 # Above the tuned load's junction the out line carries the whole drain current to its pin on
@@ -186,7 +185,7 @@ def draw_sources(core, blocks, wires, outline, ring):
         core.box("TopMetal1", inner, low, outer, high)
         kit.cuts(core.top, kit.TOPVIA1, min(inner, outer), low, max(inner, outer), high)
         overlap = (max(min(inner, outer), turn[0] - half_pin), min(max(inner, outer), turn[0] + half_pin))
-        kit.cuts(core.top, TOPVIA2, overlap[0], low, overlap[1], high)
+        kit.cuts(core.top, kit.TOPVIA2, overlap[0], low, overlap[1], high)
         core.line("TopMetal2", pin["width"], [(turn[0], high - half_pin), (turn[0], outline.bottom + half_pin)])
         core.label("TopMetal2", f"source_{side}", turn[0], outline.bottom + 0.5)
 

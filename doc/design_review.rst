@@ -267,3 +267,8 @@ The plan's section on the assembled core was read by a fresh reviewer against th
      - blocks the new row, or lets a fault pass
      - The row compares each coupling of 0.5 fF or more from a side net with its mirror image, on the input pair after KR-1 and on the whole core. On the core it first read 97.3%; the mirror's vdd strap beside gate_p's lane became a riser to the ring's bottom side, the cascode line got an image on the left, and each out line a pad over the near gate lane (three recorded attempts, doc/failures.rst).
      - Own row coupling_balance in signoff/saida_core.toml: 9.5% (cascode to gate_n 3.61 fF against cascode to gate_p 3.29 fF).
+   * - AC-5
+     - The datasheet gave iref as 100 uA alone, though every corner figure assumes a reference following 1/R of rppd.
+     - documents
+     - The datasheet's and README's iref rows state that tracking and its 90 to 112 uA.
+     - None, documents only.

@@ -13,7 +13,7 @@ saida_core is one GDS (`build/layout/saida_core.gds`), one abstract (`build/layo
 | out_p, out_n | TopMetal2, 2 um | top, x = -37.15 and 37.15 | Lload_p and Lload_n to vdd, and the mixer |
 | low_gain | TopMetal2, 2 um | bottom, x = 0 | mode pin, CMOS level of the supply |
 | enable | Metal5, 0.5 um | bottom, x = 5.91 | power-down pin, CMOS level of the supply |
-| iref | Metal5, 0.5 um | bottom, x = 3.75 | 100 uA reference, sunk |
+| iref | Metal5, 0.5 um | bottom, x = 3.75 | 100 uA at tt, sunk, following 1/R of the kit's rppd (datasheet, Pins) |
 | vdd | TopMetal1 ring | all four sides | 1.08 to 1.32 V |
 | vss | Metal1 tie ring | all four sides | ground |
 

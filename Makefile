@@ -11,8 +11,12 @@ MODEL_RUNS := build/signoff/saida.sim.model/spec/model
 test:
 	python3 -m pytest -q tests
 
+# A pipe into head would hide a failed sim, so the output is held and printed whole on failure.
 tt:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt | head -n 1 || exit 1; done
+	@for bench in $(BENCHES); do \
+	  out=$$(signoff sim $(CONFIG) $$bench --corner tt) || { printf '%s\n' "$$out"; exit 1; }; \
+	  printf '%s\n' "$$out" | head -n 1; \
+	done
 
 bench:
 	$(if $(BENCH),,$(error give BENCH=name, one of $(BENCHES) device))

@@ -128,3 +128,7 @@ The gain switch's own configuration extracted capacitance only, and read a switc
 Cascode strips at 0.96 of the kit's allowance at a crossing
 -----------------------------------------------------------
 ``make crossings`` now also runs the current-density bench. At ff_cold with bcs passives each inner strip of the cascode, the PCell's own 0.16 um Metal1, carried two fingers' current at 0.961 of the kit's 1 mA/um, above the 0.95 at which the review asked for a strap. The cascode's strips are now drawn 0.24 um wide over their whole length, with 0.27 um between them. The crossings then read 0.82 at worst, in a unit's Metal2 out stub at the same crossing, and the CI corners 0.74 at worst (ff_cold).
+
+make tt passed with every bench failed
+--------------------------------------
+The tt target piped each ``signoff sim`` into ``head -n 1``, so the shell saw head's status and not the sim's. On a fresh clone without ``make layout``, every bench printed that saida_core.gds was missing and make still exited 0. The target now holds each bench's output, prints it whole and stops with an error when the sim fails, and prints the first line otherwise. On a clone without layouts it now exits 2, and on a clone with them it prints the six benches' figures at tt and exits 0.

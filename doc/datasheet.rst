@@ -50,7 +50,7 @@ Pins
      - CMOS level of the supply, 1 powers the IP up, 0 powers it down (see Power-down)
    * - iref
      - input
-     - 100 uA at tt, sunk by the IP. Every figure assumes a reference that follows 1/R of the kit's rppd, a bandgap voltage across an rppd, which gives 90 to 112 uA over the corners (power_off bench). A reference that does not rise at the low-resistance corner leaves less band-edge gain at ss_hot.
+     - 100 uA at tt, sunk by the IP. Every figure assumes a reference that follows 1/R of the kit's rppd, a bandgap voltage across an rppd, which gives 90 to 112 uA over the corners (extracted, power_off). A reference that does not rise at the low-resistance corner leaves less band-edge gain at ss_hot.
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
